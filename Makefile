@@ -1,0 +1,27 @@
+# newquadupconverter: simulation and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_DIR := build/signoff/upc.sim.top/spec/top/tt
+
+.PHONY: sim test pytest signoff clean
+
+# whole circuit at tt, with the output spectrum as a picture
+sim:
+	signoff sim signoff/upc.toml top --corner tt
+	mkdir -p build/sim
+	$(PYTHON) meas/plot_spectrum.py $(SIM_DIR)/spectrum.csv build/sim/spectrum_tt.png
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Whole-circuit bench: finds the band and VTUNE for 1.89 GHz, then runs the IP from rest and measures its output."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import spectrum  # noqa: E402
+from meas.spectrum import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_MHZ = 1890.0
+BB_HZ = 10e6
+PERIODS = 2
+
+# search
+FIRST_BAND = 3
+MOST_SEARCH_RUNS = 12
+CLOSE_ENOUGH_MHZ = 1.0
+SEARCH_NS = 12.0
+SEARCH_FROM_NS = 5.0
+
+# whole run from rest: the window starts once the QVCO has settled
+WINDOW_START_NS = 130.0
+SETTLED_RATIO = 0.97
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck(corner_vdd, band, vtune, body):
+    bits = [corner_vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+    return f"""* upconverter top bench
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/upc_ind.spice
+.include {ROOT}/spice/upc_top.spice
+
+* supply
+vdd vdd 0 {corner_vdd}
+
+* baseband, 300 mVpp differential a channel, I = cos and Q = sin, 50 ohm a pin
+vbbip sbbip 0 sin(0.35 0.075 {BB_HZ} 0 0 90)
+vbbin sbbin 0 sin(0.35 0.075 {BB_HZ} 0 0 270)
+vbbqp sbbqp 0 sin(0.35 0.075 {BB_HZ} 0 0 0)
+vbbqn sbbqn 0 sin(0.35 0.075 {BB_HZ} 0 0 180)
+rbbip sbbip bbip 50
+rbbin sbbin bbin 50
+rbbqp sbbqp bbqp 50
+rbbqn sbbqn bbqn 50
+
+* tuning voltage and static controls through 1 kohm
+vtune stune 0 {vtune}
+rtune stune vtune 1k
+vband0 sband0 0 {bits[0]}
+vband1 sband1 0 {bits[1]}
+vband2 sband2 0 {bits[2]}
+rband0 sband0 band0 1k
+rband1 sband1 band1 1k
+rband2 sband2 band2 1k
+ven sen 0 {corner_vdd}
+ren sen en_qvco 1k
+
+* bias current from a source with 1 Mohm in parallel
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+xdut vdd 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
+rload rfp rfn 100
+{body}
+.end
+"""
+
+
+def simulate(name, text):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).split("\n")
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
+    return folder
+
+
+def kicked_frequency(vdd, band, vtune, count):
+    """LO frequency in MHz of a short run from a kicked I tank."""
+    name = f"search{count:02d}"
+    body = f"""
+.ic v(xdut.tip)={vdd + 0.2} v(xdut.tin)={vdd - 0.2}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.tip) v(xdut.tin)
+tran 5p {SEARCH_NS}n {SEARCH_FROM_NS}n 5p
+wrdata {name}.txt v(xdut.tip) v(xdut.tin)
+.endc
+"""
+    folder = simulate(name, deck(vdd, band, vtune, body))
+    table = spectrum.read_table(folder / f"{name}.txt", ["time", "v(xdut.tip)", "v(xdut.tin)"])
+    wave = table["v(xdut.tip)"] - table["v(xdut.tin)"]
+    frequency = spectrum.lo_frequency(table["time"], wave, least_cycles=8) / 1e6
+    print(f"search run {count}: band {band}, VTUNE {vtune:.4f} V, {frequency:.2f} MHz", file=sys.stderr)
+    return frequency
+
+
+def find_lo(vdd):
+    """Band and VTUNE that put the QVCO at the target, in at most MOST_SEARCH_RUNS short runs."""
+    runs = iter(range(MOST_SEARCH_RUNS))
+
+    def measure(band, vtune):
+        count = next(runs, None)
+        if count is None:
+            raise BenchError(f"no band and VTUNE for {TARGET_MHZ} MHz within {MOST_SEARCH_RUNS} runs")
+        return kicked_frequency(vdd, band, vtune, count)
+
+    low_v, high_v = 0.1, vdd - 0.1
+    band, tried = FIRST_BAND, set()
+    while True:
+        tried.add(band)
+        ends = {low_v: measure(band, low_v), high_v: measure(band, high_v)}
+        least, most = min(ends.values()), max(ends.values())
+        if least <= TARGET_MHZ <= most:
+            break
+        band += -1 if most < TARGET_MHZ else 1
+        if band < 0 or band > 7 or band in tried:
+            raise BenchError(f"no band holds {TARGET_MHZ} MHz (last band ran {least:.1f} to {most:.1f} MHz)")
+
+    # regula falsi on VTUNE inside the band
+    (v_a, f_a), (v_b, f_b) = sorted(ends.items())
+    best = min(((abs(f - TARGET_MHZ), v, f) for v, f in ends.items()))
+    while best[0] > CLOSE_ENOUGH_MHZ:
+        vtune = v_a + (TARGET_MHZ - f_a) * (v_b - v_a) / (f_b - f_a)
+        frequency = measure(band, vtune)
+        best = min(best, (abs(frequency - TARGET_MHZ), vtune, frequency))
+        if (frequency - TARGET_MHZ) * (f_a - TARGET_MHZ) > 0:
+            v_a, f_a = vtune, frequency
+        else:
+            v_b, f_b = vtune, frequency
+    return band, best[1], best[2]
+
+
+def whole_run(vdd, band, vtune):
+    stop = WINDOW_START_NS + PERIODS / BB_HZ * 1e9
+    nodes = "v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(rfp) v(rfn) i(vdd)"
+    # a 1 mV imbalance of the I tank is all that starts the QVCO
+    body = f"""
+.ic v(xdut.tip)={vdd + 0.0005} v(xdut.tin)={vdd - 0.0005}
+.control
+set wr_singlescale
+set wr_vecnames
+save {nodes}
+tran 2p {stop}n 0 2p
+wrdata whole.txt {nodes}
+.endc
+"""
+    folder = simulate("whole", deck(vdd, band, vtune, body))
+    return spectrum.read_table(folder / "whole.txt", ["time", *nodes.split()])
+
+
+def amplitude(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return 0.5 * (np.max(wave[inside]) - np.min(wave[inside]))
+
+
+def measure_whole(table, vdd):
+    time = table["time"]
+    start = WINDOW_START_NS * 1e-9
+    stop = start + PERIODS / BB_HZ
+    lo_i = table["v(xdut.tip)"] - table["v(xdut.tin)"]
+    lo_q = table["v(xdut.tqp)"] - table["v(xdut.tqn)"]
+    inside = (time >= start) & (time <= stop)
+
+    early = amplitude(time, lo_i, start, start + 5e-9)
+    late = amplitude(time, lo_i, stop - 5e-9, stop)
+    if early < SETTLED_RATIO * late:
+        raise BenchError(f"the QVCO had not settled when the window opened ({early:.3f} V against {late:.3f} V at its end)")
+
+    lo_hz = spectrum.lo_frequency(time[inside], lo_i[inside])
+    found = spectrum.envelope_spectrum(time, table["v(rfp)"] - table["v(rfn)"], lo_hz, BB_HZ, start, PERIODS)
+    figures = spectrum.figures(found, PERIODS, spectrum.band_bins(lo_hz, BB_HZ, PERIODS))
+    supply = -np.trapezoid(table["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    figures |= {
+        "power_mw": supply * vdd * 1e3,
+        "flo_mhz": lo_hz / 1e6,
+        "lo_phase_deg": spectrum.lead_phase_deg(time[inside], lo_i[inside], lo_q[inside], lo_hz),
+        "lo_swing_v": late,
+    }
+    Path(os.environ["SIGNOFF_DIR"], "spectrum.csv").write_text(
+        "offset_mhz,amplitude_v\n" + "".join(f"{k * BB_HZ / PERIODS / 1e6:.3f},{abs(v):.6e}\n" for k, v in sorted(found.items()) if abs(k) <= 60))
+    return figures
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        band, vtune, searched = find_lo(vdd)
+        print(f"band = {band}")
+        print(f"vtune_v = {vtune:.4f}")
+        print(f"search_mhz = {searched:.2f}")
+        figures = measure_whole(whole_run(vdd, band, vtune), vdd)
+    except (BenchError, MeasurementError) as error:
+        print(f"top bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

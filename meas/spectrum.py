@@ -1,0 +1,126 @@
+"""Output spectrum of the upconverter from a transient run.
+
+The LO frequency is taken from the QVCO waveform of the same run. The differential
+output is mixed down by it, and a Hann-windowed FFT of the complex envelope over
+exactly two baseband periods puts the USB, image, LO and LO-3BB on their own bins.
+"""
+
+import math
+
+import numpy as np
+
+LOAD_OHM = 100.0
+
+
+class MeasurementError(Exception):
+    """The waveform can't give the figure asked for."""
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"can't read the waveform file {path}: {error.strerror}") from None
+    if not header:
+        raise MeasurementError(f"{path} is empty")
+    header = [name.lower() for name in header]
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)} (it has {', '.join(header)})")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two samples")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} has a line that is not numbers") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not rise from row to row")
+    return {name: data[:, header.index(name.lower())] for name in names}
+
+
+def rising_crossings(time, wave):
+    """Times at which the wave rises through zero, by linear interpolation."""
+    below = wave[:-1] < 0
+    above = wave[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -wave[index] / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def lo_frequency(time, wave, least_cycles=20):
+    """Frequency of a running oscillator, from a straight-line fit to its rising zero crossings."""
+    crossings = rising_crossings(time, wave)
+    if len(crossings) < least_cycles:
+        raise MeasurementError(f"the LO made {len(crossings)} rising crossings, fewer than {least_cycles}: it is not running")
+    count = np.arange(len(crossings))
+    period = np.polyfit(count, crossings, 1)[0]
+    spread = np.max(np.abs(np.diff(crossings) - period))
+    if spread > 0.05 * period:
+        raise MeasurementError(f"the LO period wanders by {spread / period:.1%} of a period: it has not settled")
+    return 1.0 / period
+
+
+def lead_phase_deg(time, lead, lag, frequency):
+    """Phase in degrees by which the wave lead runs ahead of the wave lag, in (-180, 180]."""
+    first = rising_crossings(time, lead)
+    second = rising_crossings(time, lag)
+    if len(first) < 2 or len(second) < 2:
+        raise MeasurementError("too few crossings to measure a phase")
+    delays = [second[second >= moment][0] - moment for moment in first[:-1] if np.any(second >= moment)]
+    phase = np.degrees(2 * math.pi * frequency * np.median(delays)) % 360.0
+    return phase - 360.0 if phase > 180.0 else phase
+
+
+def envelope_spectrum(time, wave, lo_hz, bb_hz, start, periods=2, samples=2**16):
+    """Complex amplitudes of the envelope on bins of bb_hz/periods, from start over exactly `periods` baseband periods.
+
+    Bin k holds the tone at lo_hz + k*bb_hz/periods, as the peak amplitude of the real output.
+    """
+    span = periods / bb_hz
+    if start < time[0] or start + span > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the run covers {time[0]*1e9:.1f} to {time[-1]*1e9:.1f} ns, not the window {start*1e9:.1f} to {(start+span)*1e9:.1f} ns")
+    grid = start + np.arange(samples) * (span / samples)
+    step = np.max(np.diff(time[(time >= start) & (time <= start + span)]), initial=0.0)
+    if step * lo_hz > 0.05:
+        raise MeasurementError(f"the run's time step of {step*1e12:.1f} ps is too coarse for the LO")
+    uniform = np.interp(grid, time, wave)
+    envelope = 2.0 * uniform * np.exp(-2j * math.pi * lo_hz * grid)
+    window = np.hanning(samples + 1)[:-1]
+    spectrum = np.fft.fft(envelope * window) / np.sum(window)
+    bins = np.fft.fftfreq(samples, d=1.0 / samples).astype(int)
+    return dict(zip(bins.tolist(), spectrum))
+
+
+def dbm(amplitude, load=LOAD_OHM):
+    power = amplitude**2 / (2.0 * load)
+    return 10.0 * math.log10(max(power, 1e-30) / 1e-3)
+
+
+def figures(spectrum, periods=2, band_bins=None):
+    """USB power and the ratios of the other tones to it, for a USB at +1 baseband frequency."""
+    usb, image, lo, im3 = (abs(spectrum[k * periods]) for k in (1, -1, 0, -3))
+    if usb == 0.0:
+        raise MeasurementError("there is no USB at all")
+    low, high = band_bins if band_bins else (-38, 42)
+    others = [abs(value) for k, value in spectrum.items() if low <= k <= high and abs(k - periods) > 1]
+    return {
+        "usb_dbm": dbm(usb),
+        "image_dbc": 20.0 * math.log10(max(image, 1e-30) / usb),
+        "lo_leak_dbc": 20.0 * math.log10(max(lo, 1e-30) / usb),
+        "im3_dbc": 20.0 * math.log10(max(im3, 1e-30) / usb),
+        "usb_lead_db": 20.0 * math.log10(usb / max(max(others), 1e-30)),
+    }
+
+
+def band_bins(lo_hz, bb_hz, periods=2, low_hz=1.7e9, high_hz=2.1e9):
+    """The envelope bins that lie between low_hz and high_hz."""
+    width = bb_hz / periods
+    return math.ceil((low_hz - lo_hz) / width), math.floor((high_hz - lo_hz) / width)
