@@ -21,10 +21,13 @@ PERIODS = 2
 
 # search
 FIRST_BAND = 3
-MOST_SEARCH_RUNS = 12
+MOST_SEARCH_RUNS = 14
 CLOSE_ENOUGH_MHZ = 1.0
-SEARCH_NS = 12.0
-SEARCH_FROM_NS = 5.0
+# Each short run starts as the whole run does, since a large kick shifts the varactor bias
+# and with it the frequency, for longer than a short run lasts.
+SEARCH_NS = 30.0
+SEARCH_FROM_NS = 18.0
+KICK_V = 0.0005
 
 # whole run from rest: the window starts once the QVCO has settled
 WINDOW_START_NS = 130.0
@@ -93,10 +96,10 @@ def simulate(name, text):
 
 
 def kicked_frequency(vdd, band, vtune, count):
-    """LO frequency in MHz of a short run from a kicked I tank."""
+    """LO frequency in MHz of a short run, started as the whole run is."""
     name = f"search{count:02d}"
     body = f"""
-.ic v(xdut.tip)={vdd + 0.2} v(xdut.tin)={vdd - 0.2}
+.ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -116,37 +119,55 @@ wrdata {name}.txt v(xdut.tip) v(xdut.tin)
 def find_lo(vdd):
     """Band and VTUNE that put the QVCO at the target, in at most MOST_SEARCH_RUNS short runs."""
     runs = iter(range(MOST_SEARCH_RUNS))
+    known = {}
 
     def measure(band, vtune):
-        count = next(runs, None)
-        if count is None:
-            raise BenchError(f"no band and VTUNE for {TARGET_MHZ} MHz within {MOST_SEARCH_RUNS} runs")
-        return kicked_frequency(vdd, band, vtune, count)
+        if (band, vtune) not in known:
+            count = next(runs, None)
+            if count is None:
+                raise BenchError(f"no band and VTUNE for {TARGET_MHZ} MHz within {MOST_SEARCH_RUNS} runs")
+            known[band, vtune] = kicked_frequency(vdd, band, vtune, count)
+        return known[band, vtune]
 
-    low_v, high_v = 0.1, vdd - 0.1
-    band, tried = FIRST_BAND, set()
+    # which VTUNE end gives the higher frequency, from the first band
+    band = FIRST_BAND
+    ends = (0.1, vdd - 0.1)
+    if measure(band, ends[0]) > measure(band, ends[1]):
+        ends = ends[::-1]
+    low_end, high_end = ends
+
+    # step one band at a time, measuring first the end that decides
+    tried = set()
     while True:
         tried.add(band)
-        ends = {low_v: measure(band, low_v), high_v: measure(band, high_v)}
-        least, most = min(ends.values()), max(ends.values())
-        if least <= TARGET_MHZ <= most:
-            break
-        band += -1 if most < TARGET_MHZ else 1
-        if band < 0 or band > 7 or band in tried:
-            raise BenchError(f"no band holds {TARGET_MHZ} MHz (last band ran {least:.1f} to {most:.1f} MHz)")
-
-    # regula falsi on VTUNE inside the band
-    (v_a, f_a), (v_b, f_b) = sorted(ends.items())
-    best = min(((abs(f - TARGET_MHZ), v, f) for v, f in ends.items()))
-    while best[0] > CLOSE_ENOUGH_MHZ:
-        vtune = v_a + (TARGET_MHZ - f_a) * (v_b - v_a) / (f_b - f_a)
-        frequency = measure(band, vtune)
-        best = min(best, (abs(frequency - TARGET_MHZ), vtune, frequency))
-        if (frequency - TARGET_MHZ) * (f_a - TARGET_MHZ) > 0:
-            v_a, f_a = vtune, frequency
+        if measure(band, high_end) < TARGET_MHZ:
+            band -= 1
+        elif measure(band, low_end) > TARGET_MHZ:
+            band += 1
         else:
-            v_b, f_b = vtune, frequency
-    return band, best[1], best[2]
+            break
+        if not 0 <= band <= 7 or band in tried:
+            raise BenchError(f"no band holds {TARGET_MHZ} MHz")
+
+    # Illinois regula falsi on VTUNE inside the band, since f(VTUNE) bends strongly
+    (v_a, f_a), (v_b, f_b) = [(v, measure(band, v) - TARGET_MHZ) for v in ends]
+    best = min((abs(f_a), v_a), (abs(f_b), v_b))
+    kept = 0
+    while best[0] > CLOSE_ENOUGH_MHZ:
+        vtune = v_a + f_a * (v_b - v_a) / (f_a - f_b)
+        error = measure(band, vtune) - TARGET_MHZ
+        best = min(best, (abs(error), vtune))
+        if error * f_a > 0:
+            v_a, f_a = vtune, error
+            kept = kept - 1 if kept < 0 else -1
+            if kept <= -2:
+                f_b /= 2
+        else:
+            v_b, f_b = vtune, error
+            kept = kept + 1 if kept > 0 else 1
+            if kept >= 2:
+                f_a /= 2
+    return band, best[1], measure(band, best[1])
 
 
 def whole_run(vdd, band, vtune):
@@ -154,7 +175,7 @@ def whole_run(vdd, band, vtune):
     nodes = "v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(rfp) v(rfn) i(vdd)"
     # a 1 mV imbalance of the I tank is all that starts the QVCO
     body = f"""
-.ic v(xdut.tip)={vdd + 0.0005} v(xdut.tin)={vdd - 0.0005}
+.ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,7 +17,7 @@ xcore BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS upc_
 
 * RF tank, Q enhancement and output buffer
 xrfamp OUTP OUTN BAND0 BAND1 BAND2 VQ VSS upc_rfamp
-xtank_rf OUTP OUTN VDD VSS upc_ind l=7n q=10
+xtank_rf OUTP OUTN VDD VSS upc_ind l=8n q=10
 xbuf OUTP OUTN RFP RFN VBUF VDD VSS upc_buf
 
 * wire loads between blocks

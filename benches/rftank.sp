@@ -1,0 +1,95 @@
+RF tank admittance with the QVCO off, all band codes
+
+.include ../spice/upc_rfamp.spice
+.include ../spice/upc_buf.spice
+.include ../spice/upc_ind.spice
+
+* supply and RF inductor
+vsup vdd 0 {vdd}
+xlrf OUTP OUTN vdd 0 upc_ind l=8n q=10
+
+* blocks under test
+xamp OUTP OUTN BAND0 BAND1 BAND2 vq 0 upc_rfamp
+xbuf OUTP OUTN RFP RFN vbuf vdd 0 upc_buf
+rload RFP RFN 100
+
+* unit bias devices
+iq vdd vq 10u
+xdq vq vq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibuf vdd vbuf 10u
+xdbuf vbuf vbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* type-B stand-in, four devices a side at 0.45 mA each
+* The replica diode runs at 0.4 mA because its VDS is well below that of the tank-side devices.
+igb vdd vgb 0.4m
+xdgb vgb vgb 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+.subckt typeb d vgb vss
+* Z node as R_X and its capacitance
+rz vgb z 2k
+cz z vss 60f
+xm d z vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+.ends typeb
+xbp1 OUTP vgb 0 typeb
+xbp2 OUTP vgb 0 typeb
+xbp3 OUTP vgb 0 typeb
+xbp4 OUTP vgb 0 typeb
+xbn1 OUTN vgb 0 typeb
+xbn2 OUTN vgb 0 typeb
+xbn3 OUTN vgb 0 typeb
+xbn4 OUTN vgb 0 typeb
+
+* band bits through 1 kohm
+vb0 bs0 0 dc 0
+vb1 bs1 0 dc 0
+vb2 bs2 0 dc 0
+rb0 bs0 BAND0 1k
+rb1 bs1 BAND1 1k
+rb2 bs2 BAND2 1k
+
+* differential test current into the tank
+iin OUTN OUTP dc 0 ac 1
+
+.save v(OUTP) v(OUTN) v(RFP) v(RFN) @vsup[i]
+.control
+set vhi = $&@vsup[dc]
+
+* DC levels
+op
+let outp_dc = v(outp)
+let rfp_dc = v(rfp)
+let idd = -@vsup[i]*1e3
+echo outp_dc_v = $&outp_dc
+echo rfp_dc_v = $&rfp_dc
+echo idd_ma = $&idd
+destroy
+
+* one AC sweep per band code
+let remin = 1e9
+let runs = 0
+foreach code 0 1 2 3 4 5 6 7
+  let bit0 = $code - 2*floor($code/2)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit2 = floor($code/4)
+  alter vb0 dc = $&bit0*$vhi
+  alter vb1 dc = $&bit1*$vhi
+  alter vb2 dc = $&bit2*$vhi
+  ac lin 1001 1.5g 2.5g
+  let z = v(outp) - v(outn)
+  let zm = mag(z)
+  let rey = real(1/z)*1e3
+  let f = real(frequency)
+  let fpk = vecmax(f*(zm ge vecmax(zm)))/1e6
+  let z1900 = vecmax(zm*(abs(f - 1.9e9) lt 1e3))
+  let reymin = vecmin(rey)
+  let remin = min(remin, reymin)
+  let runs = runs + 1
+  echo peak_b{$code}_mhz = $&fpk
+  echo zmag1900_b{$code}_ohm = $&z1900
+  echo rey_b{$code}_ms = $&reymin
+  destroy
+end
+if runs = 8
+  echo re_y_min_ms = $&remin
+end
+.endc
+.end

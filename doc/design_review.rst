@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before circuit work by reading it against the specification and the
+kit's model files, working concrete cases through it at the worst corner. The findings R1
+to R11 were taken into the plan. A second reading of the plan and the specification gave
+the cases S1 to S3, which were then checked by simulation where a circuit exists.
+"Pending" in the last column means the covering run is not built yet and the item stands
+in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - USB power at ss_hot falls 8 to 12 dB below tt (type-B K at hot, RF inductor loss,
+       a fixed RF tank detuned to about 1.81 GHz, buffer loss), so -16 dBm at tt misses
+       -22 dBm.
+     - The RF tank has a switched MIM bank on the band code, ratioed to the QVCO bank. LO
+       tails and buffer sinks take the constant-gm current. Type-B current 0.45 mA. Target
+       -12 dBm at tt.
+     - Row usb_power (top.usb_dbm) at every corner. The rftank bench prints the tank peak
+       and \|Z\| at 1.90 GHz for every band code.
+   * - R2
+     - serious
+     - At ff_cold the inductor's parallel loss falls as 1/f² while the Q-enhancement
+       conductance stays flat, so Re(Y) of the RF tank goes negative above 2.3 GHz.
+     - The Q-enhancement pair is sized at ff_cold and 2.5 GHz to cancel at most 80% of the
+       loss there. Its gain is not counted on for R1.
+     - Row rf_tank (rftank.re_y_min_ms, 1.5 to 2.5 GHz, every band, every corner). Own row
+       rf_kick_decay: a 1 mV kick on the tank with the QVCO off must decay. The extracted
+       core is pending with the layout.
+   * - R3
+     - serious
+     - With no type-A current (IBIAS missing or late, or VB1 = 0 at start) every Z node
+       sits at VDD and the type-B devices draw tens of mA.
+     - A start-up current from a res_high_po keeps V_GB, the OTA tail, a floor on VSNK
+       and the VB1 diode alive without IBIAS. VB1 never comes from the loop's own current.
+     - bias bench on the whole IP: IBIAS absent, IBIAS 10 us after VDD, VB1 = 0 at start.
+       Own row bias_supply_peak (peak over normal supply current at most 1.0), row
+       bias_start.
+   * - R4
+     - serious
+     - Type-A sources tied to the input common mode leave no VDS at the lowest V_GB with
+       CM 0.40 V, which compresses Z and raises LO-3BB.
+     - VB1 is referenced to V_GB, placing every type-A source about Vov_A + 0.2 V below
+       it. The baseband sinks absorb (CM - V_S)/R_in for CM 0.30 to 0.40 V.
+     - headroom bench over CM 0.30, 0.35, 0.40 V, own row type_a_headroom (least
+       VDS - VDSAT of the 16 type-A devices at least 50 mV), row im3 at every corner.
+   * - R5
+     - serious
+     - Small baseband sinks with about 1 mA each give 6 to 12 mV of input offset, so the
+       worst LO leakage of 30 samples is -13 to -23 dBc.
+     - Long-channel sinks of at least 800 um², R_in of at least 100 um², R_X about
+       300 um², a ≈ 100 mV. No LO node is shared between combiners of opposite outputs.
+     - Pending: the 30-sample mismatch bench of bbin, core and bias feeding model_mc, row
+       model_lo_leak.
+   * - R6
+     - serious
+     - The Z node pole is near 0.9 GHz, not 1.3 GHz, so the LO at Z is 7 dB below the
+       estimate, and 1 fF of I/Q asymmetry costs 0.9% amplitude.
+     - LO tails sized for b at 1.89 GHz through the real Z impedance. Extracted Z
+       capacitances must match within 0.5 fF.
+     - lotoz bench (LO node to Z node at 1.89 GHz, magnitude and phase, every corner). The
+       extracted Z capacitances and image with the extracted core are pending with the
+       layout.
+   * - R7
+     - moderate
+     - The 1/8-scale replica Z node is a second pole at 30 to 90 MHz, so a loop crossing
+       near 240 MHz has 15 to 20 degrees of margin.
+     - Crossover at or below 1 MHz from a MIM on VSNK. VB1 stays outside the loop.
+     - Row bias_loop (bias.pm_deg, loop break in AC, every corner), row bias_start.
+   * - R8
+     - moderate
+     - With the varactor gate on the tank, V(c0,c1) peaks near 2.4 V at ff_cold and
+       1.98 V, beyond the model's 2.07 V, and the kit's model does not warn.
+     - Varactor gates AC-coupled by MIM and biased near VDD/2 through res_high_po. The
+       band plan is checked in the highest-capacitance band at ff_cold.
+     - tune bench: own row varactor_stress (peak \|V(c0,c1)\| at most 2.07 V) and row
+       tuning (tune.cover_mhz) at every corner.
+   * - R9
+     - moderate
+     - A whole run with 16 QVCO start-ups a corner needs about 210 CPU minutes.
+     - tune runs start from a kicked tank and count about 10 ns, only in the bands that
+       matter. Faults aim at short benches. Benches save only probed nodes.
+     - The measured time of the whole CI run is kept in the README.
+   * - R10
+     - minor
+     - The reference paper's own pin list pairs BQ with LO-I and gives the lower sideband.
+     - The plan has its own pin table for the eight combiners.
+     - Rows function_tt and function (top.usb_lead_db). The measurement tests show that a
+       swapped LO edge turns the USB into the image. The core bench with the LO sequence
+       reversed is pending.
+   * - R11
+     - minor
+     - K_B = I/Vov² and a follower gain of 0.5 make the gain chain about 1.5 dB
+       optimistic.
+     - Coefficients h3, h4, g1 fitted from a DC sweep of the core, and the buffer's own
+       gain into 100 ohm.
+     - doc/combiner.rst with the coredc bench at tt. Row model_agreement is pending with
+       the model.
+   * - S1
+     - serious
+     - VDD up, IBIAS absent or late: the VB1 diode takes its current from the IBIAS
+       mirror only, so VB1 sits near its source reference, the type-A devices are off,
+       every Z node rises to VDD and the type-B devices take tens of mA.
+     - The VB1 diode is fed from the start-up current as well as the IBIAS path.
+     - bias bench on the whole IP, own row bias_supply_peak (see R3).
+   * - S2
+     - serious
+     - A model fitted to the whole-circuit USB power in the bench that judges it would
+       absorb a factor of 2 in h3 or the tank gain, so model_agreement would pass
+       whatever the model.
+     - The model takes each parameter from its own block bench at the same corner. The
+       whole-circuit output is used only for the comparison, never for a fit.
+     - Pending with the model (model_agreement, model_mc). The rule stands in the model's
+       description.
+   * - S3
+     - serious
+     - VB1 from a diode at a fixed IBIAS current does not follow R_X. At ff, 1.98 V and
+       105 C the type-A current is about 1.46 times typical, the real VGS exceeds the
+       diode's by about 35 mV and the type-A sources fall below the 0.15 V that the
+       baseband sinks need. No sign-off corner covers ff hot.
+     - The VB1 diode current is a scaled copy of (VDD - V_GB)/R_X made with a res_high_po
+       replica, so its current density follows the type-A devices.
+     - headroom bench run at -40 and 105 C at every corner (own row type_a_headroom),
+       which includes ff at 1.98 V and 105 C.
+
+What this review did not cover: noise of the LO chain and phase noise (no row asks for
+them), and layout parasitics beyond the Z nodes.

@@ -1,0 +1,71 @@
+* upc_core: eight type-A and two type-B square-law combiners
+
+.subckt upc_core BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS
+
+* Com_A1 into Com_B1
+xrx1 VDD z1 VSS sky130_fd_pr__res_high_po w=7 l=42 $ R_X 2 kohm, 294 um2 for 0.12% matching
+xab1 z1 VB1 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ 0.5 mA at Vov near 0.1 V leaves VDS headroom, short L for low Z-node cap
+xal1 z1 VB1 LA1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 50 uA LO bias at the baseband device density, so LA sits near the baseband source
+xb1 OUTP z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ 0.45 mA at 0.2 V Vov, L 0.35 keeps Vov/(Esat L) small and area 9 um2
+
+* Com_A2 into Com_B1
+xrx2 VDD z2 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab2 z2 VB1 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal2 z2 VB1 LA2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb2 OUTP z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A3 into Com_B2
+xrx3 VDD z3 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab3 z3 VB1 BIP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal3 z3 VB1 LA3 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb3 OUTN z3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A4 into Com_B2
+xrx4 VDD z4 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab4 z4 VB1 BIN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal4 z4 VB1 LA4 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb4 OUTN z4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A5 into Com_B1
+xrx5 VDD z5 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab5 z5 VB1 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal5 z5 VB1 LA5 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb5 OUTP z5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A6 into Com_B1
+xrx6 VDD z6 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab6 z6 VB1 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal6 z6 VB1 LA6 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb6 OUTP z6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A7 into Com_B2
+xrx7 VDD z7 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab7 z7 VB1 BQP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal7 z7 VB1 LA7 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb7 OUTN z7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Com_A8 into Com_B2
+xrx8 VDD z8 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrx1
+xab8 z8 VB1 BQN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9 $ matched to xab1
+xal8 z8 VB1 LA8 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ matched to xal1
+xb8 OUTN z8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.65 pd=1.16 ps=14.7 $ matched to xb1
+
+* Wire loads
+* each Z net runs about 100 um of met1 and met2 between its load, type-A pair and type-B gate
+cwz1 z1 VSS 10f
+cwz2 z2 VSS 10f
+cwz3 z3 VSS 10f
+cwz4 z4 VSS 10f
+cwz5 z5 VSS 10f
+cwz6 z6 VSS 10f
+cwz7 z7 VSS 10f
+cwz8 z8 VSS 10f
+* VB1 spans the type-A array, about 300 um of met2
+cwvb1 VB1 VSS 30f
+* baseband source nets inside the array, about 100 um of met2 each
+cwbip BIP VSS 10f
+cwbin BIN VSS 10f
+cwbqp BQP VSS 10f
+cwbqn BQN VSS 10f
+
+.ends upc_core

@@ -1,0 +1,121 @@
+* upc_qvco: quadrature LC VCO, two cross-coupled cores in a coupled ring
+
+.subckt upc_qvco TIP TIN TQP TQN VTUNE BAND0 BAND1 BAND2 VTQ VDD VSS
+
+* I core, cross-coupled pair
+xmi1 TIP TIN si VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ wide for gm/Id in moderate inversion
+xmi2 TIN TIP si VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ matched to xmi1
+xmi3 si VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 160 units, 2.0 mA at tt with its higher VDS
+
+* Q core, cross-coupled pair
+xmq1 TQP TQN sq VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ same as the I core
+xmq2 TQN TQP sq VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ same as the I core
+xmq3 sq VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 160 units, 2.0 mA at tt with its higher VDS
+
+* Q into I coupling, non-inverting
+xci1 TIP gqp sci VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ coupling gm about 1/5 of the core
+xci2 TIN gqn sci VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched to xci1
+xci3 sci VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 units, 0.5 mA at tt
+
+* I into Q coupling, inverting
+xcq1 TQP gin scq VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as the I side
+xcq2 TQN gip scq VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as the I side
+xcq3 scq VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 units, 0.5 mA at tt
+
+* Coupling gate delay
+* The RC lags each coupling gate by about 50 degrees at 1.89 GHz. That lag is what
+* makes the I-leads-Q sequence the one with the lower start-up threshold.
+xrgqp TQP gqp VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ 3 kohm, lag with the gate and MIM capacitance
+xrgqn TQN gqn VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
+xrgip TIP gip VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
+xrgin TIN gin VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
+xcgqp gqp VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, sets the lag beside the gate capacitance
+xcgqn gqn VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
+xcgip gip VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
+xcgin gin VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
+
+* Varactor gate bias at 0.6 VDD
+* The bias sits above VDD/2 because the varactor's C-V step is centred near +0.3 V
+* gate to well, so the VTUNE range lands on the steep part of the curve.
+xrvb1 VDD vmid VSS sky130_fd_pr__res_high_po w=0.35 l=72 $ 66 kohm, top of the 0.6 VDD divider
+xrvb2 vmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=109 $ 100 kohm, 11 uA divider
+xcvmid vmid VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vmid against 2f ripple
+
+* Fixed tank capacitance
+xcfi TIP TIN sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ 0.93 pF, centres band 3 near 1.89 GHz
+xcfq TQP TQN sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ matched
+
+* Varactors, AC-coupled
+xccip TIP vgip sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, about 3x the varactor maximum
+xccin TIN vgin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
+xccqp TQP vgqp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
+xccqn TQN vgqn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
+xvip vgip VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ 60 um2, span over 60 MHz at ff_cold
+xvin vgin VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
+xvqp vgqp VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
+xvqn vgqn VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
+xrvip vgip vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, negligible tank loss
+xrvin vgin vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
+xrvqp vgqp vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
+xrvqn vgqn vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
+
+* Band bit inverters
+* Each switch's drain and source are biased to the inverted bit through 40 kohm, so an
+* off switch sits at VDD with its gate at VSS and cannot turn on at the swing troughs.
+xbp0 bn0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
+xbn0 bn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+xbp1 bn1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
+xbn1 bn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+xbp2 bn2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
+xbn2 bn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+
+* Band bank, I tank
+xkia0 TIP kia0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 95 fF, one code step
+xkib0 TIN kib0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matched
+xsi0 kia0 BAND0 kib0 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ branch Q about 40 at ss_hot
+xria0 kia0 bn0 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrib0 kib0 bn0 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xkia1 TIP kia1 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75 $ 190 fF, two code steps
+xkib1 TIN kib1 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75 $ matched
+xsi1 kia1 BAND1 kib1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ twice bit 0
+xria1 kia1 bn1 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrib1 kib1 bn1 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xkia2 TIP kia2 sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ 380 fF, four code steps
+xkib2 TIN kib2 sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ matched
+xsi2 kia2 BAND2 kib2 VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ four times bit 0
+xria2 kia2 bn2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrib2 kib2 bn2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+
+* Band bank, Q tank
+xkqa0 TQP kqa0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 95 fF, one code step
+xkqb0 TQN kqb0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ matched
+xsq0 kqa0 BAND0 kqb0 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ branch Q about 40 at ss_hot
+xrqa0 kqa0 bn0 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrqb0 kqb0 bn0 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xkqa1 TQP kqa1 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75 $ 190 fF, two code steps
+xkqb1 TQN kqb1 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75 $ matched
+xsq1 kqa1 BAND1 kqb1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ twice bit 0
+xrqa1 kqa1 bn1 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrqb1 kqb1 bn1 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xkqa2 TQP kqa2 sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ 380 fF, four code steps
+xkqb2 TQN kqb2 sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ matched
+xsq2 kqa2 BAND2 kqb2 VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 $ four times bit 0
+xrqa2 kqa2 bn2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+xrqb2 kqb2 bn2 VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm off-state bias
+
+* Wire loads
+* tank nets run to the inductors and across to the other core, about 100 um of met2 each
+cwip TIP VSS 10f
+cwin TIN VSS 10f
+cwqp TQP VSS 10f
+cwqn TQN VSS 10f
+* coupling gate nets cross between the cores, about 50 um of met1 each
+cwgqp gqp VSS 5f
+cwgqn gqn VSS 5f
+cwgip gip VSS 5f
+cwgin gin VSS 5f
+* VTUNE and VTQ spread over both cores, about 100 um each
+cwtune VTUNE VSS 10f
+cwvtq VTQ VSS 10f
+
+.ends upc_qvco
