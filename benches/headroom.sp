@@ -43,7 +43,7 @@ xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_co
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 
 * RF tank load
-xtank outp outn vdd 0 upc_ind l=7n q=10
+xtank outp outn vdd 0 upc_ind l=8n q=10
 
 .save v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7) v(xcore.z8)
 .save v(bip) v(bin) v(bqp) v(bqn) v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8)

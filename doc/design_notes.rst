@@ -63,6 +63,46 @@ No noise data from .noise
    The .save list dropped the noise outputs. The noise run saves everything, and the
    list is restored before the transient.
 
+Core, baseband input and bias
+-----------------------------
+
+Supply spike during the supply ramp
+   The whole IP drew 18 mA (1.44 times normal at tt) while the supply rose, because the
+   VB1 stack and the OTA need about 1.2 V while the low-VT type-B devices conduct from
+   0.5 V with their Z nodes at VDD. PMOS pull-ups now hold VSNK and VB1 at VDD until a
+   "reference running" signal releases them, and MIMs to VDD on VSNK (30 pF) and VB1
+   (5 pF) make both follow the ramp.
+
+Loop crossover at 2.7 MHz
+   The undegenerated OTA had too much gm. A 20 kohm source degeneration cut it to a
+   quarter at the same tail current, and the VSNK MIM grew from 20 to 30 pF because
+   ff_cold still crossed at 1.10 MHz.
+
+Z nodes 20 mV off V_GB
+   The narrow replica LO sink and the narrow V_GB diode read low against the wide devices
+   they copy. The replica LO sink and the V_GB diode were widened until the Z nodes sat
+   within 12 mV of V_GB at every corner.
+
+26 mA static draw at ss_cold between 1.2 and 1.35 V
+   The OTA's PMOS load (W 4 um) starved and pulled VSNK to 0.1 V after the pull-ups let
+   go. The load is now 20 um wide.
+
+Slow VSNK recovery after release
+   The OTA tail slews about 60 pF, so settling took 4.6 to 5.7 us at ss_cold. A low-VT
+   slew aid from VSNK to the replica Z node conducts only while that node is a threshold
+   below V_GB.
+
+Z offset of 22 mV at 105 C
+   The short-channel VSNK pull-up leaked 0.5 uA into the loop. It now has L = 0.35 um.
+
+Pull-ups released too early
+   A stronger "reference running" driver released the pull-ups before the OTA had
+   headroom, and the 26 mA draw at ss_cold came back. The driver went back to one unit.
+
+False Z spread in the headroom bench
+   The bench read the Z nodes at t = 0, where they carry baseband signal, and reported
+   84 mV. It now takes each Z node's mean over two baseband periods.
+
 Top-level band search
 ---------------------
 
@@ -77,3 +117,65 @@ Search ran out of runs at ss_hot
    Plain regula falsi crept up on 1.89 GHz from one side, because the tuning curve bends
    hard above VTUNE of 0.9 V, and used all twelve runs. The search now uses the Illinois
    variant and measures first the band end that decides a band step.
+
+Whole circuit
+-------------
+
+USB power short at ss_hot
+   The first whole-circuit runs gave -19.2 dBm at tt and -27.3 dBm at ss_hot against the
+   -22 dBm row. A probe run showed a = 86 mV and b = 37 mV at the Z nodes at tt, because
+   the Z node holds about 140 fF rather than 85 fF, so the LO reached Z at 563 ohm. At
+   ss_hot the tank voltage fell a further 7.6 dB (type-B K, RF inductor loss, buffer)
+   while a·b fell only 1.2 dB. Two changes closed it. The LO pair tails doubled to 20
+   units (with the pair devices and the LO-side type-A devices doubled to keep their
+   current density), which gave -13.5 dBm at tt and -23.2 dBm at ss_hot. The LO
+   coupling capacitors then doubled to 200 fF, because at ss_hot the QVCO swing of
+   0.44 V did not switch the larger pairs fully, which gave -21.0 dBm at ss_hot.
+
+Z nodes 40 mV under V_GB after the LO change
+   With the doubled tails the Z nodes sat 40 mV under V_GB at tt and the type-A
+   headroom fell to 25 mV. The replica's LO share was a single narrow device on the
+   reference gate, while the real tails had 10 um fingers, which carry about 24% more
+   than their unit ratio, and sat at a VDS of about 0.18 V against the replica's 0.37 V.
+   The tails are now built of unit-wide fingers, and the replica's LO share is a
+   1.25-unit sink on VTL under a replica pair device on VLOB, so that it sits at the
+   tails' VDS. The Z nodes are now within 6 mV of V_GB at tt and 5 mV at ff_cold.
+
+Type-A headroom at -40 C after the LO change
+   With b near 70 mV the least type-A VDS - VDSAT fell to 41 mV at ff_cold and -40 C. The
+   VB1 stack's lower diode grew from 70 to 105 um, which places the type-A sources about
+   20 mV lower, and the margin is now 57 mV there.
+
+USB power at ss_hot against LO-3BB at ss_cold
+   After the replica fix the full run gave -23.2 dBm at ss_hot and LO-3BB of -35.9 dBc
+   at ss_cold, both missed. The probe run at ss_cold showed a = 88 mV and b = 56 mV on a
+   type-B overdrive near 0.19 V, so each type-B device came close to cut-off at the
+   trough of a + b, where the square law no longer holds. Variants were run at ss_hot
+   and ss_cold (top bench each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - USB at ss_hot
+        - LO-3BB at ss_cold
+      * - QVCO tails 160 to 200 units
+        - -22.1 dBm
+        - -35.8 dBc
+      * - and LO tails 20 to 16 units
+        - -23.8 dBm
+        - -35.6 dBc
+      * - and type-B W 26 to 20 um (overdrive up 14%)
+        - -23.3 dBm
+        - -41.3 dBc
+      * - and LO tails 20 to 24 units
+        - -22.9 dBm
+        - -41.8 dBc
+      * - and R_in 680 to 600 ohm
+        - -22.1 dBm
+        - -40.2 dBc
+
+   LO-3BB followed the type-B overdrive and a, and hardly b, so the gain was taken from b.
+   The design keeps the larger QVCO tails, type-B devices of W 23 um and L 0.4 um (the
+   K of W 20 um at L 0.35 um, with the 8 um2 that matching needs), LO tails of 28 units
+   and R_in of 600 ohm.

@@ -51,8 +51,10 @@ in the pending list of the sign-off configuration.
        CM 0.40 V, which compresses Z and raises LO-3BB.
      - VB1 is referenced to V_GB, placing every type-A source about Vov_A + 0.2 V below
        it. The baseband sinks absorb (CM - V_S)/R_in for CM 0.30 to 0.40 V.
-     - headroom bench over CM 0.30, 0.35, 0.40 V, own row type_a_headroom (least
-       VDS - VDSAT of the 16 type-A devices at least 50 mV), row im3 at every corner.
+     - headroom bench over CM 0.30, 0.35, 0.40 V at -40, 27 and 105 C: own rows
+       type_a_headroom (least VDS - VDSAT of the 16 type-A devices, at least 50 mV),
+       sink_headroom and lo_tail_headroom (at least 0.15 V), z_node_bias (every Z node
+       within 15 mV of V_GB). Row im3 at every corner.
    * - R5
      - serious
      - Small baseband sinks with about 1 mA each give 6 to 12 mV of input offset, so the
@@ -94,9 +96,11 @@ in the pending list of the sign-off configuration.
      - minor
      - The reference paper's own pin list pairs BQ with LO-I and gives the lower sideband.
      - The plan has its own pin table for the eight combiners.
-     - Rows function_tt and function (top.usb_lead_db). The measurement tests show that a
-       swapped LO edge turns the USB into the image. The core bench with the LO sequence
-       reversed is pending.
+     - Rows function_tt and function (top.usb_lead_db). The sideband bench drives bbin,
+       core and LO driver with quadrature baseband and LO: own rows sideband_wiring (USB
+       leads by at least 20 dB) and sideband_reversed (with the LO sequence reversed the
+       image leads by at least 20 dB). The measurement tests show that a swapped LO edge
+       turns the USB into the image.
    * - R11
      - minor
      - K_B = I/Vov² and a follower gain of 0.5 make the gain chain about 1.5 dB
@@ -129,8 +133,9 @@ in the pending list of the sign-off configuration.
        baseband sinks need. No sign-off corner covers ff hot.
      - The VB1 diode current is a scaled copy of (VDD - V_GB)/R_X made with a res_high_po
        replica, so its current density follows the type-A devices.
-     - headroom bench run at -40 and 105 C at every corner (own row type_a_headroom),
-       which includes ff at 1.98 V and 105 C.
+     - headroom bench run at -40, 27 and 105 C at every corner (own rows type_a_headroom,
+       sink_headroom, lo_tail_headroom, z_node_bias), which includes ff at 1.98 V and
+       105 C.
 
 What this review did not cover: noise of the LO chain and phase noise (no row asks for
 them), and layout parasitics beyond the Z nodes.

@@ -104,19 +104,26 @@ def dbm(amplitude, load=LOAD_OHM):
     return 10.0 * math.log10(max(power, 1e-30) / 1e-3)
 
 
+def lead_db(spectrum, wanted, band_bins):
+    """How far the tone on bin `wanted` stands above every other bin of the band, its own Hann neighbours aside."""
+    low, high = band_bins
+    others = [abs(value) for k, value in spectrum.items() if low <= k <= high and abs(k - wanted) > 1]
+    if not others:
+        raise MeasurementError("the band holds no other bin to compare with")
+    return 20.0 * math.log10(max(abs(spectrum[wanted]), 1e-30) / max(max(others), 1e-30))
+
+
 def figures(spectrum, periods=2, band_bins=None):
     """USB power and the ratios of the other tones to it, for a USB at +1 baseband frequency."""
     usb, image, lo, im3 = (abs(spectrum[k * periods]) for k in (1, -1, 0, -3))
     if usb == 0.0:
         raise MeasurementError("there is no USB at all")
-    low, high = band_bins if band_bins else (-38, 42)
-    others = [abs(value) for k, value in spectrum.items() if low <= k <= high and abs(k - periods) > 1]
     return {
         "usb_dbm": dbm(usb),
         "image_dbc": 20.0 * math.log10(max(image, 1e-30) / usb),
         "lo_leak_dbc": 20.0 * math.log10(max(lo, 1e-30) / usb),
         "im3_dbc": 20.0 * math.log10(max(im3, 1e-30) / usb),
-        "usb_lead_db": 20.0 * math.log10(usb / max(max(others), 1e-30)),
+        "usb_lead_db": lead_db(spectrum, periods, band_bins or (-38, 42)),
     }
 
 

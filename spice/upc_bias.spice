@@ -28,7 +28,7 @@ xnb VBUF VBUF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=
 * LO gate bias
 xpo VLOB pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, matched to xcp1
 xno VLOB VLOB vlr VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LO pair replica, 1/5 of a 5 um pair device
-xro vlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19 $ 20 kohm, 0.2 V at one unit, copies the pair common source
+xro vlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ 22 kohm, 0.22 V at one unit, copies the pair common source with 20 mV more tail headroom
 
 * QVCO enable
 xei enb EN_QVCO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
@@ -42,19 +42,19 @@ xgp1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 
 xgp2 vgb pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 40 uA into the V_GB diode
 * The start-up share keeps V_GB alive without IBIAS, at about a third of its normal overdrive.
 xgrs VDD vgb VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ about 5 uA start-up share
-xgb vgb vgb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.35 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ type-B density at 45 uA, wider than 1/10 because a single narrow finger reads low
+xgb vgb vgb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.92 l=0.4 nf=1 ad=0.847 as=0.847 pd=6.42 ps=6.42 $ type-B density at 45 uA, wider than 1/10 because a single narrow finger reads low
 
 * Load-tracking current for VB1
 * The resistor copies (VDD - V_GB)/R_X at 1/8 scale into a type-B density diode, so it needs no IBIAS.
 xtr VDD zc VSS sky130_fd_pr__res_high_po w=1.41 l=68.5 $ 8 R_X, 67 uA at tt
-xtd zc zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.9 l=0.35 nf=1 ad=1.42 as=1.42 pd=10.4 ps=10.4 $ type-B density at 67 uA, so zc sits near V_GB
-xtm pv zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.9 l=0.35 nf=1 ad=1.42 as=1.42 pd=10.4 ps=10.4 $ 1:1 copy of xtd
+xtd zc zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.34 l=0.4 nf=1 ad=1.26 as=1.26 pd=9.26 ps=9.26 $ type-B density at 67 uA, so zc sits near V_GB
+xtm pv zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.34 l=0.4 nf=1 ad=1.26 as=1.26 pd=9.26 ps=9.26 $ 1:1 copy of xtd
 xtp1 pv pv VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 67 uA diode
 xtp2 VB1 pv VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half, 33 uA into the VB1 stack
 
 * VB1 stack
 xvb VB1 VB1 vbs VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=1.16 ps=15.2 $ type-A replica at 1/10 density, so VB1 sits Vov_A lower
-xvs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35 nf=8 ad=10.1 as=12.7 pd=2.32 ps=20.4 $ type-B type near VT, puts vbs about 0.2 V under V_GB
+xvs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=106 l=0.4 nf=8 ad=15.4 as=19.2 pd=2.32 ps=29.4 $ type-B type near VT, puts vbs about 0.25 V under V_GB for the type-A headroom at b near 80 mV
 
 * Replica combiner, 1/8 scale
 xrr1 VDD zr1 VSS sky130_fd_pr__res_high_po w=7 l=42 $ eight R_X in series, same geometry as the core loads
@@ -66,12 +66,13 @@ xrr6 zr5 zr6 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
 xrr7 zr6 zr7 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
 xrr8 zr7 zr VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
 xra zr VB1 sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 of a baseband type-A device
-xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15 nf=1 ad=0.181 as=0.181 pd=1.83 ps=1.83 $ 1/8 of an LO type-A device
-xrlt lr nu VSS VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.5 nf=1 ad=0.426 as=0.426 pd=3.52 ps=3.52 $ 1/8 of the LO-side current at tt, widened from 5/8 unit because the narrow device reads low
-xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=133 $ 64 R_in from each pin, 16 R_in in parallel senses the mean common mode
-xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=133 $ matched to xrip
-xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=133 $ matched to xrip
-xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=133 $ matched to xrip
+xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO type-A device
+xrlp lr VLOB lt VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO pair device, so lt sits where the pair tails do
+xrlt lt VTL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 1/16 of a 28-unit LO tail of unit-wide fingers, the LO-side share of one combiner at 1/8 scale
+xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ 64 R_in from each pin, 16 R_in in parallel senses the mean common mode
+xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
+xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
+xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
 xrs sr VSNK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one finger of a baseband sink, 1/16 scale
 
 * Replica loop OTA

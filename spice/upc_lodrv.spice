@@ -3,34 +3,34 @@
 .subckt upc_lodrv TIP TIN TQP TQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VLOB VTL VSS
 
 * Tank coupling and gate bias
-xcip TIP gip sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, about 4x the two gates and wiring it drives
-xcin TIN gin sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched
-xcqp TQP gqp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched
-xcqn TQN gqn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matched
+xcip TIP gip sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about 3x the two gates and wiring it drives, so the pairs switch fully at ss_hot
+xcin TIN gin sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
+xcqp TQP gqp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
+xcqn TQN gqn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
 xrip gip VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ 20 kohm, corner far below the LO
 xrin gin VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matched
 xrqp gqp VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matched
 xrqn gqn VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matched
 
 * Pair LA1/LA2 on TIP/TIN
-xm1 LA1 gip s12 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 50 uA at the VLOB replica density
-xm2 LA2 gin s12 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xt12 s12 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 units, 100 uA
+xm1 LA1 gip s12 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 140 uA at the VLOB replica density
+xm2 LA2 gin s12 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xt12 s12 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ 28 units in unit-wide fingers for b near 80 mV at Z, and so the bias replica of the LO share tracks it
 
 * Pair LA4/LA3 on TIP/TIN
-xm4 LA4 gip s34 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xm3 LA3 gin s34 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xt34 s34 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 units, 100 uA
+xm4 LA4 gip s34 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xm3 LA3 gin s34 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xt34 s34 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ 28 units in unit-wide fingers for b near 80 mV at Z, and so the bias replica of the LO share tracks it
 
 * Pair LA6/LA5 on TQP/TQN
-xm6 LA6 gqp s56 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xm5 LA5 gqn s56 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xt56 s56 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 units, 100 uA
+xm6 LA6 gqp s56 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xm5 LA5 gqn s56 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xt56 s56 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ 28 units in unit-wide fingers for b near 80 mV at Z, and so the bias replica of the LO share tracks it
 
 * Pair LA7/LA8 on TQP/TQN
-xm7 LA7 gqp s78 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xm8 LA8 gqn s78 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched
-xt78 s78 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 units, 100 uA
+xm7 LA7 gqp s78 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xm8 LA8 gqn s78 VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ matched
+xt78 s78 VTL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=28 ad=8.12 as=8.7 pd=64.12 ps=68.7 $ 28 units in unit-wide fingers for b near 80 mV at Z, and so the bias replica of the LO share tracks it
 
 * Wire loads
 * gate nets run from the QVCO edge to the pairs beside the core, about 100 um of met2

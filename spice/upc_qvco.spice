@@ -5,12 +5,12 @@
 * I core, cross-coupled pair
 xmi1 TIP TIN si VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ wide for gm/Id in moderate inversion
 xmi2 TIN TIP si VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ matched to xmi1
-xmi3 si VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 160 units, 2.0 mA at tt with its higher VDS
+xmi3 si VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 200 units, 2.5 mA at tt, so the LO pairs still switch fully at ss_hot
 
 * Q core, cross-coupled pair
 xmq1 TQP TQN sq VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ same as the I core
 xmq2 TQN TQP sq VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ same as the I core
-xmq3 sq VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 160 units, 2.0 mA at tt with its higher VDS
+xmq3 sq VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 $ 200 units, 2.5 mA at tt, as the I core
 
 * Q into I coupling, non-inverting
 xci1 TIP gqp sci VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ coupling gm about 1/5 of the core

@@ -126,6 +126,14 @@ def test_lead_is_over_the_larger_spur(image, lo):
     assert found["usb_lead_db"] == pytest.approx(24.0, abs=0.1)
 
 
+@pytest.mark.parametrize("usb, lo", [(0.1, 0.01), (0.01, 0.1)])
+def test_image_lead_in_both_orders(usb, lo):
+    time = uneven_time()
+    wave = tones(time, usb=usb, image=1.0, lo=lo)
+    found = spectrum.envelope_spectrum(time, wave, LO_HZ, BB_HZ, START)
+    assert spectrum.lead_db(found, -2, spectrum.band_bins(LO_HZ, BB_HZ)) == pytest.approx(20.0, abs=0.1)
+
+
 def test_spur_outside_the_band_is_left_out():
     time = uneven_time()
     # a tone 250 MHz below the LO lies under 1.7 GHz

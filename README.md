@@ -17,7 +17,9 @@ products BBI·LOI − BBQ·LOQ survive.
  IBIAS, EN_QVCO ─► bias: start-up, constant-gm ref, V_GB, replica loop ─► VB1 VSNK VTL VTQ VQ VBUF
 ```
 
-RESULTS_TABLE
+## Results
+
+RESULTS_BODY
 
 ## Pins
 
@@ -59,3 +61,18 @@ its reason. It also needs ngspice 45 and the SKY130 kit under PDK_ROOT.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code, planted faults, test cases |
 | doc/ | design review table, combiner derivation, design notes |
+
+## Status
+
+The circuit is a first cut at transistor level, simulated from the schematics with junction
+areas and estimated wire loads. The combiner core is not drawn yet, so no figure comes from
+an extracted layout, and the real-number model does not exist yet. The list of what is
+open, with the reason for each item, is signoff/pending, which `signoff run` prints. The IP
+holds no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no
+timing run and no logic fault.
+
+## Planted fault
+
+| Fault | What it does | Caught by |
+|---|---|---|
+| tests/faults/qvco_q_coupling_reversed.patch | swaps the two coupling inputs of the Q core, as a mistyped netlist would | row qvco_quadrature, which leaves 85 to 95 degrees |
