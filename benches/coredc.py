@@ -10,7 +10,9 @@ from pathlib import Path
 import numpy as np
 
 CM = 0.35
-LO_DC = 50e-6
+# Half a 28-unit LO pair tail as it runs at tt. The tails sit at a VDS near 0.22 V, so they
+# carry 260 uA rather than 28 units of 10.25 uA.
+LO_DC = 130e-6
 BB_STEPS = np.linspace(-0.1, 0.1, 21)
 LO_STEPS = np.linspace(-10e-6, 10e-6, 11)
 GRID_BB = np.linspace(-0.06, 0.06, 5)

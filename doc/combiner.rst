@@ -25,32 +25,34 @@ Devices
      - Reason
    * - R_X (8)
      - res_high_po, w 7, l 42
-     - 2.01 kohm, 0.54 mA
+     - 2.01 kohm, 0.53 mA
      - 294 um2 for 0.12% matching
    * - Type-A, baseband side (8)
      - lvt, W 40, L 0.15, nf 8
-     - 0.49 mA, VDSAT 0.11 V
+     - 0.40 mA, VDSAT 0.10 V
      - low overdrive leaves VDS headroom, short L keeps the Z node light
    * - Type-A, LO side (8)
-     - lvt, W 5, L 0.15
-     - 54 uA
-     - same density as the baseband side, so LA sits next to the baseband node
+     - lvt, W 14, L 0.15, nf 2
+     - 130 uA
+     - near the baseband-side density, so LA sits next to the baseband node
    * - Type-B (8)
-     - lvt, W 26, L 0.35, nf 4
-     - 0.44 mA, 0.21 V overdrive
-     - 9.1 um2 for matching, L long enough to stay out of velocity saturation
+     - lvt, W 23, L 0.4, nf 4
+     - 0.47 mA, 0.22 V overdrive
+     - 9.2 um2 for matching, overdrive keeps a + b clear of cut-off at ss_cold
    * - R_in (4)
-     - res_high_po, w 7.5, l 14.4
-     - 680 ohm
-     - sets h3, 108 um2 for matching
+     - res_high_po, w 8.5, l 12.9
+     - 540 ohm
+     - sets h3, 110 um2 for matching
    * - Baseband sink (4)
      - nfet_01v8, W 320, L 2.5, nf 16
-     - 0.97 mA, 0.25 V overdrive
+     - 0.79 mA, 0.22 V overdrive
      - 800 um2 for current matching
 
-We use the low-VT device for the type-B combiner so that V_GB stays near 0.7 V and the load
-keeps about 1 V across it at 1.62 V. The same device for the type-A pairs puts their sources
-near 0.36 V at tt, which leaves the sinks more than 0.25 V of VDS at every corner.
+We use the low-VT device for the type-B combiner so that V_GB stays near 0.73 V and the load
+keeps about 0.9 V across it at 1.62 V. The same device for the type-A pairs puts their sources
+near 0.35 V at tt, which leaves the sinks at least 0.24 V of VDS at every corner. The LO-side
+current is half of a 28-unit pair tail. The tails sit at a VDS near 0.22 V, below that of the
+unit diode, so each carries 260 uA at tt rather than 287 uA.
 
 Coefficients
 ------------
@@ -70,30 +72,31 @@ source-driven device conducts with g_m + g_mb, because its threshold moves with 
 device then acts as a conductance G = (g_m + g_mb + g_ds)/(1 + g_ds R_X) seen from the source.
 The result is::
 
-   h3 = R_X / (2 R_in + 1/G)
+   h3 = R_X / (2 (R_in + 50) + 1/G)
 
-with R_in counting the 50 ohm source. At tt the operating point gives g_m = 7.23 mS,
-g_mb = 0.66 mS and g_ds = 0.55 mS, so 1/G = 250 ohm and h3 = 2010 / (1460 + 250) = 1.18.
-The plain form R_X/(2 R_in + 1/g_m) would give 1.26. The baseband reaches each Z node at
-a = h3 x 75 mV, about 87 mV at tt.
+with 50 ohm for the source. At tt the operating point of the coredc bench gives g_m = 6.31 mS,
+g_mb = 0.58 mS and g_ds = 0.45 mS, so 1/G = 260 ohm and h3 = 2007 / (1180 + 260) = 1.39. The
+plain form R_X/(2 (R_in + 50) + 1/g_m) would give 1.50. The baseband reaches each Z node at
+a = h3 x 75 mV, about 103 mV at tt.
 
 LO path. The LO pair drain is a current source, so the LO-side type-A device passes its whole
 current to Z, and the useful coefficient is a transresistance, the Z-node resistance
 R_Z = R_X || r_out. The baseband-side device has a source resistance R_s = (R_in + 50) || 1/G
-= 186 ohm, so r_out = r_o (1 + (g_m + g_mb) R_s) + R_s = 4.7 kohm and R_Z = 1.40 kohm.
-Referred to the LA voltage, h4 = R_Z (g_m + g_mb + g_ds)/(1 + g_ds R_Z) of the LO-side device,
-which is 1.26 at tt.
+= 180 ohm, so r_out = r_o (1 + (g_m + g_mb) R_s) + R_s = 5.15 kohm and R_Z = 1.44 kohm.
+Referred to the LA voltage, h4 = R_Z (g_m + g_mb + g_ds)/(1 + g_ds R_Z) of the LO-side device
+(g_m = 2.22 mS, g_mb = 0.19 mS, g_ds = 0.17 mS at 130 uA), which is 2.98 at tt.
 
 g1. A type-B device gives g1 = -Z_Y K_B, where Z_Y is the tank impedance. In square law
-K_B = g_m^2/(4 I_D) = 9.6 mA/V2 at tt. Velocity saturation makes the drain current
-K V_ov^2/(1 + V_ov/(E_sat L)), and its curvature falls as the cube of that denominator, so
-the overdrive is held at 0.21 V with L = 0.35 um to keep V_ov/(E_sat L) near 0.04.
+K_B = g_m^2/(4 I_D) = 7.30 mA/V2 at tt (g_m = 3.71 mS at 0.47 mA). Velocity saturation makes
+the drain current K V_ov^2/(1 + V_ov/(E_sat L)), and its curvature falls as the cube of that
+denominator, so L = 0.4 um keeps V_ov/(E_sat L) near 0.04 at 0.22 V of overdrive.
 
 Comparison with the DC sweep
 ----------------------------
 
-The coredc bench holds the LO nodes at 50 uA with current sinks and the type-B drains at VDD,
-and fits each coefficient from operating points. The figures below are from
+The coredc bench holds the LO nodes at 130 uA with current sinks and the type-B drains at VDD,
+and fits each coefficient from operating points. Its Z nodes sit at 0.744 V, 15 mV above V_GB,
+as they do in the lotoz bench with the LO driver in place. The figures below are from
 ``signoff sim signoff/upc.toml coredc --corner tt``.
 
 .. list-table::
@@ -103,30 +106,35 @@ and fits each coefficient from operating points. The figures below are from
      - Derived
      - Fitted
    * - h3
-     - 1.18
-     - 1.155
+     - 1.39
+     - 1.370
    * - LO transresistance, one LO node moved
-     - -1.40 kohm
-     - -1.400 kohm
+     - -1.44 kohm
+     - -1.442 kohm
    * - h4 (per volt at LA, plus and minus 10 uA)
-     - 1.26
-     - 1.17
+     - 2.98
+     - 2.945
    * - K_B
-     - 9.6 mA/V2
-     - 9.05 mA/V2
+     - 7.30 mA/V2
+     - 6.44 mA/V2
 
-h4 fits 7% low because the LO-side device sits near weak inversion, where its conductance
-changes along the sweep. K_B fits 6% below the square-law value, the velocity saturation
-estimate above.
+h3 fits 1.7% low. Most of that is the output resistance of the baseband sink (about 10 kohm),
+which the form above leaves out and which brings the derived value to 1.38. h4 agrees within
+1.2%. K_B fits 12% below g_m^2/(4 I_D). A fit over the central fifth of the sweep gives
+6.37 mA/V2, so the shortfall is in the device and not in the fit. A drain current of
+K V_ov^2/(1 + theta V_ov) gives the ratio of 0.88 at theta V_ov near 0.13, about three times what
+velocity saturation alone accounts for, and we take the rest to be mobility reduction in the
+gate field. The gain table should use the fitted K_B.
 
 In a full I-channel drive the product term differs from what the single-node transresistance
 predicts. Two combiners share each baseband node, so a change of Z on one of them reaches the
 other through g_ds and the shared source, and the LO transresistance seen with all four I-side
-LO nodes moving is -0.96 kohm rather than -1.40 kohm at tt. Z also carries a cross term in
-baseband and LO current of about -1.0 kV/(V A), which adds to the product. The fitted product
-term is -95.4 per volt (differential output current per volt of baseband per ampere of LO
-current), 1.19 times 8 K_B h3 r with the -0.96 kohm figure. The gain table should take the
-fitted product, which the bench prints as product_per_v.
+LO nodes moving is -1.06 kohm rather than -1.44 kohm at tt. Z also carries a cross term c in
+baseband and LO current of -1.16 kV/(V A), which reaches the output through g_m = 3.71 mS of the
+type-B devices. The fitted product term is -90.8 per volt (differential output current per volt
+of baseband per ampere of LO current), 1.22 times 8 K_B h3 r = -74.6 with the -1.06 kohm figure.
+The cross term adds 4 g_m c = -17.2, and the sum of -91.8 is within 1.2% of the fit. The gain
+table should take the fitted product, which the bench prints as product_per_v.
 
 Bias generator
 --------------
@@ -141,38 +149,48 @@ Bias generator
      - unit diode (nfet_01v8, W 2, L 0.5) on one unit from the constant-gm reference
      - 0.76 V, 10.3 uA
    * - VLOB
-     - one unit through an lvt diode (W 1, L 0.15) above a 20 kohm res_high_po
-     - 0.92 V
+     - one unit through an lvt diode (W 1, L 0.15) above a 22 kohm res_high_po
+     - 0.95 V
    * - V_GB (internal)
-     - lvt type-B replica at 1/10 density, 40 uA from IBIAS plus 5 uA from VDD
-     - 0.71 V
+     - lvt type-B replica (W 2.92, L 0.4) at 1/10 density, 40 uA from IBIAS plus 5 uA from VDD
+     - 0.73 V
    * - VB1
-     - type-A replica at 1/10 density over a near-threshold lvt diode, fed by (VDD - V_GB)/(16 R_X)
-     - 1.10 V
+     - type-A replica (W 27, L 0.15) at 1/10 density over a near-threshold lvt diode (W 106,
+       L 0.4), fed by (VDD - V_GB)/(16 R_X)
+     - 1.08 V
    * - VSNK
      - OTA of the replica loop
-     - 0.79 V
+     - 0.77 V
 
 VB1 follows the loads. A res_high_po of 8 R_X from VDD into a type-B density diode makes a
 copy of (VDD - V_GB)/R_X that needs no IBIAS, and half of it feeds the VB1 stack. Its bottom
-diode follows the type-B threshold, so the type-A sources follow V_GB down at ff and hot.
+diode follows the type-B threshold, so the type-A sources follow V_GB down at ff and hot. That
+diode is wide enough to sit near threshold, which puts the type-A sources about 0.37 V under
+V_GB at tt and leaves the type-A devices their headroom at the trough of a + b.
 
-The replica combiner has eight R_X in series, 1/8 of each type-A device, a sink for 1/8 of
-the LO-side current, one finger of a baseband sink, and four 64 R_in resistors from the four
-baseband pins, so it sees the mean input common mode. The OTA has a degenerated lvt input pair
-(20 kohm a side) on one unit of tail current and a wide PMOS mirror load. Degeneration cuts the
-gm to a quarter, so 30 pF of MIM from VSNK to VDD, with the 27 pF of sink gates, holds the
-crossover under 1 MHz at every corner while the tail can still slew VSNK. The phase margin is
-close to 90 degrees, because the replica Z node (16 kohm) sits far above the crossover.
+The replica combiner has eight R_X in series, 1/8 of each type-A device, and one finger of a
+baseband sink. Its LO share is 1/8 of an LO pair device on VLOB over a 1.75-unit sink on VTL
+(1/16 of a 28-unit tail), so that the sink sits at the VDS of the real tails and carries the
+same fraction of a unit. Four 64 R_in resistors from the four baseband pins let it see the mean
+input common mode.
+
+The OTA has a degenerated lvt input pair (20 kohm a side) on one unit of tail current and a wide
+PMOS mirror load (W 20). Degeneration cuts the gm to a quarter, so 30 pF of MIM from VSNK to
+VDD, with the 27 pF of sink gates, holds the crossover under 1 MHz at every corner while the
+tail can still slew VSNK. The phase margin is close to 90 degrees, because the replica Z node
+(16 kohm) sits far above the crossover.
 
 Start-up
 --------
 
 Without type-A current every Z node follows VDD and the type-B devices conduct far beyond their
-bias, so the sinks and type-A devices have to conduct first. Until the reference runs, a node
-rdy stays low and two PMOS devices hold VSNK and VB1 at VDD. A 5 pF MIM from VB1 to VDD lets
-VB1 follow a fast ramp before those PMOS devices are on. When the reference runs, rdy rises and
-the pull-ups let go. The OTA then brings VSNK down from above, helped by an lvt device from
+bias, so the sinks and type-A devices have to conduct first. Until the OTA can work, a node rdy
+stays low and two PMOS devices hold VSNK and VB1 at VDD. A 5 pF MIM from VB1 to VDD lets VB1
+follow a fast ramp before those PMOS devices are on. rdy is made by a replica of the OTA's load
+half on one unit of tail current, mirrored 1:1 into 200 kohm, so it rises only once the OTA's
+PMOS load can carry its tail. Taking rdy from the reference itself is not enough, because at
+ss_cold the reference runs about 0.15 V of supply before the OTA load does. When rdy rises the
+pull-ups let go. The OTA then brings VSNK down from above, helped by an lvt device from
 VSNK to the replica Z node that conducts only while that node is more than a threshold below
 V_GB. Every Z node approaches V_GB from below, and the supply current approaches its final value
 from below.
@@ -182,7 +200,7 @@ The OTA load must work at the supply where the reference starts. With a narrow P
 core draw 26 mA in a static supply sweep.
 
 Without IBIAS, V_GB runs on its 5 uA start-up share. The loop then holds the Z nodes at that
-lower V_GB, and the supply current settles about 20% below its normal value.
+lower V_GB, and the supply current settles 18 to 24% below its normal value over the corners.
 
 The bias bench ramps the supply over 10 us. At 5 us the type-B devices at ss_cold still reach
 the supply before the sink gates do, and the peak supply current was 1.05 to 1.15 times normal
@@ -208,22 +226,22 @@ figures, and the ff_cold column covers ff at 1.98 V and 105 C.
      - ff_cold
    * - bias.pm_deg
      - at least 45
-     - 89.2
-     - 89.4
-     - 89.1
-     - 89.0
+     - 89.31
+     - 89.53
+     - 89.35
+     - 89.13
    * - bias.crossover_mhz
      - at most 1
-     - 0.61
-     - 0.40
-     - 0.56
-     - 0.90
+     - 0.54
+     - 0.34
+     - 0.45
+     - 0.83
    * - bias.settle_us
      - at most 5
-     - 1.76
-     - 2.72
-     - 2.37
-     - 1.02
+     - 1.83
+     - 2.90
+     - 2.60
+     - 1.07
    * - bias.supply_peak_ratio
      - at most 1
      - 1.000
@@ -232,65 +250,76 @@ figures, and the ff_cold column covers ff at 1.98 V and 105 C.
      - 1.000
    * - headroom.vds_margin_mv
      - at least 50
-     - 61.1
-     - 76.7
-     - 76.7
-     - 57.1
+     - 69.4
+     - 34.8
+     - 34.8
+     - 67.1
    * - headroom.sink_vds_min_v
      - at least 0.15
-     - 0.28
+     - 0.27
      - 0.30
      - 0.30
-     - 0.25
+     - 0.24
    * - headroom.tail_vds_min_v
      - at least 0.15
-     - 0.177
-     - 0.181
-     - 0.181
-     - 0.166
+     - 0.180
+     - 0.182
+     - 0.182
+     - 0.173
    * - headroom.z_spread_mv
      - at most 15
-     - 7.6
-     - 11.9
-     - 11.9
-     - 9.6
+     - 10.1
+     - 47.6
+     - 47.6
+     - 13.8
    * - lotoz.mag_ohm
      -
-     - 563
-     - 488
-     - 591
+     - 550
+     - 454
+     - 575
      - 526
    * - lotoz.phase_deg
      -
-     - -74.9
-     - -85.1
-     - -79.9
-     - -65.3
+     - -73.4
+     - -83.1
+     - -76.7
+     - -63.1
    * - coredc.h3
      -
-     - 1.155
-     - 1.149
-     - 1.183
-     - 1.137
+     - 1.370
+     - 1.341
+     - 1.392
+     - 1.352
    * - coredc.kb_ma_per_v2
      -
-     - 9.03
-     - 6.56
-     - 12.7
-     - 12.9
+     - 6.44
+     - 4.36
+     - 9.78
+     - 9.67
    * - coredc.product_per_v
      -
-     - -95.4
-     - -100.4
-     - -158.0
-     - -90.2
+     - -90.8
+     - -93.9
+     - -155.9
+     - -86.7
+
+Two headroom rows are missed at ss and -40 C. There the least type-A margin is 34.8 mV and the Z
+nodes sit 34 to 48 mV under V_GB (CM 0.40 to 0.30 V), while the ss process at 27 C gives 86.8 mV
+of margin and 6.1 mV of spread. At rest the Z nodes sit 12 mV above V_GB at ss_cold (lotoz
+operating point), so the shift appears under LO and baseband drive, which the replica combiner
+does not carry. This is still open.
 
 The lotoz figures are the transimpedance from an LO node to its Z node at 1.89 GHz, with the
-sign of the drawn current taken out. The eight combiners agree within 0.002% on the schematic,
-so the I/Q spread there only checks the wiring. The Z node holds about 140 fF (type-B gate,
-two type-A drains, the R_X end and 10 fF of wire), which with R_Z = 1.4 kohm puts its pole near
-0.8 GHz at tt, and the LA node adds the rest of the phase. With the 100 uA pair tails the fundamental LO current is
-about 64 uA, so b is about 36 mV at tt.
+sign of the drawn current taken out. The eight combiners agree within 0.003% on the schematic,
+so the I/Q spread there only checks the wiring. At tt the magnitude fits a single pole near
+0.78 GHz on R_Z = 1.44 kohm, which is about 140 fF on the Z node (type-B gate, two type-A
+drains, the R_X end and 10 fF of wire). That pole gives -67.5 degrees, and the LA node adds the
+rest of the phase. The 28-unit pair tails carry 260 uA at tt, so a fully switched pair gives
+about 166 uA of fundamental LO current and b of at most about 90 mV at tt.
+
+The coredc bench holds the LO nodes at the tt current at every corner. At ss_cold, where the
+unit current is 7.5 uA, its Z nodes therefore sit 53 mV under V_GB, and its figures there are
+for comparison only.
 
 Interface values
 ----------------
@@ -307,40 +336,40 @@ amplifier, CM 0.35 V, IBIAS 20 uA). Currents are per device.
      - ss_cold
      - ff_cold
    * - V_GB (V)
-     - 0.708
-     - 0.716
-     - 0.749
-     - 0.701
+     - 0.729
+     - 0.740
+     - 0.766
+     - 0.719
    * - Z1 (V)
-     - 0.709
-     - 0.708
-     - 0.741
-     - 0.709
+     - 0.744
+     - 0.746
+     - 0.778
+     - 0.739
    * - VB1 (V)
-     - 1.099
-     - 1.033
-     - 1.246
-     - 1.128
+     - 1.077
+     - 1.007
+     - 1.226
+     - 1.109
    * - VSNK (V)
-     - 0.792
-     - 0.750
-     - 0.777
-     - 0.832
+     - 0.767
+     - 0.716
+     - 0.753
+     - 0.815
    * - BIP (V)
-     - 0.358
-     - 0.313
-     - 0.437
-     - 0.378
+     - 0.353
+     - 0.312
+     - 0.432
+     - 0.371
    * - LA1 (V)
      - 0.365
-     - 0.295
-     - 0.435
-     - 0.406
+     - 0.287
+     - 0.437
+     - 0.422
    * - VLOB (V)
-     - 0.924
-     - 0.984
-     - 0.951
-     - 0.868
+     - 0.946
+     - 1.009
+     - 0.968
+     - 0.887
    * - VTL (V)
      - 0.763
      - 0.754
@@ -352,22 +381,22 @@ amplifier, CM 0.35 V, IBIAS 20 uA). Currents are per device.
      - 7.5
      - 10.5
    * - Type-A, baseband side (mA)
-     - 0.489
-     - 0.329
-     - 0.352
-     - 0.707
+     - 0.396
+     - 0.236
+     - 0.282
+     - 0.618
    * - Type-B (mA)
-     - 0.432
-     - 0.375
-     - 0.366
-     - 0.503
+     - 0.471
+     - 0.409
+     - 0.436
+     - 0.537
    * - Baseband sink (mA)
-     - 0.967
-     - 0.701
-     - 0.595
-     - 1.368
+     - 0.787
+     - 0.526
+     - 0.438
+     - 1.193
    * - Supply of these blocks (mA)
-     - 8.53
-     - 6.69
-     - 6.66
-     - 10.97
+     - 8.70
+     - 6.84
+     - 7.09
+     - 11.11

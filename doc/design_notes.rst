@@ -99,6 +99,14 @@ Pull-ups released too early
    A stronger "reference running" driver released the pull-ups before the OTA had
    headroom, and the 26 mA draw at ss_cold came back. The driver went back to one unit.
 
+Pull-ups released before the OTA had headroom
+   After the type-B devices changed, the static supply sweep at ss_cold drew 20 mA near
+   1.23 V. The "reference running" signal copied the reference's PMOS diode, which
+   conducts about 0.15 V of supply before the OTA's PMOS load can carry its tail, so the
+   OTA pulled VSNK low and every Z node rose to VDD. The signal now copies a one-unit
+   replica of the OTA's load half (a PMOS diode over a device matched to the OTA input on
+   V_GB and a unit tail), so the pull-ups hold until the load conducts.
+
 False Z spread in the headroom bench
    The bench read the Z nodes at t = 0, where they carry baseband signal, and reported
    84 mV. It now takes each Z node's mean over two baseband periods.
@@ -177,5 +185,14 @@ USB power at ss_hot against LO-3BB at ss_cold
 
    LO-3BB followed the type-B overdrive and a, and hardly b, so the gain was taken from b.
    The design keeps the larger QVCO tails, type-B devices of W 23 um and L 0.4 um (the
-   K of W 20 um at L 0.35 um, with the 8 um2 that matching needs), LO tails of 28 units
-   and R_in of 600 ohm.
+   K of W 20 um at L 0.35 um, with the 8 um2 that matching needs) and LO tails of 28
+   units. With R_in at 600 ohm the full run still gave -22.1 dBm at ss_hot.
+
+Z nodes pulled under V_GB by a larger baseband at ss and -40 C
+   R_in of 540 ohm gave -21.5 dBm at ss_hot, but at ss and -40 C the Z nodes then sat
+   48 mV under V_GB under drive (4 mV with 600 ohm) and the type-A margin fell to 35 mV.
+   The type-A devices run near weak inversion there, so their mean current rises with the
+   square of the baseband swing, which the replica combiner does not carry. 570 ohm still
+   left 23 mV. R_in went back to 600 ohm, and the LO coupling capacitors grew from 200 to
+   260 fF instead, which gave -21.9 dBm at ss_hot with the Z nodes within 5 mV of V_GB at
+   ss and -40 C.

@@ -11,15 +11,22 @@ import numpy as np  # noqa: E402
 
 from spectrum import dbm  # noqa: E402
 
+BASEBAND_MHZ = 10.0
+
 
 def main(source, picture, title="Output spectrum, tt, 1.8 V, 27 C, schematic"):
     data = np.genfromtxt(source, delimiter=",", names=True)
     if data.size == 0:
         sys.exit(f"{source} holds no spectrum")
-    level = [dbm(amplitude) for amplitude in data["amplitude_v"]]
+    # Every tone lies on a multiple of the baseband frequency; the bins between hold only
+    # the Hann window's spread of their neighbours.
+    tones = np.isclose(np.mod(data["offset_mhz"] + 1e-6, BASEBAND_MHZ), 0, atol=1e-3)
+    offset = data["offset_mhz"][tones]
+    level = [dbm(amplitude) for amplitude in data["amplitude_v"][tones]]
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.vlines(data["offset_mhz"], -120, level, linewidth=1.5)
+    axes.vlines(offset, -120, level, linewidth=2)
     axes.set_ylim(-100, max(level) + 10)
+    axes.set_xlim(-200, 200)
     axes.set_xlabel("offset from the LO (MHz)")
     axes.set_ylabel("power into 100 ohm (dBm)")
     axes.set_title(title, fontsize=10)

@@ -3,10 +3,10 @@
 .subckt upc_bbin BBIP BBIN BBQP BBQN BIP BIN BQP BQN VSNK VSS
 
 * Input resistors
-xrip BBIP BIP VSS sky130_fd_pr__res_high_po w=8.5 l=12.9 $ R_in 540 ohm sets h3 near 1.4, 110 um2 for matching
-xrin BBIN BIN VSS sky130_fd_pr__res_high_po w=8.5 l=12.9 $ matched to xrip
-xrqp BBQP BQP VSS sky130_fd_pr__res_high_po w=8.5 l=12.9 $ matched to xrip
-xrqn BBQN BQN VSS sky130_fd_pr__res_high_po w=8.5 l=12.9 $ matched to xrip
+xrip BBIP BIP VSS sky130_fd_pr__res_high_po w=8 l=13.5 $ R_in 600 ohm sets h3 near 1.3, 108 um2 for matching
+xrin BBIN BIN VSS sky130_fd_pr__res_high_po w=8 l=13.5 $ matched to xrip
+xrqp BBQP BQP VSS sky130_fd_pr__res_high_po w=8 l=13.5 $ matched to xrip
+xrqn BBQN BQN VSS sky130_fd_pr__res_high_po w=8 l=13.5 $ matched to xrip
 
 * DC sinks
 * Each sink takes the current of two type-A devices plus the R_in current, about 1.2 mA at tt.

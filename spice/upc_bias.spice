@@ -69,10 +69,10 @@ xra zr VB1 sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd
 xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO type-A device
 xrlp lr VLOB lt VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO pair device, so lt sits where the pair tails do
 xrlt lt VTL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 1/16 of a 28-unit LO tail of unit-wide fingers, the LO-side share of one combiner at 1/8 scale
-xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ 64 R_in from each pin, 16 R_in in parallel senses the mean common mode
-xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
-xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
-xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=105.6 $ matched to xrip
+xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ 64 R_in from each pin, 16 R_in in parallel senses the mean common mode
+xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
+xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
+xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
 xrs sr VSNK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one finger of a baseband sink, 1/16 scale
 
 * Replica loop OTA
@@ -95,7 +95,12 @@ xcc VSNK VDD sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF with the sink gates 
 * Start-up pull-ups
 * Until the reference runs, rdy is low and VSNK and VB1 are held at VDD, so the sinks and type-A
 * devices conduct before any Z node can rise above the type-B threshold.
-xrdp rdy pb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, so rdy rises only once the reference and OTA have headroom
+* rdy copies a replica of the OTA's load half rather than the reference, because at ss_cold the
+* reference runs about 0.15 V of supply before the OTA's PMOS load can carry its tail current.
+xrdc rc rc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OTA load replica at one unit, ten times the load density
+xrdn rc vgb rt VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=1.16 ps=21.2 $ matched to xob, so rc cannot fall below the lowest od
+xrdt rt nu VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit tail
+xrdp rdy rc VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of xrdc
 xrdr rdy VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, 2 V at one unit
 xsus VSNK rdy VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=4 ad=8.7 as=13 pd=1.16 ps=31.7 $ wide enough to lead the sink gates up a 10 us ramp at ss_cold, L 0.35 to keep its leak at 105 C out of the loop
 xcvb VB1 VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, six times the type-A gates, so VB1 follows a fast ramp

@@ -3,10 +3,10 @@
 .subckt upc_lodrv TIP TIN TQP TQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VLOB VTL VSS
 
 * Tank coupling and gate bias
-xcip TIP gip sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about 3x the two gates and wiring it drives, so the pairs switch fully at ss_hot
-xcin TIN gin sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
-xcqp TQP gqp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
-xcqn TQN gqn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched
+xcip TIP gip sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 260 fF, about 4x the two gates and wiring it drives, so the pairs switch fully at ss_hot
+xcin TIN gin sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ matched
+xcqp TQP gqp sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ matched
+xcqn TQN gqn sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ matched
 xrip gip VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ 20 kohm, corner far below the LO
 xrin gin VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matched
 xrqp gqp VLOB VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ matched

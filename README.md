@@ -19,7 +19,59 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-RESULTS_BODY
+All figures below are from the schematics (every block at transistor level, with junction
+areas and estimated wire loads; no layout is extracted yet), from the sign-off run of the
+first cut, one whole run of `signoff run signoff/upc.toml` on 8 cores that took 12.9 minutes
+and ended SIGNOFF OPEN. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V,
+100 ohm load.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| USB power (dBm) | at least -22 | -13.3 | -21.9 | -12.2 | -8.3 |
+| Image (dBc) | at most -35 | -79.6 | -71.2 | -95.1 | -95.7 |
+| LO leakage, no mismatch (dBc) | (model row under mismatch) | -46.6 | -56.4 | -59.4 | -79.0 |
+| LO-3BB (dBc) | at most -38 | -51.5 | -61.9 | -41.2 | -43.5 |
+| USB lead, 1.7 to 2.1 GHz (dB) | at least 20 | 46.6 | 56.0 | 41.2 | 43.5 |
+| Supply power (mW) | at most 36 at tt | 34.8 | 27.5 | 25.5 | 44.3 |
+| LO frequency (MHz) |  | 1890.4 | 1889.4 | 1893.0 | 1893.7 |
+| Band code chosen |  | 3 | 0 | 1 | 3 |
+| VTUNE (V) |  | 0.83 | 0.59 | 0.90 | 0.10 |
+| LO quadrature, I leads Q (deg) |  | 90.03 | 90.03 | 90.01 | 90.00 |
+| Tuning margin, best band (MHz) | at least 0 | 17.9 | 27.2 | 14.9 | 20.9 |
+| Varactor peak abs V(c0,c1) (V) | at most 2.07 | 1.37 | 1.11 | 1.37 | 1.62 |
+| QVCO start-up (ns) | at most 100 | 6.5 | 8.0 | 6.2 | 5.2 |
+| QVCO phase (deg) | 85 to 95 | 90.00 | 90.00 | 90.00 | 90.00 |
+| RF tank least Re(Y), QVCO off (mS) | at least 0 | 0.795 | 1.062 | 0.739 | 0.555 |
+| RF tank ring-down ratio | at most 0.5 | 3.0e-06 | 1.2e-07 | 1.0e-05 | 2.3e-04 |
+| Bias loop phase margin (deg) | at least 45 | 89.3 | 89.5 | 89.3 | 89.1 |
+| Bias settling after ramp (us) | at most 5 | 1.77 | 2.84 | 2.51 | 1.02 |
+| Peak over normal supply current | at most 1.0 | 1.000 | 1.000 | 1.000 | 1.000 |
+| Type-A VDS - VDSAT, -40 to 105 C (mV) | at least 50 | 73.2 | 72.3 | 72.3 | 71.0 |
+| Baseband sink VDS (V) | at least 0.15 | 0.276 | 0.298 | 0.298 | 0.245 |
+| LO tail VDS (V) | at least 0.15 | 0.178 | 0.181 | 0.181 | 0.172 |
+| Z node against V_GB (mV) | at most 15 | 10.2 | 8.1 | 8.1 | 13.8 |
+| LO-to-Z spread at 1.89 GHz (%) | at most 0.45 | 0.0001 | 0.0027 | 0.0002 | 0.0003 |
+| Buffer gain into 100 ohm | at least 0.45 | 0.506 | 0.475 | 0.540 | 0.584 |
+| Sideband check, USB lead (dB) | at least 20 | 52.5 | 63.3 | 39.9 | 46.8 |
+| Same, LO reversed, image lead (dB) | at least 20 | 52.1 | 64.8 | 42.8 | 42.2 |
+
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). The top bench
+first finds the band and VTUNE that put the QVCO at 1.89 GHz and then runs the whole IP from
+rest. flo is the LO frequency measured in the window of the spectrum, which drifts up to 4 MHz
+from the search result while the varactor bias settles. The headroom rows take the worst of
+-40, 27 and 105 C at the corner's process and supply, so ss_hot and ss_cold show the same
+figures and ff_cold covers ff at 1.98 V and 105 C. USB power at ss_hot is met by 0.06 dB
+only, and LO-3BB at ss_cold by 3.2 dB.
+
+Outside the sign-off corners, the headroom bench at ff, 1.62 V and 105 C misses its own Z-node
+row (17.1 mV against 15 mV, `signoff sim signoff/upc.toml headroom --corner ff_cold --at
+vdd=1.62`) and meets the LO tail row by 0.05 mV. Both stand in the pending list.
+
+![Output spectrum at tt](doc/img/spectrum_tt.png)
+
+The spectrum (tt, schematic) is drawn by meas/plot_spectrum.py from the spectrum.csv that the
+top bench left in that run.
 
 ## Pins
 
