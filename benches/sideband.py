@@ -6,7 +6,6 @@ swapped the same wiring must give the image instead, which shows that the sign i
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import spectrum  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
+from stimulus import SimulationError, baseband_sources, run_ngspice  # noqa: E402
 
 LO_HZ = 1.89e9
 BB_HZ = 10e6
@@ -42,15 +42,8 @@ rband1 sband band1 1k
 vbandlow sbandlow 0 0
 rband2 sbandlow band2 1k
 
-* baseband, I = cos and Q = sin, 150 mVpp a pin through 50 ohm
-vbbip sbbip 0 sin(0.35 0.075 {BB_HZ} 0 0 90)
-vbbin sbbin 0 sin(0.35 0.075 {BB_HZ} 0 0 270)
-vbbqp sbbqp 0 sin(0.35 0.075 {BB_HZ} 0 0 0)
-vbbqn sbbqn 0 sin(0.35 0.075 {BB_HZ} 0 0 180)
-rbbip sbbip bbip 50
-rbbin sbbin bbin 50
-rbbqp sbbqp bbqp 50
-rbbqn sbbqn bbqn 50
+* baseband
+{baseband_sources(BB_HZ)}
 
 * LO stand-in for the QVCO tanks
 vtip stip 0 sin({vdd} {LO_AMPLITUDE} {LO_HZ} 0 0 90)
@@ -86,12 +79,7 @@ wrdata sideband.txt v(tip) v(tin) v(rfp) v(rfn)
 def run(name, vdd, q_phases):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(exist_ok=True)
-    (folder / "sideband.sp").write_text(deck(vdd, q_phases))
-    done = subprocess.run(["ngspice", "-b", "sideband.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "sideband.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).split("\n") if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise MeasurementError(f"ngspice failed in {name}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
+    run_ngspice(folder, "sideband", deck(vdd, q_phases))
     table = spectrum.read_table(folder / "sideband.txt", ["time", "v(tip)", "v(tin)", "v(rfp)", "v(rfn)"])
     time = table["time"]
     start = START_NS * 1e-9
@@ -109,7 +97,7 @@ def main():
         print(f"usb_lead_db = {spectrum.lead_db(found, PERIODS, band):.3f}")
         found, band = run("reversed_sequence", vdd, (180, 0))
         print(f"reversed_image_lead_db = {spectrum.lead_db(found, -PERIODS, band):.3f}")
-    except MeasurementError as error:
+    except (MeasurementError, SimulationError) as error:
         print(f"sideband bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,7 +3,6 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import spectrum  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
+from stimulus import SimulationError, baseband_sources, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 1890.0
@@ -49,15 +49,8 @@ def deck(corner_vdd, band, vtune, body):
 * supply
 vdd vdd 0 {corner_vdd}
 
-* baseband, 300 mVpp differential a channel, I = cos and Q = sin, 50 ohm a pin
-vbbip sbbip 0 sin(0.35 0.075 {BB_HZ} 0 0 90)
-vbbin sbbin 0 sin(0.35 0.075 {BB_HZ} 0 0 270)
-vbbqp sbbqp 0 sin(0.35 0.075 {BB_HZ} 0 0 0)
-vbbqn sbbqn 0 sin(0.35 0.075 {BB_HZ} 0 0 180)
-rbbip sbbip bbip 50
-rbbin sbbin bbin 50
-rbbqp sbbqp bbqp 50
-rbbqn sbbqn bbqn 50
+* baseband
+{baseband_sources(BB_HZ)}
 
 * tuning voltage and static controls through 1 kohm
 vtune stune 0 {vtune}
@@ -82,19 +75,6 @@ rload rfp rfn 100
 """
 
 
-def simulate(name, text):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).split("\n")
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
-    return folder
-
-
 def kicked_frequency(vdd, band, vtune, count):
     """LO frequency in MHz of a short run, started as the whole run is."""
     name = f"search{count:02d}"
@@ -108,7 +88,7 @@ tran 5p {SEARCH_NS}n {SEARCH_FROM_NS}n 5p
 wrdata {name}.txt v(xdut.tip) v(xdut.tin)
 .endc
 """
-    folder = simulate(name, deck(vdd, band, vtune, body))
+    folder = run_ngspice(os.environ["SIGNOFF_DIR"], name, deck(vdd, band, vtune, body))
     table = spectrum.read_table(folder / f"{name}.txt", ["time", "v(xdut.tip)", "v(xdut.tin)"])
     wave = table["v(xdut.tip)"] - table["v(xdut.tin)"]
     frequency = spectrum.lo_frequency(table["time"], wave, least_cycles=8) / 1e6
@@ -184,7 +164,7 @@ tran 2p {stop}n 0 2p
 wrdata whole.txt {nodes}
 .endc
 """
-    folder = simulate("whole", deck(vdd, band, vtune, body))
+    folder = run_ngspice(os.environ["SIGNOFF_DIR"], "whole", deck(vdd, band, vtune, body))
     return spectrum.read_table(folder / "whole.txt", ["time", *nodes.split()])
 
 
@@ -229,7 +209,7 @@ def main():
         print(f"vtune_v = {vtune:.4f}")
         print(f"search_mhz = {searched:.2f}")
         figures = measure_whole(whole_run(vdd, band, vtune), vdd)
-    except (BenchError, MeasurementError) as error:
+    except (BenchError, MeasurementError, SimulationError) as error:
         print(f"top bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

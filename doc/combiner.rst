@@ -40,9 +40,9 @@ Devices
      - 0.47 mA, 0.22 V overdrive
      - 9.2 um2 for matching, overdrive keeps a + b clear of cut-off at ss_cold
    * - R_in (4)
-     - res_high_po, w 8.5, l 12.9
-     - 540 ohm
-     - sets h3, 110 um2 for matching
+     - res_high_po, w 8, l 13.5
+     - 600 ohm
+     - sets h3, 108 um2 for matching
    * - Baseband sink (4)
      - nfet_01v8, W 320, L 2.5, nf 16
      - 0.79 mA, 0.22 V overdrive
@@ -74,17 +74,17 @@ The result is::
 
    h3 = R_X / (2 (R_in + 50) + 1/G)
 
-with 50 ohm for the source. At tt the operating point of the coredc bench gives g_m = 6.31 mS,
-g_mb = 0.58 mS and g_ds = 0.45 mS, so 1/G = 260 ohm and h3 = 2007 / (1180 + 260) = 1.39. The
-plain form R_X/(2 (R_in + 50) + 1/g_m) would give 1.50. The baseband reaches each Z node at
-a = h3 x 75 mV, about 103 mV at tt.
+with 50 ohm for the source. At tt the operating point of the lotoz bench gives g_m = 6.30 mS,
+g_mb = 0.58 mS and g_ds = 0.45 mS, so 1/G = 260 ohm and h3 = 2007 / (1300 + 260) = 1.29. The
+plain form R_X/(2 (R_in + 50) + 1/g_m) would give 1.38. The baseband reaches each Z node at
+a = h3 x 75 mV, about 96 mV at tt.
 
 LO path. The LO pair drain is a current source, so the LO-side type-A device passes its whole
 current to Z, and the useful coefficient is a transresistance, the Z-node resistance
 R_Z = R_X || r_out. The baseband-side device has a source resistance R_s = (R_in + 50) || 1/G
-= 180 ohm, so r_out = r_o (1 + (g_m + g_mb) R_s) + R_s = 5.15 kohm and R_Z = 1.44 kohm.
+= 186 ohm, so r_out = r_o (1 + (g_m + g_mb) R_s) + R_s = 5.23 kohm and R_Z = 1.45 kohm.
 Referred to the LA voltage, h4 = R_Z (g_m + g_mb + g_ds)/(1 + g_ds R_Z) of the LO-side device
-(g_m = 2.22 mS, g_mb = 0.19 mS, g_ds = 0.17 mS at 130 uA), which is 2.98 at tt.
+(g_m = 2.22 mS, g_mb = 0.19 mS, g_ds = 0.17 mS at 130 uA), which is 2.99 at tt.
 
 g1. A type-B device gives g1 = -Z_Y K_B, where Z_Y is the tank impedance. In square law
 K_B = g_m^2/(4 I_D) = 7.30 mA/V2 at tt (g_m = 3.71 mS at 0.47 mA). Velocity saturation makes
@@ -97,7 +97,7 @@ Comparison with the DC sweep
 The coredc bench holds the LO nodes at 130 uA with current sinks and the type-B drains at VDD,
 and fits each coefficient from operating points. Its Z nodes sit at 0.744 V, 15 mV above V_GB,
 as they do in the lotoz bench with the LO driver in place. The figures below are from
-``signoff sim signoff/upc.toml coredc --corner tt``.
+``signoff sim signoff/upc.toml coredc --corner tt`` on the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -106,20 +106,20 @@ as they do in the lotoz bench with the LO driver in place. The figures below are
      - Derived
      - Fitted
    * - h3
-     - 1.39
-     - 1.370
+     - 1.29
+     - 1.268
    * - LO transresistance, one LO node moved
-     - -1.44 kohm
-     - -1.442 kohm
+     - -1.45 kohm
+     - -1.448 kohm
    * - h4 (per volt at LA, plus and minus 10 uA)
-     - 2.98
-     - 2.945
+     - 2.99
+     - 2.956
    * - K_B
      - 7.30 mA/V2
      - 6.44 mA/V2
 
-h3 fits 1.7% low. Most of that is the output resistance of the baseband sink (about 10 kohm),
-which the form above leaves out and which brings the derived value to 1.38. h4 agrees within
+h3 fits 1.4% low. Most of that is the output resistance of the baseband sink (about 10 kohm),
+which the form above leaves out and which brings the derived value to 1.27. h4 agrees within
 1.2%. K_B fits 12% below g_m^2/(4 I_D). A fit over the central fifth of the sweep gives
 6.37 mA/V2, so the shortfall is in the device and not in the fit. A drain current of
 K V_ov^2/(1 + theta V_ov) gives the ratio of 0.88 at theta V_ov near 0.13, about three times what
@@ -129,11 +129,11 @@ gate field. The gain table should use the fitted K_B.
 In a full I-channel drive the product term differs from what the single-node transresistance
 predicts. Two combiners share each baseband node, so a change of Z on one of them reaches the
 other through g_ds and the shared source, and the LO transresistance seen with all four I-side
-LO nodes moving is -1.06 kohm rather than -1.44 kohm at tt. Z also carries a cross term c in
-baseband and LO current of -1.16 kV/(V A), which reaches the output through g_m = 3.71 mS of the
-type-B devices. The fitted product term is -90.8 per volt (differential output current per volt
-of baseband per ampere of LO current), 1.22 times 8 K_B h3 r = -74.6 with the -1.06 kohm figure.
-The cross term adds 4 g_m c = -17.2, and the sum of -91.8 is within 1.2% of the fit. The gain
+LO nodes moving is -1.06 kohm rather than -1.45 kohm at tt. Z also carries a cross term c in
+baseband and LO current of -1.07 kV/(V A), which reaches the output through g_m = 3.71 mS of the
+type-B devices. The fitted product term is -84.0 per volt (differential output current per volt
+of baseband per ampere of LO current), 1.22 times 8 K_B h3 r = -69.0 with the -1.06 kohm figure.
+The cross term adds 4 g_m c = -15.9, and the sum of -84.9 is within 1.1% of the fit. The gain
 table should take the fitted product, which the bench prints as product_per_v.
 
 Bias generator
@@ -210,8 +210,10 @@ slower ramp.
 Results
 -------
 
-Every figure is from the schematic, run with ``signoff sim signoff/upc.toml BENCH --corner C``.
-The headroom bench runs each corner at -40, 27 and 105 C, and the worst of the three is given.
+Every figure is from the schematic. The bias, headroom and lotoz figures are from the sign-off
+run of the first cut (signoff run signoff/upc.toml), and the coredc figures from
+``signoff sim signoff/upc.toml coredc --corner C``. The headroom bench runs each corner at -40,
+27 and 105 C, and the worst of the three is given.
 Because that row replaces the corner temperature, ss_hot and ss_cold give the same headroom
 figures, and the ff_cold column covers ff at 1.98 V and 105 C.
 
@@ -226,22 +228,22 @@ figures, and the ff_cold column covers ff at 1.98 V and 105 C.
      - ff_cold
    * - bias.pm_deg
      - at least 45
-     - 89.31
-     - 89.53
-     - 89.35
-     - 89.13
+     - 89.30
+     - 89.52
+     - 89.32
+     - 89.11
    * - bias.crossover_mhz
      - at most 1
-     - 0.54
+     - 0.55
      - 0.34
-     - 0.45
-     - 0.83
+     - 0.47
+     - 0.84
    * - bias.settle_us
      - at most 5
-     - 1.83
-     - 2.90
-     - 2.60
-     - 1.07
+     - 1.77
+     - 2.84
+     - 2.51
+     - 1.02
    * - bias.supply_peak_ratio
      - at most 1
      - 1.000
@@ -250,82 +252,84 @@ figures, and the ff_cold column covers ff at 1.98 V and 105 C.
      - 1.000
    * - headroom.vds_margin_mv
      - at least 50
-     - 69.4
-     - 34.8
-     - 34.8
-     - 67.1
+     - 73.2
+     - 72.3
+     - 72.3
+     - 71.0
    * - headroom.sink_vds_min_v
      - at least 0.15
-     - 0.27
+     - 0.28
      - 0.30
      - 0.30
-     - 0.24
+     - 0.25
    * - headroom.tail_vds_min_v
      - at least 0.15
-     - 0.180
-     - 0.182
-     - 0.182
-     - 0.173
+     - 0.178
+     - 0.181
+     - 0.181
+     - 0.172
    * - headroom.z_spread_mv
      - at most 15
-     - 10.1
-     - 47.6
-     - 47.6
+     - 10.2
+     - 8.1
+     - 8.1
      - 13.8
    * - lotoz.mag_ohm
      -
-     - 550
+     - 551
      - 454
-     - 575
-     - 526
+     - 576
+     - 527
    * - lotoz.phase_deg
      -
      - -73.4
-     - -83.1
-     - -76.7
-     - -63.1
+     - -83.2
+     - -76.8
+     - -63.2
    * - coredc.h3
      -
-     - 1.370
-     - 1.341
-     - 1.392
-     - 1.352
+     - 1.268
+     - 1.244
+     - 1.288
+     - 1.252
    * - coredc.kb_ma_per_v2
      -
      - 6.44
-     - 4.36
-     - 9.78
-     - 9.67
+     - 4.37
+     - 9.91
+     - 9.68
    * - coredc.product_per_v
      -
-     - -90.8
-     - -93.9
-     - -155.9
-     - -86.7
+     - -84.0
+     - -87.0
+     - -145.4
+     - -80.5
 
-Two headroom rows are missed at ss and -40 C. There the least type-A margin is 34.8 mV and the Z
-nodes sit 34 to 48 mV under V_GB (CM 0.40 to 0.30 V), while the ss process at 27 C gives 86.8 mV
-of margin and 6.1 mV of spread. At rest the Z nodes sit 12 mV above V_GB at ss_cold (lotoz
-operating point), so the shift appears under LO and baseband drive, which the replica combiner
-does not carry. This is still open.
+Every headroom row is met at every corner. The least type-A margin is 71.0 mV, at ff and
+-40 C, and the Z nodes stay within 13.8 mV of V_GB, with the largest distance at ff and 105 C.
+At ss and -40 C the type-A devices run near weak inversion, so their mean current rises with
+the square of the baseband swing, which the replica combiner does not carry. With R_in at
+600 ohm that shift stays small, and there the Z nodes sit within 4.8 mV of V_GB with 72.3 mV
+of margin.
 
 The lotoz figures are the transimpedance from an LO node to its Z node at 1.89 GHz, with the
 sign of the drawn current taken out. The eight combiners agree within 0.003% on the schematic,
 so the I/Q spread there only checks the wiring. At tt the magnitude fits a single pole near
-0.78 GHz on R_Z = 1.44 kohm, which is about 140 fF on the Z node (type-B gate, two type-A
-drains, the R_X end and 10 fF of wire). That pole gives -67.5 degrees, and the LA node adds the
+0.78 GHz on R_Z = 1.45 kohm, which is about 140 fF on the Z node (type-B gate, two type-A
+drains, the R_X end and 10 fF of wire). That pole gives -67.7 degrees, and the LA node adds the
 rest of the phase. The 28-unit pair tails carry 260 uA at tt, so a fully switched pair gives
 about 166 uA of fundamental LO current and b of at most about 90 mV at tt.
 
 The coredc bench holds the LO nodes at the tt current at every corner. At ss_cold, where the
-unit current is 7.5 uA, its Z nodes therefore sit 53 mV under V_GB, and its figures there are
+unit current is 7.5 uA, its Z nodes therefore sit 54 mV under V_GB, and its figures there are
 for comparison only.
 
 Interface values
 ----------------
 
-From the operating point of the lotoz bench (bias, baseband input, core, LO driver and RF
-amplifier, CM 0.35 V, IBIAS 20 uA). Currents are per device.
+From the operating point of the lotoz bench in the sign-off run of the first cut (bias,
+baseband input, core, LO driver and RF amplifier, CM 0.35 V, IBIAS 20 uA).
+Currents are per device.
 
 .. list-table::
    :header-rows: 1
@@ -352,8 +356,8 @@ amplifier, CM 0.35 V, IBIAS 20 uA). Currents are per device.
      - 1.109
    * - VSNK (V)
      - 0.767
-     - 0.716
-     - 0.753
+     - 0.715
+     - 0.754
      - 0.815
    * - BIP (V)
      - 0.353
@@ -382,21 +386,21 @@ amplifier, CM 0.35 V, IBIAS 20 uA). Currents are per device.
      - 10.5
    * - Type-A, baseband side (mA)
      - 0.396
-     - 0.236
+     - 0.235
      - 0.282
      - 0.618
    * - Type-B (mA)
      - 0.471
-     - 0.409
+     - 0.410
      - 0.436
      - 0.537
    * - Baseband sink (mA)
      - 0.787
-     - 0.526
-     - 0.438
-     - 1.193
+     - 0.520
+     - 0.449
+     - 1.197
    * - Supply of these blocks (mA)
-     - 8.70
-     - 6.84
-     - 7.09
-     - 11.11
+     - 8.71
+     - 6.85
+     - 7.10
+     - 11.10
