@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by reading it against the specification and the
-kit's model files, working concrete cases through it at the worst corner. The findings R1
-to R11 were taken into the plan. A second reading of the plan and the specification gave
-the cases S1 to S3, which were then checked by simulation where a circuit exists.
+Before circuit work the plan was read against the specification and the kit's model files,
+and concrete cases were worked through it at the worst corner. The findings R1 to R11 were
+taken into the plan. A second reading of the plan and the specification gave the cases S1
+to S3. S1 and S3 were then run on the circuits (bias and headroom benches), and S2 waits
+for the model.
 "Pending" in the last column means the covering run is not built yet and the item stands
 in the pending list of the sign-off configuration.
 

@@ -95,7 +95,9 @@ Two commands do all the set-up and use:
   configuration in signoff/.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`.
+machine lacks them) and calls `make test`. On a fresh clone with an empty HOME and 8 cores,
+the CI run of the first cut took 12.6 minutes (752 s in `make test`, nearly all of it the
+sign-off run with its planted fault), against an aim of 25 minutes.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
