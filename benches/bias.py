@@ -3,11 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from stimulus import SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,14 +30,7 @@ class BenchError(Exception):
 
 
 def run(name, text):
-    work = Path(os.environ["SIGNOFF_DIR"])
-    deck_path = work / f"{name}.sp"
-    deck_path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)", result.stdout + result.stderr, re.M):
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    return work
+    return run_ngspice(os.environ["SIGNOFF_DIR"], name, text)
 
 
 def read_table(path, columns):
@@ -238,12 +232,14 @@ def main():
         peak = slow_ramp(name, ibias)
         print(f"{name}_peak_ma = {peak * 1e3:.4g}")
         worst = max(worst, peak / normal)
+    # The ratio is given to 0.1%, the relative tolerance of the transient. The normal ramp is one
+    # of the cases, so the figure never reads below 1.000; what it must catch is tens of mA.
     print(f"supply_peak_ratio = {worst:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, SimulationError, OSError, ValueError, KeyError) as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,11 +3,11 @@
 
 import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from stimulus import SimulationError, run_ngspice
 
 CM = 0.35
 # Half a 28-unit LO pair tail as it runs at tt. The tails sit at a VDS near 0.22 V, so they
@@ -81,14 +81,8 @@ set num_threads=1
 
 
 def simulate(points):
-    work = Path(os.environ["SIGNOFF_DIR"])
-    path = work / "coredc.sp"
-    path.write_text(deck(points))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (work / "coredc.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.M):
-        raise BenchError("ngspice failed, see coredc.log")
+    work = run_ngspice(os.environ["SIGNOFF_DIR"], "coredc", deck(points))
+    log = (work / "coredc.log").read_text()
     rows = {}
     for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
         rows[int(match.group(1))] = [float(value) for value in match.groups()[1:]]
@@ -152,6 +146,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, SimulationError, OSError, ValueError, KeyError) as error:
         print(f"coredc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

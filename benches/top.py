@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit bench: finds the band and VTUNE for 1.89 GHz, then runs the IP from rest and measures its output."""
 
-import math
 import os
 import sys
 from pathlib import Path

@@ -212,6 +212,5 @@ def test_coarse_run_fails():
 
 
 def test_no_usb_fails():
-    time = uneven_time()
     with pytest.raises(MeasurementError, match="no USB"):
         spectrum.figures({k: 0j for k in range(-40, 41)})

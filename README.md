@@ -62,7 +62,9 @@ rest. flo is the LO frequency measured in the window of the spectrum, which drif
 from the search result while the varactor bias settles. The headroom rows take the worst of
 -40, 27 and 105 C at the corner's process and supply, so ss_hot and ss_cold show the same
 figures and ff_cold covers ff at 1.98 V and 105 C. USB power at ss_hot is met by 0.06 dB
-only, and LO-3BB at ss_cold by 3.2 dB.
+only, and LO-3BB at ss_cold by 3.2 dB. The peak-over-normal supply ratio is given to 0.1%,
+the relative tolerance of the transient, and the normal ramp is one of its cases, so it reads
+1.000 wherever no start-up case draws more than the normal current.
 
 Outside the sign-off corners, the headroom bench at ff, 1.62 V and 105 C misses its own Z-node
 row (17.1 mV against 15 mV, `signoff sim signoff/upc.toml headroom --corner ff_cold --at
