@@ -39,6 +39,9 @@ rband0 vdd band0 1k
 rband1 vdd band1 1k
 rband2 0 band2 1k
 
+* Z-node capacitance step, held at zero until the last run
+cstep xcore.z1 0 0
+
 * test currents drawn from each LO node, as the pair drain does
 iinj1 la1 0 dc 0 ac 0
 iinj2 la2 0 dc 0 ac 0
@@ -113,12 +116,29 @@ let phase_q = (phases[4] + phases[5] + phases[6] + phases[7]) / 4
 let iq_gain_pct = 200 * abs(mag_i - mag_q) / (mag_i + mag_q)
 let iq_phase_deg = abs(phase_i - phase_q)
 let spread_pct = 100 * (vecmax(mags) - vecmin(mags)) / vecmin(mags)
+let phase_spread_deg = vecmax(phases) - vecmin(phases)
 let mean_mag = mean(mags)
 echo "mag_ohm = $&mean_mag"
 echo "phase_deg = $&phase_i"
 echo "iq_gain_pct = $&iq_gain_pct"
 echo "iq_phase_deg = $&iq_phase_deg"
 echo "spread_pct = $&spread_pct"
+echo "phase_spread_deg = $&phase_spread_deg"
+
+* the same transimpedance of combiner 1 with 0.5 fF more on its Z node
+let step_mag = 0
+let step_phase = 0
+alter cstep = 0.5f
+alter iinj1 acmag = 1
+ac lin 1 1.89g 1.89g
+let zt = -v(xcore.z1)
+let const.step_mag = mag(zt)
+let const.step_phase = 180 / pi * ph(zt)
+setplot const
+let half_ff_mag_pct = 100 * abs(step_mag - mags[0]) / mags[0]
+let half_ff_phase_deg = abs(step_phase - phases[0])
+echo "half_ff_mag_pct = $&half_ff_mag_pct"
+echo "half_ff_phase_deg = $&half_ff_phase_deg"
 .endc
 
 .end
