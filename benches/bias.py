@@ -175,7 +175,7 @@ wrdata {name}.txt -i(vsup)
     supply, (current,) = read_table(work / f"{name}.txt", 1)
     if abs(supply[-1] - vdd) > 1e-6:
         raise BenchError(f"{name} stopped at {supply[-1]} V")
-    return float(np.max(current))
+    return supply, current
 
 
 def settled_at(time, error, band):
@@ -220,21 +220,35 @@ def main():
     print(f"normal_ma = {normal * 1e3:.4g}")
     print(f"settle_us = {max(settle, 0) * 1e6:.3g}")
 
-    worst = 0.0
     for name, (time, current, vsnk, zr, vgb, vb1) in results.items():
-        peak = float(np.max(current))
-        settled = tail_mean(time, current)
-        print(f"{name}_peak_ma = {peak * 1e3:.4g}")
-        print(f"{name}_settled_ma = {settled * 1e3:.4g}")
+        print(f"{name}_peak_ma = {np.max(current) * 1e3:.6g}")
+        print(f"{name}_settled_ma = {tail_mean(time, current) * 1e3:.6g}")
         print(f"{name}_vb1_v = {tail_mean(time, vb1):.4g}")
-        worst = max(worst, peak / normal)
+
+    # The normal ramp is the reference and no case of its own. Each other case is judged
+    # while its abnormal condition lasts: a case that ends in the normal state would
+    # otherwise read the normal current, plus the solver's tolerance, as its peak.
+    peaks = {}
+    time, current = results["no_ibias"][:2]
+    peaks["no_ibias"] = float(np.max(current))
+    time, current = results["late_ibias"][:2]
+    arrival = (RAMP_US + IBIAS_LATE_US) * 1e-6
+    peaks["late_ibias"] = float(np.max(current[time < arrival]))
+    print(f"late_ibias_after_arrival_ratio = {float(np.max(current[time >= arrival])) / normal!r}")
+    # With uic every node starts at 0 V, so the zero state of VB1 lasts through the ramp.
+    time, current = results["vb1_zero"][:2]
+    peaks["vb1_zero"] = float(np.max(current[time <= ramp_end]))
     for name, ibias in (("slow_normal", "20u"), ("slow_no_ibias", "0")):
-        peak = slow_ramp(name, ibias)
-        print(f"{name}_peak_ma = {peak * 1e3:.4g}")
-        worst = max(worst, peak / normal)
-    # The ratio is given to 0.1%, the relative tolerance of the transient. The normal ramp is one
-    # of the cases, so the figure never reads below 1.000; what it must catch is tens of mA.
-    print(f"supply_peak_ratio = {worst:.3f}")
+        supply, sweep = slow_ramp(name, ibias)
+        print(f"{name}_peak_ma = {np.max(sweep) * 1e3:.6g}")
+        # the top of the normal sweep is the normal state itself
+        peaks[name] = float(np.max(sweep[:-1] if ibias != "0" else sweep))
+
+    for name, peak in peaks.items():
+        print(f"{name}_ratio = {peak / normal!r}")
+    worst = max(peaks, key=peaks.get)
+    print(f"worst start-up case: {worst}", file=sys.stderr)
+    print(f"supply_peak_ratio = {peaks[worst] / normal!r}")
 
 
 if __name__ == "__main__":
