@@ -26,11 +26,13 @@ rbin sbin bbin 50
 rbqp sbqp bbqp 50
 rbqn sbqn bbqn 50
 
-* QVCO stand-in, I leading Q, tank swing through the tank's own loss resistance
-vtip stip 0 sin({vdd} {lo_amp} 1.89g 0 0 90)
-vtin stin 0 sin({vdd} {lo_amp} 1.89g 0 0 270)
-vtqp stqp 0 sin({vdd} {lo_amp} 1.89g 0 0 0)
-vtqn stqn 0 sin({vdd} {lo_amp} 1.89g 0 0 180)
+* QVCO stand-in, I leading Q, tank swing through the tank's own loss resistance. Every
+* source starts at VDD, the Q pair a quarter period late, so that no coupling MIM starts
+* charged off balance.
+vtip stip 0 sin({vdd} {lo_amp} 1.89g 0 0 0)
+vtin stin 0 sin({vdd} {lo_amp} 1.89g 0 0 180)
+vtqp stqp 0 sin({vdd} {lo_amp} 1.89g {0.25/1.89g} 0 0)
+vtqn stqn 0 sin({vdd} {lo_amp} 1.89g {0.25/1.89g} 0 180)
 rtip stip tip 100
 rtin stin tin 100
 rtqp stqp tqp 100
