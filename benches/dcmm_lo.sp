@@ -146,6 +146,7 @@ let out_offset_mv = sqrt(out_offset_i_mv^2 + out_offset_q_mv^2)
 let gain_i_ua = 1e6 * sqrt(gi_re^2 + gi_im^2)
 let gain_q_ua = 1e6 * sqrt(gq_re^2 + gq_im^2)
 let quadrature_deg = 180 / pi * (atan(gq_im / gq_re) - atan(gi_im / gi_re))
+let iq_gain_pct = 200 * (gain_i_ua - gain_q_ua) / (gain_i_ua + gain_q_ua)
 
 * print only when all five segments were read
 if runs eq 5
@@ -157,6 +158,7 @@ if runs eq 5
   echo "out_gain_i_ua_per_v = $&gain_i_ua"
   echo "out_gain_q_ua_per_v = $&gain_q_ua"
   echo "out_quadrature_deg = $&quadrature_deg"
+  echo "out_iq_gain_pct = $&iq_gain_pct"
   echo "out_offset_i_mv = $&out_offset_i_mv"
   echo "out_offset_q_mv = $&out_offset_q_mv"
   echo "out_offset_mv = $&out_offset_mv"
