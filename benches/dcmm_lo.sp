@@ -145,7 +145,8 @@ let out_offset_q_mv = 1000 * (gi_re * im[0] - re[0] * gi_im) / det
 let out_offset_mv = sqrt(out_offset_i_mv^2 + out_offset_q_mv^2)
 let gain_i_ua = 1e6 * sqrt(gi_re^2 + gi_im^2)
 let gain_q_ua = 1e6 * sqrt(gq_re^2 + gq_im^2)
-let quadrature_deg = 180 / pi * (atan(gq_im / gq_re) - atan(gi_im / gi_re))
+let gain_ratio = (gq_re + j(gq_im)) / (gi_re + j(gi_im))
+let quadrature_deg = 180 / pi * ph(gain_ratio)
 let iq_gain_pct = 200 * (gain_i_ua - gain_q_ua) / (gain_i_ua + gain_q_ua)
 
 * print only when all five segments were read
