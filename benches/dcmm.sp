@@ -129,15 +129,6 @@ end
 * Gain of each combiner against its own pin (Z1 to Z4 on I, Z5 to Z8 on Q), and its Z node
 * against the mean of all eight at rest. The pin of combiners 2, 4, 6 and 8 moves down in a
 * positive differential step, hence the sign.
-let pin_sign = vector(8)
-let pin_sign[0] = 1
-let pin_sign[1] = -1
-let pin_sign[2] = 1
-let pin_sign[3] = -1
-let pin_sign[4] = 1
-let pin_sign[5] = -1
-let pin_sign[6] = 1
-let pin_sign[7] = -1
 let gain = vector(8)
 let gain[0] = (zip[0] - zin[0]) / step
 let gain[1] = -(zip[1] - zin[1]) / step
