@@ -15,10 +15,10 @@ rbias ibias 0 1meg
 ven sen 0 {vdd}
 ren sen en_qvco 1k
 
-* Baseband pins through 50 ohm. After 40 ns of settling, five 7 ns segments: rest, I up,
-* I down, Q up and Q down, each a 10 mV differential step with 100 ps edges. The settling
-* covers the LO pair gates, whose mean moves with their nonlinear capacitance at a time
-* constant near 6 ns once the LO starts.
+* Baseband pins through 50 ohm. The rest point is read at the end of 40 ns of settling,
+* then come four 7 ns segments: I up, I down, Q up and Q down, each a 10 mV differential
+* step with 100 ps edges. The settling covers the LO pair gates, whose mean moves with
+* their nonlinear capacitance at a time constant near 6 ns once the LO starts.
 vbip sbip 0 pwl(0 0.35 40n 0.35 {40n+edge} 0.355 47n 0.355 {47n+edge} 0.345 54n 0.345 {54n+edge} 0.35)
 vbin sbin 0 pwl(0 0.35 40n 0.35 {40n+edge} 0.345 47n 0.345 {47n+edge} 0.355 54n 0.355 {54n+edge} 0.35)
 vbqp sbqp 0 pwl(0 0.35 54n 0.35 {54n+edge} 0.355 61n 0.355 {61n+edge} 0.345)
