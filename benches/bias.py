@@ -93,7 +93,7 @@ xbias ibias en_qvco bbip bbin bbqp bbqn vb1 vsnk vlob vtl vtq vq vbuf vsup 0 upc
 xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vsup 0 upc_core
 xlodrv vsup vsup vsup vsup la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
-xtank outp outn vsup 0 upc_ind l=8n q=10
+xtank outp outn vsup 0 upc_ind_rf
 .save v(xbias.zr) v(xbias.zrg)
 .control
 ac dec 40 1k 1g

@@ -9,7 +9,7 @@ vsup vdd 0 {vdd}
 vsupb vddb 0 {vdd}
 
 * RF tank at band code 3
-xlrf tp tn vdd 0 upc_ind l=8n q=10
+xlrf tp tn vdd 0 upc_ind_rf
 xamp tp tn BAND0 BAND1 BAND2 vq 0 upc_rfamp
 rb0 bs BAND0 1k
 rb1 bs BAND1 1k

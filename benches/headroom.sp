@@ -45,19 +45,19 @@ xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_co
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 
 * RF tank load
-xtank outp outn vdd 0 upc_ind l=8n q=10
+xtank outp outn vdd 0 upc_ind_rf
 
 .save v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7) v(xcore.z8)
 .save v(bip) v(bin) v(bqp) v(bqn) v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8)
 .save v(xlo.s12) v(xlo.s34) v(xlo.s56) v(xlo.s78) v(xbias.vgb)
-.save @m.xcore.xab1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xab2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xab3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xab4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xab5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xab6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xab7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xab8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xal1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xal2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xal3.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xal4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xal5.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xal6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.save @m.xcore.xal7.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xal8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xcore.xab1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xab2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xab3.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xab4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xab5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xab6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xab7.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xab8.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xal1.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xal3.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xal5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcore.xal7.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal8.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -67,7 +67,9 @@ set worst_tail = 10
 set worst_spread = 0
 set runs = 0
 foreach tag 030 035 040
-  alterparam cm = 0.$tag
+  * the tag is the common mode in units of 10 mV
+  let cm_value = $tag / 100
+  alterparam cm = $&cm_value
   reset
 
   * two baseband periods after 10 ns of LO start-up
@@ -101,22 +103,22 @@ foreach tag 030 035 040
 
   * least type-A VDS - VDSAT
   let each = vector(16)
-  let each[0] = vecmin(v(xcore.z1) - v(bip) - @m.xcore.xab1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[1] = vecmin(v(xcore.z2) - v(bin) - @m.xcore.xab2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[2] = vecmin(v(xcore.z3) - v(bip) - @m.xcore.xab3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[3] = vecmin(v(xcore.z4) - v(bin) - @m.xcore.xab4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[4] = vecmin(v(xcore.z5) - v(bqp) - @m.xcore.xab5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[5] = vecmin(v(xcore.z6) - v(bqn) - @m.xcore.xab6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[6] = vecmin(v(xcore.z7) - v(bqp) - @m.xcore.xab7.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[7] = vecmin(v(xcore.z8) - v(bqn) - @m.xcore.xab8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[8] = vecmin(v(xcore.z1) - v(la1) - @m.xcore.xal1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[9] = vecmin(v(xcore.z2) - v(la2) - @m.xcore.xal2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[10] = vecmin(v(xcore.z3) - v(la3) - @m.xcore.xal3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[11] = vecmin(v(xcore.z4) - v(la4) - @m.xcore.xal4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[12] = vecmin(v(xcore.z5) - v(la5) - @m.xcore.xal5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[13] = vecmin(v(xcore.z6) - v(la6) - @m.xcore.xal6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[14] = vecmin(v(xcore.z7) - v(la7) - @m.xcore.xal7.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let each[15] = vecmin(v(xcore.z8) - v(la8) - @m.xcore.xal8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let each[0] = vecmin(v(xcore.z1) - v(bip) - @m.xcore.xab1.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[1] = vecmin(v(xcore.z2) - v(bin) - @m.xcore.xab2.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[2] = vecmin(v(xcore.z3) - v(bip) - @m.xcore.xab3.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[3] = vecmin(v(xcore.z4) - v(bin) - @m.xcore.xab4.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[4] = vecmin(v(xcore.z5) - v(bqp) - @m.xcore.xab5.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[5] = vecmin(v(xcore.z6) - v(bqn) - @m.xcore.xab6.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[6] = vecmin(v(xcore.z7) - v(bqp) - @m.xcore.xab7.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[7] = vecmin(v(xcore.z8) - v(bqn) - @m.xcore.xab8.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[8] = vecmin(v(xcore.z1) - v(la1) - @m.xcore.xal1.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[9] = vecmin(v(xcore.z2) - v(la2) - @m.xcore.xal2.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[10] = vecmin(v(xcore.z3) - v(la3) - @m.xcore.xal3.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[11] = vecmin(v(xcore.z4) - v(la4) - @m.xcore.xal4.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[12] = vecmin(v(xcore.z5) - v(la5) - @m.xcore.xal5.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[13] = vecmin(v(xcore.z6) - v(la6) - @m.xcore.xal6.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[14] = vecmin(v(xcore.z7) - v(la7) - @m.xcore.xal7.msky130_fd_pr__nfet_01v8[vdsat])
+  let each[15] = vecmin(v(xcore.z8) - v(la8) - @m.xcore.xal8.msky130_fd_pr__nfet_01v8[vdsat])
   let margin = vecmin(each)
   let sinks = vector(4)
   let sinks[0] = vecmin(v(bip))

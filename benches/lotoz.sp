@@ -31,7 +31,7 @@ xbias ibias en_qvco bbip bbin bbqp bbqn vb1 vsnk vlob vtl vtq vq vbuf vdd 0 upc_
 xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_core
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
-xtank outp outn vdd 0 upc_ind l=8n q=10
+xtank outp outn vdd 0 upc_ind_rf
 xrf outp outn band0 band1 band2 vq 0 upc_rfamp
 
 * band code 3, which holds 1.89 GHz at tt
@@ -55,7 +55,7 @@ iinj8 la8 0 dc 0 ac 0
 .save v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7) v(xcore.z8)
 .save v(xbias.vgb) v(vb1) v(vsnk) v(bip) v(la1) v(vlob) v(vtl) i(vsup)
 .save @m.xbias.xnl.msky130_fd_pr__nfet_01v8[id] @m.xcore.xb1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xcore.xab1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id]
+.save @m.xcore.xab1.msky130_fd_pr__nfet_01v8[id] @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -64,7 +64,7 @@ set num_threads=1
 op
 let unit_ua = @m.xbias.xnl.msky130_fd_pr__nfet_01v8[id] * 1e6
 let type_b_ma = @m.xcore.xb1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let type_a_ma = @m.xcore.xab1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
+let type_a_ma = @m.xcore.xab1.msky130_fd_pr__nfet_01v8[id] * 1e3
 let sink_ma = @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id] * 1e3
 let supply_ma = -i(vsup) * 1e3
 echo "vgb_v = $&v(xbias.vgb)"

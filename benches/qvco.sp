@@ -6,8 +6,8 @@ QVCO start-up from rest and quadrature phase with the LO driver load
 * QVCO supply apart from the bench circuits, so its current can be read
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
-xli tip tin vdd 0 upc_ind l=5n q=10
-xlq tqp tqn vdd 0 upc_ind l=5n q=10
+xli tip tin vdd 0 upc_ind_lo
+xlq tqp tqn vdd 0 upc_ind_lo
 xqvco tip tin tqp tqn vtune band0 band1 band2 vtq vdd 0 upc_qvco
 xlodrv tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 

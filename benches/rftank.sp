@@ -10,7 +10,7 @@ RF tank admittance with the QVCO off, all band codes
 
 * supply and RF inductor
 vsup vdd 0 {vdd}
-xlrf OUTP OUTN vdd 0 upc_ind l=8n q=10
+xlrf OUTP OUTN vdd 0 upc_ind_rf
 
 * blocks under test
 xamp OUTP OUTN BAND0 BAND1 BAND2 vq 0 upc_rfamp

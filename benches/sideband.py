@@ -61,7 +61,7 @@ xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_core
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 xrf outp outn band0 band1 band2 vq 0 upc_rfamp
-xtank outp outn vdd 0 upc_ind l=8n q=10
+xtank outp outn vdd 0 upc_ind_rf
 xbuf outp outn rfp rfn vbuf vdd 0 upc_buf
 rload rfp rfn 100
 

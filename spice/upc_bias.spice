@@ -39,41 +39,31 @@ xeoff VTQ enb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xin1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA input diode, long L for matching
 xin2 pg IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 2x, 40 uA
 xgp1 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 40 uA diode
-xgp2 vgb pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 40 uA into the V_GB diode
+xgp2 vgb pg VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=2.9 ps=16.2 $ 5x the 40 uA diode, 200 uA into the V_GB diode
 * The start-up share keeps V_GB alive without IBIAS, at about a third of its normal overdrive.
-xgrs VDD vgb VSS sky130_fd_pr__res_high_po w=0.35 l=214 $ about 5 uA start-up share
-xgb vgb vgb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.92 l=0.4 nf=1 ad=0.847 as=0.847 pd=6.42 ps=6.42 $ type-B density at 45 uA, wider than 1/10 because a single narrow finger reads low
-
-* Load-tracking current for VB1
-* The resistor copies (VDD - V_GB)/R_X at 1/8 scale into a type-B density diode, so it needs no IBIAS.
-xtr VDD zc VSS sky130_fd_pr__res_high_po w=1.41 l=68.5 $ 8 R_X, 67 uA at tt
-xtd zc zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.34 l=0.4 nf=1 ad=1.26 as=1.26 pd=9.26 ps=9.26 $ type-B density at 67 uA, so zc sits near V_GB
-xtm pv zc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.34 l=0.4 nf=1 ad=1.26 as=1.26 pd=9.26 ps=9.26 $ 1:1 copy of xtd
-xtp1 pv pv VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 67 uA diode
-xtp2 VB1 pv VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half, 33 uA into the VB1 stack
+xgrs VDD vgb VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ about 25 uA start-up share
+xgb vgb vgb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=11.8 l=0.4 nf=2 ad=1.71 as=3.42 pd=6.19 ps=12.4 $ two type-B fingers at type-B density, 225 uA, 4.7 um2 for 2.5 mV VT matching
 
 * VB1 stack
-xvb VB1 VB1 vbs VSS sky130_fd_pr__nfet_01v8_lvt w=27 l=0.15 nf=4 ad=3.91 as=5.87 pd=1.16 ps=15.2 $ type-A replica at 1/10 density, so VB1 sits Vov_A lower
-xvs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=106 l=0.4 nf=8 ad=15.4 as=19.2 pd=2.32 ps=29.4 $ type-B type near VT, puts vbs about 0.25 V under V_GB for the type-A headroom at b near 80 mV
+* Its current comes from the constant-gm reference, which rises about 35% from -40 to 105 C.
+* The two weak-inversion diodes then rise less at cold than a fixed current would make them,
+* which keeps the type-A sources low enough at -40 C and high enough for the LO tails at 105 C.
+xtp2 VB1 pb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ three units, 30 uA at tt
+xvb VB1 VB1 vbs VSS sky130_fd_pr__nfet_01v8 w=180 l=0.25 nf=16 ad=26.1 as=29.4 pd=185 ps=208 $ type-A device type at about 1/50 of its density, so VB1 sits about Vov_A plus 0.1 V lower
+xvs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=212 l=0.4 nf=16 ad=30.7 as=34.6 pd=217 ps=244 $ type-B device type in weak inversion, puts vbs about 0.3 V under V_GB for the type-A headroom
 
-* Replica combiner, 1/8 scale
-xrr1 VDD zr1 VSS sky130_fd_pr__res_high_po w=7 l=42 $ eight R_X in series, same geometry as the core loads
-xrr2 zr1 zr2 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr3 zr2 zr3 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr4 zr3 zr4 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr5 zr4 zr5 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr6 zr5 zr6 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr7 zr6 zr7 VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xrr8 zr7 zr VSS sky130_fd_pr__res_high_po w=7 l=42 $ matched to xrr1
-xra zr VB1 sr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 1/8 of a baseband type-A device
-xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO type-A device
-xrlp lr VLOB lt VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 nf=1 ad=0.508 as=0.508 pd=4.08 ps=4.08 $ 1/8 of an LO pair device, so lt sits where the pair tails do
-xrlt lt VTL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 1/16 of a 28-unit LO tail of unit-wide fingers, the LO-side share of one combiner at 1/8 scale
-xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ 64 R_in from each pin, 16 R_in in parallel senses the mean common mode
-xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
-xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
-xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=117.3 $ matched to xrip
-xrs sr VSNK VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ one finger of a baseband sink, 1/16 scale
+* Replica combiner, 1/2 scale
+xrr1 VDD zr1 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=36.15 $ two R_X in series, same geometry as the core loads
+xrr2 zr1 zr VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=36.15 $ matched to xrr1
+xra zr VB1 sr VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.6 $ four of the eight fingers of a baseband type-A device
+xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ one of the two fingers of an LO type-A device
+xrlp lr VLOB lt VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ one of the two fingers of an LO pair device, so lt sits where the pair tails do
+xrlt lt VTL VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=9 ad=2.61 as=2.9 pd=20.6 ps=22.9 $ 9 unit-wide fingers, a quarter of a 36-unit LO tail, the LO-side share of one combiner at 1/2 scale
+xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=29.3 $ 16 R_in from each pin, 4 R_in in parallel senses the mean common mode
+xrin BBIN sr VSS sky130_fd_pr__res_high_po w=1 l=29.3 $ matched to xrip
+xrqp BBQP sr VSS sky130_fd_pr__res_high_po w=1 l=29.3 $ matched to xrip
+xrqn BBQN sr VSS sky130_fd_pr__res_high_po w=1 l=29.3 $ matched to xrip
+xrs sr VSNK VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2.5 nf=4 ad=11.6 as=17.4 pd=1.16 ps=40.6 $ four fingers of a baseband sink, 1/4 scale
 
 * Replica loop OTA
 xoa od zr oas VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=1.16 ps=21.2 $ low VT keeps the tail in saturation at the lowest V_GB

@@ -25,3 +25,12 @@ R_suba sa SUB {r_sub}
 C_subb B sb {c_end}
 R_subb sb SUB {r_sub}
 .ends upc_ind
+
+* The IP's three spirals, so every deck uses the same values
+.subckt upc_ind_lo A B CT SUB
+xspiral A B CT SUB upc_ind l=5n q=10
+.ends upc_ind_lo
+
+.subckt upc_ind_rf A B CT SUB
+xspiral A B CT SUB upc_ind l=10n q=10
+.ends upc_ind_rf

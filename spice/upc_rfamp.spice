@@ -4,38 +4,38 @@
 
 * fixed tank capacitance
 * Split into two crossed MIMs so that each tank node carries one bottom plate.
-xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37  $ puts code 3.5 at 1.89 GHz with 8 nH at tt
-xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37  $ same as xcfp, for symmetry
+xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05  $ puts code 3.5 at 1.89 GHz with 10 nH at tt
+xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05  $ same as xcfp, for symmetry
 
 * band bank
 * An off switch sits with its gate at VSS and both plates held at VSS by the resistors, so
 * VGS and the junction bias are zero and the plate swing stays well inside a diode drop.
 
 * band bit 0
-xc0p OUTP b0p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 47 fF a side, one LSB of about 24 MHz near 1.89 GHz
-xc0n OUTN b0n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ matches xc0p
+xc0p OUTP b0p sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28  $ 37 fF a side, one LSB of about 24 MHz near 1.89 GHz with 10 nH
+xc0n OUTN b0n sky130_fd_pr__cap_mim_m3_1 w=4.28 l=4.28  $ matches xc0p
 xs0 b0p BAND0 b0n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Q of the branch above 20 at ss_hot
 xr0p b0p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 40 kohm holds the plate at VSS, far above the tank Rp
 xr0n b0n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ matches xr0p
 
 * band bit 1
-xc1p OUTP b1p sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86  $ two LSBs
-xc1n OUTN b1n sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86  $ matches xc1p
+xc1p OUTP b1p sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05  $ two LSBs
+xc1n OUTN b1n sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05  $ matches xc1p
 xs1 b1p BAND1 b1n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice bit 0, same branch Q
 xr1p b1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
 xr1n b1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
 
 * band bit 2
-xc2p OUTP b2p sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ four LSBs
-xc2n OUTN b2n sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ matches xc2p
+xc2p OUTP b2p sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ four LSBs
+xc2n OUTN b2n sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ matches xc2p
 xs2 b2p BAND2 b2n VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four times bit 0, same branch Q
 xr2p b2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
 xr2n b2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
 
 * Q enhancement
-xqp OUTP OUTN qs VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38  $ -gm/2 is 78% of the inductor loss at ff_cold and 2.5 GHz with a 10 uA unit
-xqn OUTN OUTP qs VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38  $ matches xqp
-xqt qs VQ VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.5 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74  $ 26 units of VQ, 0.3 mA at tt once the higher VDS than the unit diode is counted
+xqp OUTP OUTN qs VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ -gm/2 is about 78% of the 10 nH inductor's loss at ff_cold and 2.5 GHz with a 10 uA unit
+xqn OUTN OUTP qs VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ matches xqp
+xqt qs VQ VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16  $ 21 units of VQ, 0.24 mA at tt once the higher VDS than the unit diode is counted
 
 * wire loads
 cwp OUTP VSS 10f  $ wire load, 100 um of met4 to the core and buffer

@@ -7,8 +7,8 @@ xbias IBIAS EN_QVCO BBIP BBIN BBQP BBQN VB1 VSNK VLOB VTL VTQ VQ VBUF VDD VSS up
 
 * quadrature LO
 xqvco TIP TIN TQP TQN VTUNE BAND0 BAND1 BAND2 VTQ VDD VSS upc_qvco
-xtank_i TIP TIN VDD VSS upc_ind l=5n q=10
-xtank_q TQP TQN VDD VSS upc_ind l=5n q=10
+xtank_i TIP TIN VDD VSS upc_ind_lo
+xtank_q TQP TQN VDD VSS upc_ind_lo
 xlodrv TIP TIN TQP TQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VLOB VTL VSS upc_lodrv
 
 * baseband input and combiner core
@@ -17,7 +17,7 @@ xcore BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS upc_
 
 * RF tank, Q enhancement and output buffer
 xrfamp OUTP OUTN BAND0 BAND1 BAND2 VQ VSS upc_rfamp
-xtank_rf OUTP OUTN VDD VSS upc_ind l=8n q=10
+xtank_rf OUTP OUTN VDD VSS upc_ind_rf
 xbuf OUTP OUTN RFP RFN VBUF VDD VSS upc_buf
 
 * wire loads between blocks
