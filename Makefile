@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/upc.sim.top/spec/top/tt
 
-.PHONY: sim test pytest signoff clean
+.PHONY: sim test pytest signoff layout clean
 
 # whole circuit at tt, with the output spectrum as a picture
 sim:
@@ -17,7 +17,13 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest
 
-signoff:
+# combiner core GDS from its Magic script; a Tcl error leaves no GDS, so the target fails
+layout:
+	rm -f build/layout/upc_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upc_core.tcl </dev/null
+	test -s build/layout/upc_core.gds
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
