@@ -3,59 +3,59 @@
 .subckt upc_core BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS
 
 * Com_A1 into Com_B1
-xrx1a VDD z1 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ R_X is two 4 kohm legs at the 5.73 um precision width, 825 um2 for matching
-xrx1b VDD z1 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ second leg, beside the first in the array
-xab1 z1 VB1 BIP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ 10 um2 regular VT for offset, drains on the inner stripes to keep Z light
-xal1 z1 VB1 LA1 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ LO bias near the baseband device density, one inner drain stripe
-xb1 OUTP z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ 9.2 um2 at 0.45 mA, L 0.4 keeps Vov/(Esat L) small
+xrx1a VDD z1 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ R_X is two 4.1 kohm legs at the 5.73 um precision width, 825 um2 for matching; the _5p73 model is the one the extracted netlist uses
+xrx1b VDD z1 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ second leg, beside the first in the array
+xab1 z1 VB1 BIP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 10 um2 regular VT for offset, drains on the inner stripes to keep Z light
+xal1 z1 VB1 LA1 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ LO bias near the baseband device density, one inner drain stripe
+xb1 OUTP z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ 9.2 um2 at 0.45 mA, L 0.4 keeps Vov/(Esat L) small
 
 * Com_A2 into Com_B1
-xrx2a VDD z2 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx2b VDD z2 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab2 z2 VB1 BIN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal2 z2 VB1 LA2 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb2 OUTP z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx2a VDD z2 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx2b VDD z2 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab2 z2 VB1 BIN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal2 z2 VB1 LA2 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb2 OUTP z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A3 into Com_B2
-xrx3a VDD z3 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx3b VDD z3 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab3 z3 VB1 BIP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal3 z3 VB1 LA3 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb3 OUTN z3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx3a VDD z3 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx3b VDD z3 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab3 z3 VB1 BIP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal3 z3 VB1 LA3 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb3 OUTN z3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A4 into Com_B2
-xrx4a VDD z4 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx4b VDD z4 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab4 z4 VB1 BIN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal4 z4 VB1 LA4 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb4 OUTN z4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx4a VDD z4 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx4b VDD z4 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab4 z4 VB1 BIN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal4 z4 VB1 LA4 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb4 OUTN z4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A5 into Com_B1
-xrx5a VDD z5 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx5b VDD z5 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab5 z5 VB1 BQP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal5 z5 VB1 LA5 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb5 OUTP z5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx5a VDD z5 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx5b VDD z5 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab5 z5 VB1 BQP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal5 z5 VB1 LA5 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb5 OUTP z5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A6 into Com_B1
-xrx6a VDD z6 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx6b VDD z6 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab6 z6 VB1 BQN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal6 z6 VB1 LA6 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb6 OUTP z6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx6a VDD z6 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx6b VDD z6 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab6 z6 VB1 BQN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal6 z6 VB1 LA6 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb6 OUTP z6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A7 into Com_B2
-xrx7a VDD z7 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx7b VDD z7 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab7 z7 VB1 BQP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal7 z7 VB1 LA7 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb7 OUTN z7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx7a VDD z7 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx7b VDD z7 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab7 z7 VB1 BQP VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal7 z7 VB1 LA7 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb7 OUTN z7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 * Com_A8 into Com_B2
-xrx8a VDD z8 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1a
-xrx8b VDD z8 VSS sky130_fd_pr__res_high_po w=5.73 l=72 $ matched to xrx1b
-xab8 z8 VB1 BQN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=6.6 as=8.05 pd=2.64 ps=13.2 $ matched to xab1
-xal8 z8 VB1 LA8 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=0.66 ps=15.2 $ matched to xal1
-xb8 OUTN z8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.34 as=5.23 pd=1.16 ps=13.3 $ matched to xb1
+xrx8a VDD z8 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1a
+xrx8b VDD z8 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=72 $ matched to xrx1b
+xab8 z8 VB1 BQN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xab1
+xal8 z8 VB1 LA8 VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.31 as=4.34 pd=14.66 ps=29.24 $ matched to xal1
+xb8 OUTN z8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4 ad=3.335 as=5.0 pd=24.16 ps=36.24 $ matched to xb1
 
 .ends upc_core
