@@ -32,6 +32,14 @@ KICK_V = 0.0005
 WINDOW_START_NS = 130.0
 SETTLED_RATIO = 0.97
 
+# The varactor bias keeps moving after the short search runs, so VTUNE is corrected once more
+# from runs as long as the whole run's lead-in, measured where the window starts.
+SETTLED_FROM_NS = 110.0
+SETTLED_TO_NS = 140.0
+MOST_SETTLED_RUNS = 3
+SETTLED_CLOSE_MHZ = 0.3
+DRIFT_SLICE_NS = 40.0
+
 
 class BenchError(Exception):
     pass
@@ -74,16 +82,16 @@ rload rfp rfn 100
 """
 
 
-def kicked_frequency(vdd, band, vtune, count):
-    """LO frequency in MHz of a short run, started as the whole run is."""
-    name = f"search{count:02d}"
+def kicked_frequency(vdd, band, vtune, count, name=None, stop_ns=SEARCH_NS, from_ns=SEARCH_FROM_NS):
+    """LO frequency in MHz of a run started as the whole run is, measured from from_ns to stop_ns."""
+    name = name or f"search{count:02d}"
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tip) v(xdut.tin)
-tran 5p {SEARCH_NS}n {SEARCH_FROM_NS}n 5p
+tran 5p {stop_ns}n {from_ns}n 5p
 wrdata {name}.txt v(xdut.tip) v(xdut.tin)
 .endc
 """
@@ -91,7 +99,7 @@ wrdata {name}.txt v(xdut.tip) v(xdut.tin)
     table = spectrum.read_table(folder / f"{name}.txt", ["time", "v(xdut.tip)", "v(xdut.tin)"])
     wave = table["v(xdut.tip)"] - table["v(xdut.tin)"]
     frequency = spectrum.lo_frequency(table["time"], wave, least_cycles=8) / 1e6
-    print(f"search run {count}: band {band}, VTUNE {vtune:.4f} V, {frequency:.2f} MHz", file=sys.stderr)
+    print(f"{name}: band {band}, VTUNE {vtune:.4f} V, {frequency:.2f} MHz", file=sys.stderr)
     return frequency
 
 
@@ -146,7 +154,27 @@ def find_lo(vdd):
             kept = kept + 1 if kept > 0 else 1
             if kept >= 2:
                 f_a /= 2
-    return band, best[1], measure(band, best[1])
+    return band, best[1], measure(band, best[1]), slope(known, band)
+
+
+def slope(known, band):
+    """MHz per volt of VTUNE in the band, from the two search points nearest the target."""
+    points = sorted((abs(f - TARGET_MHZ), v, f) for (b, v), f in known.items() if b == band)
+    (_, v_a, f_a), (_, v_b, f_b) = points[:2]
+    if v_a == v_b or f_a == f_b:
+        raise BenchError("the search left no slope of frequency against VTUNE")
+    return (f_b - f_a) / (v_b - v_a)
+
+
+def settle_lo(vdd, band, vtune, per_volt):
+    """VTUNE corrected by runs that last as long as the whole run's lead-in."""
+    for count in range(MOST_SETTLED_RUNS):
+        frequency = kicked_frequency(vdd, band, vtune, count, f"settled{count}", SETTLED_TO_NS, SETTLED_FROM_NS)
+        error = frequency - TARGET_MHZ
+        if abs(error) <= SETTLED_CLOSE_MHZ:
+            break
+        vtune = min(max(vtune - error / per_volt, 0.0), vdd)
+    return vtune, frequency
 
 
 def whole_run(vdd, band, vtune):
@@ -186,12 +214,17 @@ def measure_whole(table, vdd):
         raise BenchError(f"the QVCO had not settled when the window opened ({early:.3f} V against {late:.3f} V at its end)")
 
     lo_hz = spectrum.lo_frequency(time[inside], lo_i[inside])
-    found = spectrum.envelope_spectrum(time, table["v(rfp)"] - table["v(rfn)"], lo_hz, BB_HZ, start, PERIODS)
+    found = spectrum.demodulated_spectrum(time, table["v(rfp)"] - table["v(rfn)"], lo_i, lo_q, BB_HZ, start, PERIODS)
+    slices = [(time >= begin) & (time <= begin + DRIFT_SLICE_NS * 1e-9)
+              for begin in np.arange(start, stop - DRIFT_SLICE_NS * 1e-9 * 0.999, DRIFT_SLICE_NS * 1e-9)]
+    local_mhz = [spectrum.lo_frequency(time[part], lo_i[part], least_cycles=40) / 1e6 for part in slices]
     figures = spectrum.figures(found, PERIODS, spectrum.band_bins(lo_hz, BB_HZ, PERIODS))
     supply = -np.trapezoid(table["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     figures |= {
         "power_mw": supply * vdd * 1e3,
         "flo_mhz": lo_hz / 1e6,
+        "lo_drift_mhz": local_mhz[-1] - local_mhz[0],
+        "lo_error_mhz": max(abs(value - TARGET_MHZ) for value in local_mhz),
         "lo_phase_deg": spectrum.lead_phase_deg(time[inside], lo_i[inside], lo_q[inside], lo_hz),
         "lo_swing_v": late,
     }
@@ -203,10 +236,13 @@ def measure_whole(table, vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        band, vtune, searched = find_lo(vdd)
+        band, vtune, searched, per_volt = find_lo(vdd)
         print(f"band = {band}")
-        print(f"vtune_v = {vtune:.4f}")
+        print(f"search_vtune_v = {vtune:.4f}")
         print(f"search_mhz = {searched:.2f}")
+        vtune, settled = settle_lo(vdd, band, vtune, per_volt)
+        print(f"vtune_v = {vtune:.4f}")
+        print(f"settled_mhz = {settled:.2f}")
         figures = measure_whole(whole_run(vdd, band, vtune), vdd)
     except (BenchError, MeasurementError, SimulationError) as error:
         print(f"top bench failed: {error}", file=sys.stderr)
