@@ -8,29 +8,38 @@ xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37  $ puts code 3.5 at 1.
 xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37  $ same as xcfp, for symmetry
 
 * band bank
-* An off switch sits with its gate at VSS and both plates held at VSS by the resistors, so
-* VGS and the junction bias are zero and the plate swing stays well inside a diode drop.
+* Each switch's plates are held through 40 kohm at a twentieth of its own band bit, taken by
+* a divider from the pin (4 uA from a set bit, none from the supply). An off switch sits
+* with its gate and plates at VSS, so the plate swing stays well inside a diode drop and
+* below VT. An on switch keeps its plates near 0.1 V, because the tank ripple on them
+* would otherwise lift its gate-to-plate peak above VDD.
 
 * band bit 0
 xc0p OUTP b0p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ 47 fF a side, one LSB of about 24 MHz near 1.89 GHz
 xc0n OUTN b0n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85  $ matches xc0p
 xs0 b0p BAND0 b0n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Q of the branch above 20 at ss_hot
-xr0p b0p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 40 kohm holds the plate at VSS, far above the tank Rp
-xr0n b0n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ matches xr0p
+xr0p b0p pb0 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ 40 kohm plate bias, far above the tank Rp
+xr0n b0n pb0 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ matches xr0p
+xt0 BAND0 pb0 VSS sky130_fd_pr__res_high_po w=0.35 l=474 $ 475 kohm, top of the plate bias divider
+xd0 pb0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kohm, plates at VDD/20 when the bit is set
 
 * band bit 1
 xc1p OUTP b1p sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86  $ two LSBs
 xc1n OUTN b1n sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86  $ matches xc1p
 xs1 b1p BAND1 b1n VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice bit 0, same branch Q
-xr1p b1p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
-xr1n b1n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xr1p b1p pb1 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xr1n b1n pb1 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xt1 BAND1 pb1 VSS sky130_fd_pr__res_high_po w=0.35 l=474 $ 475 kohm, top of the plate bias divider
+xd1 pb1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kohm, plates at VDD/20 when the bit is set
 
 * band bit 2
 xc2p OUTP b2p sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ four LSBs
 xc2n OUTN b2n sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7  $ matches xc2p
 xs2 b2p BAND2 b2n VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ four times bit 0, same branch Q
-xr2p b2p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
-xr2n b2n VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xr2p b2p pb2 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xr2n b2n pb2 VSS sky130_fd_pr__res_high_po w=0.35 l=43  $ as bit 0
+xt2 BAND2 pb2 VSS sky130_fd_pr__res_high_po w=0.35 l=474 $ 475 kohm, top of the plate bias divider
+xd2 pb2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kohm, plates at VDD/20 when the bit is set
 
 * Q enhancement
 xqp OUTP OUTN qs VSS sky130_fd_pr__nfet_01v8 w=2.9 l=0.5 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38  $ -gm/2 is 78% of the inductor loss at ff_cold and 2.5 GHz with a 10 uA unit
