@@ -1,15 +1,22 @@
-QVCO start-up from rest and quadrature phase with the LO driver load
+QVCO start-up from rest and quadrature phase in the whole IP
 .include ../spice/upc_ind.spice
 .include ../spice/upc_qvco.spice
 .include ../spice/upc_lodrv.spice
+.include ../spice/upc_core.spice
+.include ../spice/upc_bbin.spice
+.include ../spice/upc_bias.spice
+.include ../spice/upc_rfamp.spice
+.include ../spice/upc_buf.spice
 
-* QVCO supply apart from the bench circuits, so its current can be read
-vsupply vdd 0 {vdd}
-vbench vdd_bench 0 {vdd}
-xli tip tin vdd 0 upc_ind l=5n q=10
-xlq tqp tqn vdd 0 upc_ind l=5n q=10
-xqvco tip tin tqp tqn vtune band0 band1 band2 vtq vdd 0 upc_qvco
-xlodrv tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
+* QVCO supply apart from the rest of the IP, so its current can be read
+vsupply vddq 0 {vdd}
+vbench vdd 0 {vdd}
+xli tip tin vddq 0 upc_ind l=5n q=10
+xlq tqp tqn vddq 0 upc_ind l=5n q=10
+xqvco tip tin tqp tqn vtune band0 band1 band2 vtq vddq 0 upc_qvco
+
+* Bias, LO driver, core, RF tank and buffer
+.include qvco_load.spice
 
 * Mid-range tuning voltage and band code 3 through 1 kohm
 vtune tune_src 0 {vdd/2}
@@ -21,37 +28,6 @@ rband1 band1_src band1 1k
 vband2 band2_src 0 0
 rband2 band2_src band2 1k
 
-* Tail biases, one unit device each
-itq vdd_bench vtq 10u
-xdtq vtq vtq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-itl vdd_bench vtl 10u
-xdtl vtl vtl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LO pair gate bias replica
-ilob vdd_bench vlob 10u
-xdlob vlob vlob lob_r 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlob lob_r 0 0 sky130_fd_pr__res_high_po w=0.35 l=21
-
-* Type-A stand-ins on the LA nodes, LA1 through an ammeter
-* VB1 comes from a diode copy of the stand-in at the LO-side current above 8.5 kohm,
-* which holds every LA node near 0.4 V at each corner as the core's own bias does.
-ivb1 vdd_bench vb1 50u
-xdvb1 vb1 vb1 vb1_r 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrvb1 vb1_r 0 0 sky130_fd_pr__res_high_po w=0.35 l=8.4
-.subckt lo_load la vb1 vdd
-xa drain vb1 la 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr vdd drain 0 sky130_fd_pr__res_high_po w=0.35 l=1.2
-.ends lo_load
-vla1 la1 la1_load 0
-xload1 la1_load vb1 vdd_bench lo_load
-xload2 la2 vb1 vdd_bench lo_load
-xload3 la3 vb1 vdd_bench lo_load
-xload4 la4 vb1 vdd_bench lo_load
-xload5 la5 vb1 vdd_bench lo_load
-xload6 la6 vb1 vdd_bench lo_load
-xload7 la7 vb1 vdd_bench lo_load
-xload8 la8 vb1 vdd_bench lo_load
-
 * Seeded tank noise
 * Gaussian current steps every 10 ps across each tank. The step size is set below from
 * the .noise run, so both tanks start from their own thermal noise floor.
@@ -59,13 +35,14 @@ xload8 la8 vb1 vdd_bench lo_load
 inoise_i tin tip dc 0 ac 1 trrandom(2 10p 0 {noise_sigma} 0)
 inoise_q tqn tqp dc 0 trrandom(2 10p 0 {noise_sigma} 0)
 
-.save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1)
+.save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
 
 .control
-* Noise floor of the I tank with the tails off, referred to a current across it
+* Noise floor of the I tank with the QVCO disabled, referred to a current across it
 * The noise outputs are dropped by the .save list, so everything is saved for this
 * run alone.
-alter itq dc = 0
+set vdd_level = $&@vbench[dc]
+alter ven dc = 0
 save all
 op
 noise v(tip,tin) inoise_i lin 21 1.8g 2g
@@ -76,9 +53,9 @@ let density_pa = density * 1e12
 echo noise_density_pa = $&density_pa
 alterparam noise_sigma = $&sigma
 reset
-alter itq dc = 10u
+alter ven dc = $vdd_level
 save none
-save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1)
+save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
 
 * Start from the bias-on operating point, noise seeded by the run
 tran 2p 60n
@@ -118,6 +95,14 @@ while cycle <= 5
   let cycle = cycle + 1
 end
 
+* Lag of the Q-into-I coupling gates behind the Q tank
+let vgate = v(xqvco.gqp) - v(xqvco.gqn)
+let t_qtank = 0
+let t_gate = 0
+meas tran t_qtank when vq=0 rise=1 td=50n
+meas tran t_gate when vgate=0 rise=1 td=$&t_qtank
+let coupling_lag = (t_gate - t_qtank) / period * 360
+
 let settled = abs(a_final - a_late) / a_final
 let supply_ma = 0
 meas tran supply_ma avg i(vsupply) from=50n to=60n
@@ -148,6 +133,7 @@ if a_final > 0.2
       let qvco_ma = -supply_ma * 1e3
       echo start_ns = $&start_ns
       echo phase_deg = $&lag
+      echo coupling_lag_deg = $&coupling_lag
       echo f_mhz = $&f_mhz
       echo qvco_current_ma = $&qvco_ma
       echo tip_max_v = $&tip_max

@@ -1,14 +1,21 @@
-QVCO tuning range per band with the LO driver load, kicked start
+QVCO tuning range and band switch stress per band in the whole IP, kicked start
 .include ../spice/upc_ind.spice
 .include ../spice/upc_qvco.spice
 .include ../spice/upc_lodrv.spice
+.include ../spice/upc_core.spice
+.include ../spice/upc_bbin.spice
+.include ../spice/upc_bias.spice
+.include ../spice/upc_rfamp.spice
+.include ../spice/upc_buf.spice
 
-* Supply, tanks and the blocks
+* Supply, QVCO and its tanks
 vsupply vdd 0 {vdd}
 xli tip tin vdd 0 upc_ind l=5n q=10
 xlq tqp tqn vdd 0 upc_ind l=5n q=10
 xqvco tip tin tqp tqn vtune band0 band1 band2 vtq vdd 0 upc_qvco
-xlodrv tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
+
+* Bias, LO driver, core, RF tank and buffer
+.include qvco_load.spice
 
 * Tuning voltage and band bits through 1 kohm
 vtune tune_src 0 0.1
@@ -20,46 +27,21 @@ rband1 band1_src band1 1k
 vband2 band2_src 0 0
 rband2 band2_src band2 1k
 
-* Tail biases, one unit device each
-itq vdd vtq 10u
-xdtq vtq vtq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-itl vdd vtl 10u
-xdtl vtl vtl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LO pair gate bias replica
-ilob vdd vlob 10u
-xdlob vlob vlob lob_r 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrlob lob_r 0 0 sky130_fd_pr__res_high_po w=0.35 l=21
-
-* Type-A stand-ins on the LA nodes
-* VB1 comes from a diode copy of the stand-in at the LO-side current above 8.5 kohm,
-* which holds every LA node near 0.4 V at each corner as the core's own bias does.
-ivb1 vdd vb1 50u
-xdvb1 vb1 vb1 vb1_r 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrvb1 vb1_r 0 0 sky130_fd_pr__res_high_po w=0.35 l=8.4
-.subckt lo_load la vb1 vdd
-xa drain vb1 la 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr vdd drain 0 sky130_fd_pr__res_high_po w=0.35 l=1.2
-.ends lo_load
-xload1 la1 vb1 vdd lo_load
-xload2 la2 vb1 vdd lo_load
-xload3 la3 vb1 vdd lo_load
-xload4 la4 vb1 vdd lo_load
-xload5 la5 vb1 vdd lo_load
-xload6 la6 vb1 vdd lo_load
-xload7 la7 vb1 vdd lo_load
-xload8 la8 vb1 vdd lo_load
-
 * Differential kick on the I tank
 * A larger kick drives a DC current through the inductor that rings far above the
-* settled swing, so the kick is kept small and the varactor peak is read after 5 ns.
+* settled swing, so the kick is kept small and the peaks are read after 5 ns.
 .ic v(tip)={vdd+0.01} v(tin)={vdd-0.01}
 
-.save v(tip) v(tin) v(vtune) v(xqvco.vgip) v(xqvco.vgqn)
+.save v(tip) v(tin) v(vtune) v(xqvco.vgip) v(xqvco.vgqn) v(band0) v(band1) v(band2)
+.save v(xqvco.kia0) v(xqvco.kib0) v(xqvco.kqa0) v(xqvco.kqb0)
+.save v(xqvco.kia1) v(xqvco.kib1) v(xqvco.kqa1) v(xqvco.kqb1)
+.save v(xqvco.kia2) v(xqvco.kib2) v(xqvco.kqa2) v(xqvco.kqb2)
 
 * Band search
 * Runs start at code 3 and step toward the DECT band while the margin improves, then
 * codes 0 and 7 are run if the search has not reached them. Every step is a count.
+* The frequency is counted from 78 ns, once the tail bias and the amplitude have settled
+* after the kick (time constant near 25 ns); earlier counts read up to 6 MHz low.
 .control
 let vdd_v = @vsupply[dc]
 let vt_low = 0.1
@@ -70,6 +52,11 @@ let fmax_all = vector(8) * 0
 let cover = -1e6
 let vpeak = 0
 let failed = 0
+
+* band switch stress, gate to each plate, index 4 * bit + plate
+let stress_off = vector(12) * 0
+let stress_on = vector(12) * 0
+let on_vgs_min = 1e6
 
 let next = 3
 let direction = 0
@@ -94,7 +81,7 @@ while count < 8
       else
         alter vtune dc = vt_high
       end
-      tran 2p 11n
+      tran 5p 88n
       let vi = v(tip) - v(tin)
       let vcp = v(xqvco.vgip) - v(vtune)
       let vcn = v(xqvco.vgqn) - v(vtune)
@@ -108,11 +95,11 @@ while count < 8
       meas tran low_n min vcn from=5n
       let t_first = 0
       let t_last = 0
-      meas tran t_first when vi=0 rise=1 td=5n
-      meas tran t_last when vi=0 rise=9 td=5n
+      meas tran t_first when vi=0 rise=1 td=78n
+      meas tran t_last when vi=0 rise=16 td=78n
       let f_run = 0
       if t_last > t_first
-        let f_run = 8 / (t_last - t_first) / 1e6
+        let f_run = 15 / (t_last - t_first) / 1e6
       else
         let failed = 1
       end
@@ -128,6 +115,36 @@ while count < 8
       if -low_n > vpeak
         let vpeak = -low_n
       end
+
+      * gate-to-plate peaks of every band switch, kept apart for on and off
+      let index = 0
+      foreach bit 0 1 2
+        let state = floor(next / 2^$bit) % 2
+        foreach plate kia kib kqa kqb
+          let vgate = v(band$bit) - v(xqvco.$plate$bit)
+          let gate_high = 0
+          let gate_low = 0
+          let gate_mean = 0
+          meas tran gate_high max vgate from=5n
+          meas tran gate_low min vgate from=5n
+          meas tran gate_mean avg vgate from=78n
+          let peak_gate = max(abs(gate_high), abs(gate_low))
+          if state = 1
+            if peak_gate > stress_on[index]
+              let stress_on[index] = peak_gate
+            end
+            if gate_mean < on_vgs_min
+              let on_vgs_min = gate_mean
+            end
+          else
+            if peak_gate > stress_off[index]
+              let stress_off[index] = peak_gate
+            end
+          end
+          let index = index + 1
+        end
+      end
+
       if $tune_end = 0
         let fmin_all[next] = f_run
       else
@@ -186,26 +203,51 @@ while count < 8
   end
 end
 
+* Every switch must have been seen both on and off, which codes 0 and 7 ensure.
+let seen = done[0] * done[7]
+
 * report every band run
 if failed = 0
-  let band = 0
-  while band < 8
-    if done[band] = 1
-      let span = fmax_all[band] - fmin_all[band]
-      let f_low = fmin_all[band]
-      let f_high = fmax_all[band]
-      set band_name = "$&band"
-      set name = span_b{$band_name}_mhz
-      echo $name = $&span
-      set name = flow_b{$band_name}_mhz
-      echo $name = $&f_low
-      set name = fhigh_b{$band_name}_mhz
-      echo $name = $&f_high
+  if seen = 1
+    let band = 0
+    while band < 8
+      if done[band] = 1
+        let span = fmax_all[band] - fmin_all[band]
+        let f_low = fmin_all[band]
+        let f_high = fmax_all[band]
+        set band_name = "$&band"
+        set name = span_b{$band_name}_mhz
+        echo $name = $&span
+        set name = flow_b{$band_name}_mhz
+        echo $name = $&f_low
+        set name = fhigh_b{$band_name}_mhz
+        echo $name = $&f_high
+      end
+      let band = band + 1
     end
-    let band = band + 1
+
+    let index = 0
+    let off_peak = 0
+    let on_peak = 0
+    foreach bit 0 1 2
+      foreach plate kia kib kqa kqb
+        let value_off = stress_off[index]
+        let value_on = stress_on[index]
+        echo switch_{$plate}{$bit}_off_peak_v = $&value_off
+        echo switch_{$plate}{$bit}_on_peak_v = $&value_on
+        let off_peak = max(off_peak, value_off)
+        let on_peak = max(on_peak, value_on)
+        let index = index + 1
+      end
+    end
+    let switch_peak = max(off_peak, on_peak)
+    echo switch_off_peak_v = $&off_peak
+    echo switch_on_peak_v = $&on_peak
+    echo switch_on_vgs_min_v = $&on_vgs_min
+    echo switch_peak_v = $&switch_peak
+    echo varactor_peak_v = $&vpeak
+    echo cover_mhz = $&cover
   end
-  echo varactor_peak_v = $&vpeak
-  echo cover_mhz = $&cover
 end
 .endc
 

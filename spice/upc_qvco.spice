@@ -24,22 +24,28 @@ xcq3 scq VTQ VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=
 
 * Coupling gate delay
 * The RC lags each coupling gate by about 50 degrees at 1.89 GHz. That lag is what
-* makes the I-leads-Q sequence the one with the lower start-up threshold.
-xrgqp TQP gqp VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ 3 kohm, lag with the gate and MIM capacitance
-xrgqn TQN gqn VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
-xrgip TIP gip VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
-xrgin TIN gin VSS sky130_fd_pr__res_high_po w=0.35 l=2.3 $ matched
-xcgqp gqp VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, sets the lag beside the gate capacitance
-xcgqn gqn VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
-xcgip gip VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
-xcgin gin VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ matched
+* makes the I-leads-Q sequence the one with the lower start-up threshold. A mismatch of
+* the lag shows up directly as quadrature error, and a narrow res_high_po is dominated
+* by its contact heads (about 3% sigma at w 0.35), so the resistors are wide.
+xrgqp TQP gqp VSS sky130_fd_pr__res_high_po w=2.85 l=27.3 $ 3.3 kohm, 0.26% sigma with the heads, lag with the gate and MIM capacitance
+xrgqn TQN gqn VSS sky130_fd_pr__res_high_po w=2.85 l=27.3 $ matched
+xrgip TIP gip VSS sky130_fd_pr__res_high_po w=2.85 l=27.3 $ matched
+xrgin TIN gin VSS sky130_fd_pr__res_high_po w=2.85 l=27.3 $ matched
+xcgqp gqp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, sets the lag beside the gate and the 4.4 fF of resistor body
+xcgqn gqn VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched
+xcgip gip VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched
+xcgin gin VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched
 
-* Varactor gate bias at 0.6 VDD
-* The bias sits above VDD/2 because the varactor's C-V step is centred near +0.3 V
+* Varactor gate bias at 0.6 VDD, band plate biases at VDD/2 and VDD/10
+* The varactor bias sits above VDD/2 because the varactor's C-V step is centred near +0.3 V
 * gate to well, so the VTUNE range lands on the steep part of the curve.
-xrvb1 VDD vmid VSS sky130_fd_pr__res_high_po w=0.35 l=72 $ 66 kohm, top of the 0.6 VDD divider
-xrvb2 vmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=109 $ 100 kohm, 11 uA divider
+xrvb1 VDD vmid VSS sky130_fd_pr__res_high_po w=0.35 l=72 $ 73 kohm, top of the divider, 10 uA
+xrvb2 vmid vhalf VSS sky130_fd_pr__res_high_po w=0.35 l=17.55 $ 18.5 kohm, vmid at 0.6 VDD
+xrvb3 vhalf vlow VSS sky130_fd_pr__res_high_po w=0.35 l=72.22 $ 72.9 kohm, vhalf at 0.5 VDD
+xrvb4 vlow VSS VSS sky130_fd_pr__res_high_po w=0.35 l=17.33 $ 18.2 kohm, vlow at 0.1 VDD
 xcvmid vmid VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vmid against 2f ripple
+xcvhalf vhalf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vhalf against 2f ripple
+xcvlow vlow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vlow against 2f ripple
 
 * Fixed tank capacitance
 xcfi TIP TIN sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ 0.93 pF, centres band 3 near 1.89 GHz
@@ -60,14 +66,18 @@ xrvqp vgqp vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
 xrvqn vgqn vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
 
 * Band bit inverters
-* Each switch's drain and source are biased to the inverted bit through 40 kohm, so an
-* off switch sits at VDD with its gate at VSS and cannot turn on at the swing troughs.
-xbp0 bn0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
-xbn0 bn0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
-xbp1 bn1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
-xbn1 bn1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
-xbp2 bn2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only
-xbn2 bn2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+* Each switch's plates are biased to the inverted bit through 40 kohm, and the inverter runs
+* between vlow and vhalf. An off switch keeps its plates at mid-supply, so the tank swing on
+* them stays clear of its grounded gate at the troughs and the oxide sees about 1.7 V at the
+* crests. An on switch keeps its plates at vlow, because the tank's common-mode ripple
+* rides on them and would otherwise lift its gate-to-plate peak above VDD. The PMOS sits in
+* its own well at vhalf.
+xbp0 bn0 BAND0 vhalf vhalf sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only, well at its source
+xbn0 bn0 BAND0 vlow VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+xbp1 bn1 BAND1 vhalf vhalf sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only, well at its source
+xbn1 bn1 BAND1 vlow VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
+xbp2 bn2 BAND2 vhalf vhalf sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static load only, well at its source
+xbn2 bn2 BAND2 vlow VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static load only
 
 * Band bank, I tank
 xkia0 TIP kia0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 95 fF, one code step
