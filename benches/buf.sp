@@ -3,35 +3,37 @@ Output buffer gain into 100 ohm and input capacitance at 1.89 GHz
 .include ../spice/upc_rfamp.spice
 .include ../spice/upc_buf.spice
 .include ../spice/upc_ind.spice
+.include ../spice/upc_core.spice
+.include ../spice/upc_bbin.spice
+.include ../spice/upc_bias.spice
+.include ../spice/upc_lodrv.spice
 
 * supplies, the buffer on its own so its current can be read
 vsup vdd 0 {vdd}
 vsupb vddb 0 {vdd}
 
 * RF tank at band code 3
-xlrf tp tn vdd 0 upc_ind l=8n q=10
-xamp tp tn BAND0 BAND1 BAND2 vq 0 upc_rfamp
+xlrf OUTP OUTN vdd 0 upc_ind l=8n q=10
+xamp OUTP OUTN BAND0 BAND1 BAND2 vq 0 upc_rfamp
 rb0 bs BAND0 1k
 rb1 bs BAND1 1k
 rb2 BAND2 0 1k
 vbs bs 0 {vdd}
 
 * gate current sense
-vsensep tp OUTP dc 0
-vsensen tn OUTN dc 0
+vsensep OUTP INP dc 0
+vsensen OUTN INN dc 0
 
 * block under test
-xbuf OUTP OUTN RFP RFN vbuf vddb 0 upc_buf
+xbuf INP INN RFP RFN vbuf vddb 0 upc_buf
 rload RFP RFN 100
 
-* unit bias devices
-iq vdd vq 10u
-xdq vq vq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibuf vdd vbuf 10u
-xdbuf vbuf vbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bias and the real core on the tank, QVCO off
+* The buffer sinks take VBUF from the IP's own bias, which does not depend on the enable.
+.include tank_load.spice
 
 * differential test current into the tank
-iin tn tp dc 0 ac 1
+iin OUTN OUTP dc 0 ac 1
 
 .save v(OUTP) v(OUTN) v(RFP) v(RFN) @vsupb[i] i(vsensep) i(vsensen)
 .control

@@ -36,6 +36,7 @@ inoise_i tin tip dc 0 ac 1 trrandom(2 10p 0 {noise_sigma} 0)
 inoise_q tqn tqp dc 0 trrandom(2 10p 0 {noise_sigma} 0)
 
 .save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
+.save v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8) v(outn) v(outp) v(rfn) v(rfp) v(tin) v(tip) v(tqn) v(tqp) v(vdd) v(xlodrv.gin) v(xlodrv.gip) v(xlodrv.gqn) v(xlodrv.gqp) v(xlodrv.s12) v(xlodrv.s34) v(xlodrv.s56) v(xlodrv.s78) v(xqvco.gin) v(xqvco.gip) v(xqvco.gqn) v(xqvco.gqp) v(xqvco.sci) v(xqvco.scq) v(xqvco.si) v(xqvco.sq)
 
 .control
 * Noise floor of the I tank with the QVCO disabled, referred to a current across it
@@ -56,6 +57,7 @@ reset
 alter ven dc = $vdd_level
 save none
 save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
+save v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8) v(outn) v(outp) v(rfn) v(rfp) v(tin) v(tip) v(tqn) v(tqp) v(vdd) v(xlodrv.gin) v(xlodrv.gip) v(xlodrv.gqn) v(xlodrv.gqp) v(xlodrv.s12) v(xlodrv.s34) v(xlodrv.s56) v(xlodrv.s78) v(xqvco.gin) v(xqvco.gip) v(xqvco.gqn) v(xqvco.gqp) v(xqvco.sci) v(xqvco.scq) v(xqvco.si) v(xqvco.sq)
 
 * Start from the bias-on operating point, noise seeded by the run
 tran 2p 60n
@@ -125,6 +127,75 @@ let la_mean = 0
 meas tran la_mean avg i(vla1) from=$&t_i1 to=$&t_i6
 let lo_ratio = lo_ua / (4 / pi * abs(la_mean) * 1e6)
 
+* Terminal voltage peaks of the large-signal devices over the settled window
+let settled_window = time ge 50n
+let cross_vds = 0
+let cross_vgs = 0
+let cross_vgd = 0
+let cross_vds = max(cross_vds, vecmax(abs(v(tip) - v(xqvco.si)) * settled_window))
+let cross_vgs = max(cross_vgs, vecmax(abs(v(tin) - v(xqvco.si)) * settled_window))
+let cross_vgd = max(cross_vgd, vecmax(abs(v(tin) - v(tip)) * settled_window))
+let cross_vds = max(cross_vds, vecmax(abs(v(tin) - v(xqvco.si)) * settled_window))
+let cross_vgs = max(cross_vgs, vecmax(abs(v(tip) - v(xqvco.si)) * settled_window))
+let cross_vgd = max(cross_vgd, vecmax(abs(v(tip) - v(tin)) * settled_window))
+let cross_vds = max(cross_vds, vecmax(abs(v(tqp) - v(xqvco.sq)) * settled_window))
+let cross_vgs = max(cross_vgs, vecmax(abs(v(tqn) - v(xqvco.sq)) * settled_window))
+let cross_vgd = max(cross_vgd, vecmax(abs(v(tqn) - v(tqp)) * settled_window))
+let cross_vds = max(cross_vds, vecmax(abs(v(tqn) - v(xqvco.sq)) * settled_window))
+let cross_vgs = max(cross_vgs, vecmax(abs(v(tqp) - v(xqvco.sq)) * settled_window))
+let cross_vgd = max(cross_vgd, vecmax(abs(v(tqp) - v(tqn)) * settled_window))
+let coupling_vds = 0
+let coupling_vgs = 0
+let coupling_vgd = 0
+let coupling_vds = max(coupling_vds, vecmax(abs(v(tip) - v(xqvco.sci)) * settled_window))
+let coupling_vgs = max(coupling_vgs, vecmax(abs(v(xqvco.gqp) - v(xqvco.sci)) * settled_window))
+let coupling_vgd = max(coupling_vgd, vecmax(abs(v(xqvco.gqp) - v(tip)) * settled_window))
+let coupling_vds = max(coupling_vds, vecmax(abs(v(tin) - v(xqvco.sci)) * settled_window))
+let coupling_vgs = max(coupling_vgs, vecmax(abs(v(xqvco.gqn) - v(xqvco.sci)) * settled_window))
+let coupling_vgd = max(coupling_vgd, vecmax(abs(v(xqvco.gqn) - v(tin)) * settled_window))
+let coupling_vds = max(coupling_vds, vecmax(abs(v(tqp) - v(xqvco.scq)) * settled_window))
+let coupling_vgs = max(coupling_vgs, vecmax(abs(v(xqvco.gin) - v(xqvco.scq)) * settled_window))
+let coupling_vgd = max(coupling_vgd, vecmax(abs(v(xqvco.gin) - v(tqp)) * settled_window))
+let coupling_vds = max(coupling_vds, vecmax(abs(v(tqn) - v(xqvco.scq)) * settled_window))
+let coupling_vgs = max(coupling_vgs, vecmax(abs(v(xqvco.gip) - v(xqvco.scq)) * settled_window))
+let coupling_vgd = max(coupling_vgd, vecmax(abs(v(xqvco.gip) - v(tqn)) * settled_window))
+let lo_pair_vds = 0
+let lo_pair_vgs = 0
+let lo_pair_vgd = 0
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la1) - v(xlodrv.s12)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gip) - v(xlodrv.s12)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gip) - v(la1)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la2) - v(xlodrv.s12)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gin) - v(xlodrv.s12)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gin) - v(la2)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la4) - v(xlodrv.s34)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gip) - v(xlodrv.s34)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gip) - v(la4)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la3) - v(xlodrv.s34)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gin) - v(xlodrv.s34)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gin) - v(la3)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la6) - v(xlodrv.s56)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gqp) - v(xlodrv.s56)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gqp) - v(la6)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la5) - v(xlodrv.s56)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gqn) - v(xlodrv.s56)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gqn) - v(la5)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la7) - v(xlodrv.s78)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gqp) - v(xlodrv.s78)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gqp) - v(la7)) * settled_window))
+let lo_pair_vds = max(lo_pair_vds, vecmax(abs(v(la8) - v(xlodrv.s78)) * settled_window))
+let lo_pair_vgs = max(lo_pair_vgs, vecmax(abs(v(xlodrv.gqn) - v(xlodrv.s78)) * settled_window))
+let lo_pair_vgd = max(lo_pair_vgd, vecmax(abs(v(xlodrv.gqn) - v(la8)) * settled_window))
+let follower_vds = 0
+let follower_vgs = 0
+let follower_vgd = 0
+let follower_vds = max(follower_vds, vecmax(abs(v(vdd) - v(rfp)) * settled_window))
+let follower_vgs = max(follower_vgs, vecmax(abs(v(outp) - v(rfp)) * settled_window))
+let follower_vgd = max(follower_vgd, vecmax(abs(v(outp) - v(vdd)) * settled_window))
+let follower_vds = max(follower_vds, vecmax(abs(v(vdd) - v(rfn)) * settled_window))
+let follower_vgs = max(follower_vgs, vecmax(abs(v(outn) - v(rfn)) * settled_window))
+let follower_vgd = max(follower_vgd, vecmax(abs(v(outn) - v(vdd)) * settled_window))
+
 if a_final > 0.2
   if settled < 0.05
     if t_start * phase_ok > 0
@@ -141,6 +212,18 @@ if a_final > 0.2
       echo amplitude_diff_v = $&a_final
       echo lo_current_ua = $&lo_ua
       echo lo_switch_ratio = $&lo_ratio
+      echo cross_vds_peak_v = $&cross_vds
+      echo cross_vgs_peak_v = $&cross_vgs
+      echo cross_vgd_peak_v = $&cross_vgd
+      echo coupling_vds_peak_v = $&coupling_vds
+      echo coupling_vgs_peak_v = $&coupling_vgs
+      echo coupling_vgd_peak_v = $&coupling_vgd
+      echo lo_pair_vds_peak_v = $&lo_pair_vds
+      echo lo_pair_vgs_peak_v = $&lo_pair_vgs
+      echo lo_pair_vgd_peak_v = $&lo_pair_vgd
+      echo follower_vds_peak_v = $&follower_vds
+      echo follower_vgs_peak_v = $&follower_vgs
+      echo follower_vgd_peak_v = $&follower_vgd
     end
   end
 end

@@ -48,18 +48,21 @@ xcvhalf vhalf VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vhalf aga
 xcvlow vlow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, holds vlow against 2f ripple
 
 * Fixed tank capacitance
-xcfi TIP TIN sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ 0.93 pF, centres band 3 near 1.89 GHz
-xcfq TQP TQN sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6 $ matched
+xcfi TIP TIN sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.84 pF, centres band 3 near 1.89 GHz
+xcfq TQP TQN sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ matched
 
 * Varactors, AC-coupled
-xccip TIP vgip sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, about 3x the varactor maximum
-xccin TIN vgin sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
-xccqp TQP vgqp sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
-xccqn TQN vgqn sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ matched
-xvip vgip VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ 60 um2, span over 60 MHz at ff_cold
-xvin vgin VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
-xvqp vgqp VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
-xvqn vgqn VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=4 $ matched
+* Varactor mismatch was the largest quadrature error term (about 0.2 degrees for 1% of one
+* varactor). Its share of the tuning range goes with area and its mismatch with the square
+* root of area, so the varactors are four times larger behind smaller coupling MIMs.
+xccip TIP vgip sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.63 pF, so the large varactor tunes about as far as a quarter of it would behind 1.46 pF
+xccin TIN vgin sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ matched
+xccqp TQP vgqp sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ matched
+xccqn TQN vgqn sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ matched
+xvip vgip VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=16 $ 240 um2, about 0.9% sigma of C, span over 60 MHz at ff_cold
+xvin vgin VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=16 $ matched
+xvqp vgqp VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=16 $ matched
+xvqn vgqn VTUNE VSS sky130_fd_pr__cap_var_lvt w=15 l=1 vm=16 $ matched
 xrvip vgip vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, negligible tank loss
 xrvin vgin vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
 xrvqp vgqp vmid VSS sky130_fd_pr__res_high_po w=0.35 l=43 $ matched
