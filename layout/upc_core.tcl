@@ -3,12 +3,15 @@
 # Device sizes: generator, total W (um), L (um), fingers
 array set device {
     bb {sky130_fd_pr__nfet_01v8     40 0.25 8}
-    lo {sky130_fd_pr__nfet_01v8     14 0.15 2}
+    lo {sky130_fd_pr__nfet_01v8     28 0.15 4}
     b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4}
 }
 
-# Load R_X: generator, leg width (um), leg length (um), legs in parallel
-set load {sky130_fd_pr__res_high_po_5p73 5.73 72 2}
+# Load R_X: generator, leg width (um), leg length (um), legs drawn per column.
+# One leg of each column is R_X. The other only keeps the pitch that the type-A
+# pair needs and has both ends on the guard ring, so it carries no current and
+# adds no end capacitance to Z.
+set load {sky130_fd_pr__res_high_po_5p73 5.73 36.15 2}
 
 # Column order, left to right. I (1 to 4) and Q (5 to 8) alternate, and the
 # order is mirrored about the centre, so I, Q and both type-B sides share one centroid.
@@ -213,12 +216,12 @@ set pitch [expr {$legs * $legpitch}]
 lassign $well(bb) bbx1 bby1 bbx2 bby2
 lassign $well(lo) lox1 loy1 lox2 loy2
 lassign $well(b) bx1 by1 bx2 by2
-set spine_bb [expr {-$pitch / 2.0 + 0.6}]
-set x_bb [expr {$spine_bb + 0.5 - $bbx1}]
-set zx [expr {$x_bb + $bbx2 + 0.6}]
-set spine_lo [expr {$zx + 0.8}]
-set x_lo [expr {$spine_lo + 0.5 - $lox1}]
-if {$x_lo + $lox2 + 0.6 > $pitch / 2.0} {
+set spine_bb [expr {-$pitch / 2.0 + 0.4}]
+set x_bb [expr {$spine_bb + 0.35 - $bbx1}]
+set zx [expr {$x_bb + $bbx2 + 0.55}]
+set spine_lo [expr {$zx + 0.75}]
+set x_lo [expr {$spine_lo + 0.35 - $lox1}]
+if {$x_lo + $lox2 + 0.4 > $pitch / 2.0} {
     error "type-A pair does not fit the R_X column pitch of $pitch um"
 }
 proc column_x {c} { return [expr {($c - 4.5) * $::pitch}] }
@@ -236,23 +239,37 @@ array set out_y [list OUTP $y_outp OUTN $y_outn]
 set xl [expr {[column_x 0] - $pitch / 2.0}]
 set xr [expr {[column_x 9] + $pitch / 2.0}]
 
-# Resistor array with one grounded dummy leg at each end
+# Resistor array: in each column the leg under the Z line is R_X and the
+# other is grounded, as are the end legs
 place $rcell 0 $y_r
 set ypad_top [expr {$y_r + ([lindex $rtop 0] + [lindex $rtop 1]) / 2.0}]
 set ypad_bot [expr {$y_r + ([lindex $rbot 0] + [lindex $rbot 1]) / 2.0}]
 set ring_bot [expr {$y_r + $rry1 + 0.085}]
-foreach leg [list 0 [expr {$nlegs - 1}]] {
+set zlegs {}
+foreach c {1 2 3 4 5 6 7 8} {
+    set first [expr {($c - 1) * $legs + 1}]
+    set last [expr {$c * $legs}]
+    for {set leg $first} {$leg <= $last} {incr leg} {
+        if {abs([lindex $legx $leg] - [column_x $c] - $zx) < $padhalf - 0.3} {
+            set zleg($c) $leg
+            lappend zlegs $leg
+        }
+    }
+    if {![info exists zleg($c)]} { error "no R_X leg under the Z line of column $c" }
+}
+for {set leg 0} {$leg < $nlegs} {incr leg} {
     set lx [lindex $legx $leg]
-    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
-    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+    if {$leg in $zlegs} {
+        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.2}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.2}]
+    } else {
+        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
+        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+    }
 }
-rect met2 [expr {[lindex $legx 1] - $padhalf}] [expr {$ypad_top - 0.5}] \
-    [expr {[lindex $legx end-1] + $padhalf}] [expr {$ypad_top + 0.5}]
-label_on VDD met2 [lindex $legx 1] [expr {$ypad_top - 0.5}] [lindex $legx 1] [expr {$ypad_top + 0.5}]
-for {set leg 1} {$leg < $nlegs - 1} {incr leg} {
-    rect via1 [expr {[lindex $legx $leg] - 1.0}] [expr {$ypad_top - 0.2}] \
-        [expr {[lindex $legx $leg] + 1.0}] [expr {$ypad_top + 0.2}]
-}
+set vx1 [expr {[lindex $legx [lindex $zlegs 0]] - $padhalf}]
+set vx2 [expr {[lindex $legx [lindex $zlegs end]] + $padhalf}]
+rect met2 $vx1 [expr {$ypad_top - 0.5}] $vx2 [expr {$ypad_top + 0.5}]
+label_on VDD met2 $vx1 [expr {$ypad_top - 0.5}] $vx1 [expr {$ypad_top + 0.5}]
 
 # Horizontal buses
 rect met3 $xl [expr {$y_vb1 - 0.4}] $xr [expr {$y_vb1 + 0.4}]
@@ -297,12 +314,6 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
         continue
     }
     set k [lindex $order [expr {$c - 1}]]
-
-    # R_X legs of this column joined into the Z pad
-    set first [expr {($c - 1) * $legs + 1}]
-    set last [expr {$c * $legs}]
-    rect met1 [expr {[lindex $legx $first] - $padhalf}] [expr {$ypad_bot - 0.2}] \
-        [expr {[lindex $legx $last] + $padhalf}] [expr {$ypad_bot + 0.2}]
 
     # Type-A gates to VB1 through a spine left of each device
     foreach key {bb lo} x [list $x_bb $x_lo] spine [list $spine_bb $spine_lo] {
