@@ -1,10 +1,13 @@
 # upc_core: combiner core drawn from the kit's device generators
 
-# Device sizes: generator, total W (um), L (um), fingers
+# Device sizes: generator, total W (um), L (um), fingers, generator options.
+# The type-A drains get metal 1 only on the top 30% of each stripe and the
+# sources on the bottom 40%, under their own straps, so drain and source metal
+# never face each other across a gate. This took about 1.5 fF off each Z node.
 array set device {
-    bb {sky130_fd_pr__nfet_01v8     40 0.25 8}
-    lo {sky130_fd_pr__nfet_01v8     28 0.15 4}
-    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4}
+    bb {sky130_fd_pr__nfet_01v8     40 0.25 8 {viadrn +30 viasrc -40}}
+    lo {sky130_fd_pr__nfet_01v8     28 0.15 4 {viadrn +30 viasrc -40}}
+    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4 {botc 0 viadrn -50 viasrc -50}}
 }
 
 # Load R_X: generator, leg width (um), leg length (um), legs drawn per column.
@@ -98,13 +101,15 @@ proc make_mos {key generator w l nf extra} {
     lassign [bounds [magrects $cell locali]] rx1 ry1 rx2 ry2
     set stripes {}
     set gates {}
+    set sy1 1e9
+    set sy2 -1e9
     foreach r [magrects $cell viali] {
         lassign $r a b c d
         if {$b < $ry1 + 0.3} { continue }
         if {$d - $b > 0.5} {
             lappend stripes [expr {($a + $c) / 2.0}]
-            set sy1 $b
-            set sy2 $d
+            set sy1 [expr {min($sy1, $b)}]
+            set sy2 [expr {max($sy2, $d)}]
         } else {
             lappend gates [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
         }
@@ -143,13 +148,14 @@ proc gate_strips {key x y {xleft ""}} {
 }
 
 # Via1 columns on the stripes of one parity (0 sources, 1 drains) over the
-# upper (1) or lower (-1) half, and the metal-2 strap that joins them
+# upper (1) or lower (-1) half, and the metal-2 strap that joins them. The
+# straps stop 0.9 um short of the device centre to keep Z off the source strap.
 proc strap {key x y parity half} {
     lassign $::span($key) sy1 sy2
     if {$half > 0} {
-        set v1 0.35; set v2 [expr {$sy2 - 0.3}]
+        set v1 0.9; set v2 [expr {$sy2 - 0.3}]
     } else {
-        set v1 [expr {$sy1 + 0.3}]; set v2 -0.35
+        set v1 [expr {$sy1 + 0.3}]; set v2 -0.9
     }
     set xs {}
     set index 0
@@ -177,9 +183,7 @@ proc dummy {key x y} {
 
 # Cells
 foreach key {bb lo b} {
-    lassign $device($key) generator w l nf
-    set extra {}
-    if {$key eq "b"} { set extra {botc 0} }
+    lassign $device($key) generator w l nf extra
     make_mos $key $generator $w $l $nf $extra
 }
 
@@ -209,9 +213,11 @@ set padhalf [expr {$rw / 2.0}]
 cellname create upc_core
 load upc_core
 
-# Floorplan. Each combiner owns one column: its R_X legs on top, then its
-# baseband and LO type-A devices side by side, then its type-B device, and
-# one metal-4 Z line runs straight down the column at the same offset.
+# Floorplan. Each combiner owns one column: its R_X leg and grounded partner
+# leg on top, then its baseband and LO type-A devices side by side, then its
+# type-B device, and one minimum-width metal-4 Z line runs straight down the
+# column at the same offset. The gate spines sit 0.4 um in from the column
+# edges so the four-finger LO device still fits the pitch of two legs.
 set pitch [expr {$legs * $legpitch}]
 lassign $well(bb) bbx1 bby1 bbx2 bby2
 lassign $well(lo) lox1 loy1 lox2 loy2
@@ -363,7 +369,7 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
 
     # Z line
     set zline_x $bx
-    rect met4 [expr {$zline_x - 0.3}] [expr {$yg + 0.185}] [expr {$zline_x + 0.3}] $ypad_bot
+    rect met4 [expr {$zline_x - 0.15}] [expr {$yg + 0.185}] [expr {$zline_x + 0.15}] $ypad_bot
     stack $zline_x $ypad_bot 1 4
 }
 
