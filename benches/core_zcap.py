@@ -40,7 +40,7 @@ def read_caps(path, cell="upc_core"):
                 continue
             if not inside or not head.startswith("c"):
                 continue
-            if len(words) < 4:
+            if len(words) != 4:
                 raise ValueError(f"unreadable capacitor line: {line.strip()}")
             a, b = words[1], words[2]
             value = farads(words[3]) * 1e15
