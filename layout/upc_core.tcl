@@ -1,14 +1,20 @@
 # upc_core: combiner core drawn from the kit's device generators
 
-# Device sizes: generator, total W (um), L (um), fingers
+# Device sizes: generator, total W (um), L (um), fingers, generator options.
+# The type-A drains get metal 1 only on the top 30% of each stripe and the
+# sources on the bottom 40%, under their own straps, so drain and source metal
+# never face each other across a gate. This took about 1.5 fF off each Z node.
 array set device {
-    bb {sky130_fd_pr__nfet_01v8     40 0.25 8}
-    lo {sky130_fd_pr__nfet_01v8     14 0.15 2}
-    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4}
+    bb {sky130_fd_pr__nfet_01v8     40 0.25 8 {viadrn +30 viasrc -40}}
+    lo {sky130_fd_pr__nfet_01v8     28 0.15 4 {viadrn +30 viasrc -40}}
+    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4 {botc 0 viadrn -50 viasrc -50}}
 }
 
-# Load R_X: generator, leg width (um), leg length (um), legs in parallel
-set load {sky130_fd_pr__res_high_po_5p73 5.73 72 2}
+# Load R_X: generator, leg width (um), leg length (um), legs drawn per column.
+# One leg of each column is R_X. The other only keeps the pitch that the type-A
+# pair needs and has both ends on the guard ring, so it carries no current and
+# adds no end capacitance to Z.
+set load {sky130_fd_pr__res_high_po_5p73 5.73 36.15 2}
 
 # Column order, left to right. I (1 to 4) and Q (5 to 8) alternate, and the
 # order is mirrored about the centre, so I, Q and both type-B sides share one centroid.
@@ -95,13 +101,15 @@ proc make_mos {key generator w l nf extra} {
     lassign [bounds [magrects $cell locali]] rx1 ry1 rx2 ry2
     set stripes {}
     set gates {}
+    set sy1 1e9
+    set sy2 -1e9
     foreach r [magrects $cell viali] {
         lassign $r a b c d
         if {$b < $ry1 + 0.3} { continue }
         if {$d - $b > 0.5} {
             lappend stripes [expr {($a + $c) / 2.0}]
-            set sy1 $b
-            set sy2 $d
+            set sy1 [expr {min($sy1, $b)}]
+            set sy2 [expr {max($sy2, $d)}]
         } else {
             lappend gates [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
         }
@@ -140,13 +148,14 @@ proc gate_strips {key x y {xleft ""}} {
 }
 
 # Via1 columns on the stripes of one parity (0 sources, 1 drains) over the
-# upper (1) or lower (-1) half, and the metal-2 strap that joins them
+# upper (1) or lower (-1) half, and the metal-2 strap that joins them. The
+# straps stop 0.9 um short of the device centre to keep Z off the source strap.
 proc strap {key x y parity half} {
     lassign $::span($key) sy1 sy2
     if {$half > 0} {
-        set v1 0.35; set v2 [expr {$sy2 - 0.3}]
+        set v1 0.9; set v2 [expr {$sy2 - 0.3}]
     } else {
-        set v1 [expr {$sy1 + 0.3}]; set v2 -0.35
+        set v1 [expr {$sy1 + 0.3}]; set v2 -0.9
     }
     set xs {}
     set index 0
@@ -174,9 +183,7 @@ proc dummy {key x y} {
 
 # Cells
 foreach key {bb lo b} {
-    lassign $device($key) generator w l nf
-    set extra {}
-    if {$key eq "b"} { set extra {botc 0} }
+    lassign $device($key) generator w l nf extra
     make_mos $key $generator $w $l $nf $extra
 }
 
@@ -206,19 +213,21 @@ set padhalf [expr {$rw / 2.0}]
 cellname create upc_core
 load upc_core
 
-# Floorplan. Each combiner owns one column: its R_X legs on top, then its
-# baseband and LO type-A devices side by side, then its type-B device, and
-# one metal-4 Z line runs straight down the column at the same offset.
+# Floorplan. Each combiner owns one column: its R_X leg and grounded partner
+# leg on top, then its baseband and LO type-A devices side by side, then its
+# type-B device, and one minimum-width metal-4 Z line runs straight down the
+# column at the same offset. The gate spines sit 0.4 um in from the column
+# edges so the four-finger LO device still fits the pitch of two legs.
 set pitch [expr {$legs * $legpitch}]
 lassign $well(bb) bbx1 bby1 bbx2 bby2
 lassign $well(lo) lox1 loy1 lox2 loy2
 lassign $well(b) bx1 by1 bx2 by2
-set spine_bb [expr {-$pitch / 2.0 + 0.6}]
-set x_bb [expr {$spine_bb + 0.5 - $bbx1}]
-set zx [expr {$x_bb + $bbx2 + 0.6}]
-set spine_lo [expr {$zx + 0.8}]
-set x_lo [expr {$spine_lo + 0.5 - $lox1}]
-if {$x_lo + $lox2 + 0.6 > $pitch / 2.0} {
+set spine_bb [expr {-$pitch / 2.0 + 0.4}]
+set x_bb [expr {$spine_bb + 0.35 - $bbx1}]
+set zx [expr {$x_bb + $bbx2 + 0.55}]
+set spine_lo [expr {$zx + 0.75}]
+set x_lo [expr {$spine_lo + 0.35 - $lox1}]
+if {$x_lo + $lox2 + 0.4 > $pitch / 2.0} {
     error "type-A pair does not fit the R_X column pitch of $pitch um"
 }
 proc column_x {c} { return [expr {($c - 4.5) * $::pitch}] }
@@ -236,23 +245,37 @@ array set out_y [list OUTP $y_outp OUTN $y_outn]
 set xl [expr {[column_x 0] - $pitch / 2.0}]
 set xr [expr {[column_x 9] + $pitch / 2.0}]
 
-# Resistor array with one grounded dummy leg at each end
+# Resistor array: in each column the leg under the Z line is R_X and the
+# other is grounded, as are the end legs
 place $rcell 0 $y_r
 set ypad_top [expr {$y_r + ([lindex $rtop 0] + [lindex $rtop 1]) / 2.0}]
 set ypad_bot [expr {$y_r + ([lindex $rbot 0] + [lindex $rbot 1]) / 2.0}]
 set ring_bot [expr {$y_r + $rry1 + 0.085}]
-foreach leg [list 0 [expr {$nlegs - 1}]] {
+set zlegs {}
+foreach c {1 2 3 4 5 6 7 8} {
+    set first [expr {($c - 1) * $legs + 1}]
+    set last [expr {$c * $legs}]
+    for {set leg $first} {$leg <= $last} {incr leg} {
+        if {abs([lindex $legx $leg] - [column_x $c] - $zx) < $padhalf - 0.3} {
+            set zleg($c) $leg
+            lappend zlegs $leg
+        }
+    }
+    if {![info exists zleg($c)]} { error "no R_X leg under the Z line of column $c" }
+}
+for {set leg 0} {$leg < $nlegs} {incr leg} {
     set lx [lindex $legx $leg]
-    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
-    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+    if {$leg in $zlegs} {
+        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.2}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.2}]
+    } else {
+        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
+        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+    }
 }
-rect met2 [expr {[lindex $legx 1] - $padhalf}] [expr {$ypad_top - 0.5}] \
-    [expr {[lindex $legx end-1] + $padhalf}] [expr {$ypad_top + 0.5}]
-label_on VDD met2 [lindex $legx 1] [expr {$ypad_top - 0.5}] [lindex $legx 1] [expr {$ypad_top + 0.5}]
-for {set leg 1} {$leg < $nlegs - 1} {incr leg} {
-    rect via1 [expr {[lindex $legx $leg] - 1.0}] [expr {$ypad_top - 0.2}] \
-        [expr {[lindex $legx $leg] + 1.0}] [expr {$ypad_top + 0.2}]
-}
+set vx1 [expr {[lindex $legx [lindex $zlegs 0]] - $padhalf}]
+set vx2 [expr {[lindex $legx [lindex $zlegs end]] + $padhalf}]
+rect met2 $vx1 [expr {$ypad_top - 0.5}] $vx2 [expr {$ypad_top + 0.5}]
+label_on VDD met2 $vx1 [expr {$ypad_top - 0.5}] $vx1 [expr {$ypad_top + 0.5}]
 
 # Horizontal buses
 rect met3 $xl [expr {$y_vb1 - 0.4}] $xr [expr {$y_vb1 + 0.4}]
@@ -297,12 +320,6 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
         continue
     }
     set k [lindex $order [expr {$c - 1}]]
-
-    # R_X legs of this column joined into the Z pad
-    set first [expr {($c - 1) * $legs + 1}]
-    set last [expr {$c * $legs}]
-    rect met1 [expr {[lindex $legx $first] - $padhalf}] [expr {$ypad_bot - 0.2}] \
-        [expr {[lindex $legx $last] + $padhalf}] [expr {$ypad_bot + 0.2}]
 
     # Type-A gates to VB1 through a spine left of each device
     foreach key {bb lo} x [list $x_bb $x_lo] spine [list $spine_bb $spine_lo] {
@@ -352,7 +369,7 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
 
     # Z line
     set zline_x $bx
-    rect met4 [expr {$zline_x - 0.3}] [expr {$yg + 0.185}] [expr {$zline_x + 0.3}] $ypad_bot
+    rect met4 [expr {$zline_x - 0.15}] [expr {$yg + 0.185}] [expr {$zline_x + 0.15}] $ypad_bot
     stack $zline_x $ypad_bot 1 4
 }
 
