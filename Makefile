@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/upc.sim.top/spec/top/tt
 
-.PHONY: sim test pytest signoff layout clean
+.PHONY: sim test pytest signoff layout crossings mismatch-top clean
 
 # whole circuit at tt, with the output spectrum as a picture
 sim:
@@ -28,6 +28,16 @@ signoff: layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot
+crossings: layout
+	signoff sim crossings/upc_crossings.toml qvco lotoz mismatch_headroom bias rftank buf stress_rf \
+		--corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
+
+# the whole circuit at tt for 8 fixed mismatch seeds, outside CI
+mismatch-top: layout
+	signoff sim mismatch/upc_mismatch_top.toml top --corner tt -j $(shell nproc) --out build/mismatch_top
 
 clean:
 	rm -rf build

@@ -54,8 +54,7 @@ iinj8 la8 0 dc 0 ac 0
 
 .save v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7) v(xcore.z8)
 .save v(xbias.vgb) v(vb1) v(vsnk) v(bip) v(la1) v(vlob) v(vtl) i(vsup)
-.save @m.xbias.xnl.msky130_fd_pr__nfet_01v8[id] @m.xcore.xb1.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xcore.xab1.msky130_fd_pr__nfet_01v8[id] @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xnl.msky130_fd_pr__nfet_01v8[id] @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -63,8 +62,6 @@ set num_threads=1
 * operating point handed to the other blocks
 op
 let unit_ua = @m.xbias.xnl.msky130_fd_pr__nfet_01v8[id] * 1e6
-let type_b_ma = @m.xcore.xb1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
-let type_a_ma = @m.xcore.xab1.msky130_fd_pr__nfet_01v8[id] * 1e3
 let sink_ma = @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[id] * 1e3
 let supply_ma = -i(vsup) * 1e3
 echo "vgb_v = $&v(xbias.vgb)"
@@ -76,8 +73,6 @@ echo "z1_v = $&v(xcore.z1)"
 echo "vlob_v = $&v(vlob)"
 echo "vtl_v = $&v(vtl)"
 echo "unit_ua = $&unit_ua"
-echo "type_a_ma = $&type_a_ma"
-echo "type_b_ma = $&type_b_ma"
 echo "sink_ma = $&sink_ma"
 echo "supply_ma = $&supply_ma"
 setplot const

@@ -196,3 +196,104 @@ Z nodes pulled under V_GB by a larger baseband at ss and -40 C
    left 23 mV. R_in went back to 600 ohm, and the LO coupling capacitors grew from 200 to
    260 fF instead, which gave -21.9 dBm at ss_hot with the Z nodes within 5 mV of V_GB at
    ss and -40 C.
+
+Second cut: matching, output power and the drawn core
+-----------------------------------------------------
+
+Headroom bench at the wrong common mode
+   The headroom bench set its common mode with ``alterparam cm = 0.$tag`` and tags 030, 035
+   and 040, which gives 0.030 to 0.040 V, not 0.30 to 0.40 V. Every headroom figure of the
+   first cut was therefore taken with the baseband pins near ground. The tag is now divided
+   by 100. Run again at ss and -40 C at the intended common mode, the first cut keeps its
+   type-A margin (72.7 mV).
+
+Regular-VT type-A devices and more LO current cost 68 mV of cold headroom
+   The type-A devices became nfet_01v8 at W 40, L 0.25 (10 um2, 1.06 mV of VT matching
+   against 2.2 mV for the lvt first cut), and the LO tails grew from 28 to 36 units for
+   output power at ss_hot. At ss and -40 C the least type-A margin fell from 72.7 to 4.2 mV.
+   The regular device has a higher VDSAT at its lower W/L (about 37 mV of the loss), and the
+   larger b took the rest. The type-A sources were also 118 mV higher at -40 C than at
+   105 C, because the two weak-inversion diodes of the VB1 stack rise faster at cold than
+   V_GB does. The VB1 stack now takes three units of the constant-gm current, which is about
+   35% larger at 105 C than at -40 C and flattens that slope, and both diodes are wider. The
+   LO-side type-A devices grew to W 28, which lifts the LA nodes about 0.1 V above the
+   baseband sources and keeps the LO tails above 0.15 V at 105 C. The load-tracking current
+   that fed the stack in the first cut is gone.
+
+Two R_X legs cost 1.9 dB of output power
+   Drawn as two parallel legs of w 5.73 and l 72 (828 um2) for matching, R_X put about 58 fF
+   of resistor end capacitance on each Z node, and the LO-to-Z transimpedance at ss_hot fell
+   from 454 to 367 ohm (lotoz). One leg of w 5.73 and l 36.15 (207 um2) puts about 15 fF
+   there. The kit's model gives res_high_po a body matching of 2.06 %·um (its comment gives
+   3.55 %·um as the earlier figure), so one leg matches to 0.14% in the mismatch runs.
+
+A wider type-A device instead of a longer one
+   W 60 and L 0.17 (10.2 um2) gave more headroom than W 40 and L 0.25 but cut the LO-to-Z
+   transimpedance at ss_hot from 472 to 421 ohm through its drain area. W 40 and L 0.25 was
+   kept.
+
+RF inductor of 10 nH
+   With the matching sizes and 36-unit LO tails the whole run gave -20.8 dBm at ss_hot
+   against the -20.5 dBm aimed for on the schematic. The RF inductor grew from 8 to 10 nH,
+   with the fixed and band MIMs of the RF tank scaled by 0.8 and the Q-enhancement pair cut
+   to 21 units. That gave -19.5 dBm at ss_hot, but LO-3BB at ss_cold rose from -39.8 to
+   -37.4 dBc, because the output swing there grew with the tank gain. With the QVCO of the
+   second cut the same run reads -38.8 dBc.
+
+R_X model name
+   The extracted netlist names R_X sky130_fd_pr__res_high_po_5p73. The schematic uses the same
+   model, so that schematic and extraction simulate alike.
+
+LO stand-in started at its peak
+   In the headroom and DC mismatch benches the LO sources started at VDD plus or minus 0.6 V,
+   so the LO coupling capacitors started 1.2 V off balance and the pair gates took about 6 ns
+   to centre. Every source now starts at VDD, with Q a quarter period late.
+
+Supply peak ratio stuck at 1
+   With only the normal ramp left out of the ratio, late IBIAS read 1.00007 and VB1 = 0 read
+   1.0000013, because both end in the normal state. Each case is now judged only while its
+   fault lasts.
+
+Ripple at twice the LO in the demodulation
+   Taking the raw phase of tanks with a 5% amplitude and 3 degree phase imbalance read a
+   -60 dBc image as -34.6 dBc. The Q tank is now made orthogonal to the I tank before the
+   phase is taken.
+
+LO pair at rest overstates the offset
+   With the LO pairs at rest, a pair's threshold mismatch splits its whole tail current and
+   moves Z1 against Z2, up to 28.2 mV of combined offset in 30 samples. Running, the same
+   mismatch is a small duty error. The offset rows use the bench with the LO running.
+
+Off QVCO band switch at 2.3 to 2.5 V of gate oxide
+   An off switch held its plates at VDD with its gate at 0 V, and the tank swing rode on them.
+   The band inverters now switch between taps of the varactor bias divider at VDD/10 and VDD/2,
+   so an off switch sits at mid-supply (1.83 V peak at ff_cold) and an on switch near 0.1 VDD
+   (1.88 V peak at ff_cold, where the tank's common-mode ripple rides on the plates).
+
+RF on switch at 1.99 V
+   The same ripple lifted an RF on switch to 1.993 V at ff_cold (stress_rf). Its plates now go
+   to a twentieth of their own band bit through a divider from the pin, which gives 1.887 V.
+   The divider draws about 4 uA from a band pin that is set.
+
+Tune read up to 6 MHz low
+   VTQ falls about 9 mV with a time constant near 25 ns as the oscillation builds, and the
+   amplitude overshoots after the kick, so counting cycles 5 to 9 ns after the kick read
+   1914.5 MHz against 1920.1 MHz settled (band 3, VTUNE 1.7 V, tt). Tune now counts 15
+   cycles from 78 ns. The varactor bias itself moved the frequency by only 0.3 MHz.
+
+Quadrature error from the lag resistors
+   At w 0.35 the kit's contact-head mismatch (6.3 %/sqrt(w)) makes each coupling-lag resistor
+   about 3% sigma. They are now w 2.85, l 27.3 (about 0.26%), with a 2 by 2 um MIM to keep the
+   lag near 53 degrees.
+
+Z wiring of 23 fF a node
+   With the LO device in four fingers the extracted Z wiring rose to 23.2 fF. Drain and
+   source metal 1 ran the whole length of every stripe, side by side across each gate. With
+   drain metal 1 on the top 30% of each type-A stripe and source metal 1 on the bottom 40%,
+   straps kept 0.9 um from the device centre and the Z line at the least metal-4 width, it is
+   15.28 fF. The partial metal 1 adds an estimated 20 to 30 ohm of source resistance to each
+   type-A device, which a capacitance-only extraction does not simulate.
+
+Magic exits 0 after a Tcl error
+   A Tcl error in the batch layout script still gives exit code 0, so ``make layout`` deletes
+   the GDS first and then checks that a new one was written.

@@ -4,8 +4,8 @@
 
 * fixed tank capacitance
 * Split into two crossed MIMs so that each tank node carries one bottom plate.
-xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05  $ puts code 3.5 at 1.89 GHz with 10 nH at tt
-xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05  $ same as xcfp, for symmetry
+xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ puts code 3.5 at 1.89 GHz with 10 nH at tt
+xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ same as xcfp, for symmetry
 
 * band bank
 * Each switch's plates are held through 40 kohm at a twentieth of its own band bit, taken by
