@@ -21,38 +21,35 @@ Devices
 
    * - Device
      - Size (um)
-     - Bias at tt
      - Reason
    * - R_X (8)
-     - res_high_po, w 7, l 42
-     - 2.01 kohm, 0.53 mA
-     - 294 um2 for 0.12% matching
+     - res_high_po_5p73, w 5.73, l 36.15
+     - 2 kohm at a precision width, 207 um2 (0.14% matching with the kit's 2.06 %·um), about
+       15 fF of end capacitance on Z
    * - Type-A, baseband side (8)
-     - lvt, W 40, L 0.15, nf 8
-     - 0.40 mA, VDSAT 0.10 V
-     - low overdrive leaves VDS headroom, short L keeps the Z node light
+     - nfet_01v8, W 40, L 0.25, nf 8
+     - 10 um2 for 1.06 mV of VT matching, with the drain area of the first cut's lvt device
    * - Type-A, LO side (8)
-     - lvt, W 14, L 0.15, nf 2
-     - 130 uA
-     - near the baseband-side density, so LA sits next to the baseband node
+     - nfet_01v8, W 28, L 0.15, nf 4
+     - 180 uA of LO bias, wide enough that LA sits about 0.1 V above the baseband source
    * - Type-B (8)
      - lvt, W 23, L 0.4, nf 4
-     - 0.47 mA, 0.22 V overdrive
-     - 9.2 um2 for matching, overdrive keeps a + b clear of cut-off at ss_cold
+     - 9.2 um2, overdrive near 0.22 V keeps a + b clear of cut-off at ss_cold
    * - R_in (4)
      - res_high_po, w 8, l 13.5
-     - 600 ohm
-     - sets h3, 108 um2 for matching
+     - 600 ohm, sets h3, 108 um2 for matching
    * - Baseband sink (4)
      - nfet_01v8, W 320, L 2.5, nf 16
-     - 0.79 mA, 0.22 V overdrive
      - 800 um2 for current matching
+   * - LO pair device (8, in the LO driver)
+     - lvt, W 18, L 0.15, nf 2
+     - 36-unit tails of 360 uA, at the VLOB replica density
 
-We use the low-VT device for the type-B combiner so that V_GB stays near 0.73 V and the load
-keeps about 0.9 V across it at 1.62 V. The same device for the type-A pairs puts their sources
-near 0.35 V at tt, which leaves the sinks at least 0.24 V of VDS at every corner. The LO-side
-current is half of a 28-unit pair tail. The tails sit at a VDS near 0.22 V, below that of the
-unit diode, so each carries 260 uA at tt rather than 287 uA.
+We use the low-VT device for the type-B combiner so that V_GB stays near 0.74 V and the load
+keeps about 0.85 V across it at 1.62 V. The type-A devices are regular-VT, because at the same
+area they match 1.6 times better than the low-VT device, and a baseband device's threshold
+offset reaches the input one to one. Their sources sit 0.3 to 0.4 V under V_GB, set by the VB1
+stack. The LO-side current is half of a 36-unit pair tail.
 
 Coefficients
 ------------
@@ -136,6 +133,69 @@ of baseband per ampere of LO current), 1.22 times 8 K_B h3 r = -69.0 with the -1
 The cross term adds 4 g_m c = -15.9, and the sum of -84.9 is within 1.1% of the fit. The gain
 table should take the fitted product, which the bench prints as product_per_v.
 
+Z-node capacitance budget
+-------------------------
+
+The LO reaches each Z node as a current into a node that is almost pure capacitance at
+1.89 GHz, so b, and with it the USB power, falls as 1/C_Z. Every size chosen for matching adds
+to C_Z, so matching and output power share one budget. The split below is at tt. The wiring is
+from the extracted core (``signoff sim signoff/upc_core.toml core_zcap --corner tt``); the
+device and R_X terms are estimates from the operating point of the lotoz bench and the kit's
+end-capacitance formula, without gate-drain overlap and the Miller share of the type-B
+gate-drain capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - First cut (fF)
+     - Second cut (fF)
+   * - Type-B gate (lvt, W 23, L 0.4)
+     - about 50
+     - 48.3
+   * - Type-A drain, baseband side
+     - about 12
+     - 11.8
+   * - Type-A drain, LO side
+     - about 6
+     - 8.8
+   * - R_X end (half the resistor's plate capacitance)
+     - about 21
+     - 15.5
+   * - Wiring
+     - 10, estimated
+     - 15.3, extracted
+   * - Sum of the parts above
+     - about 99
+     - 99.7
+
+The lotoz bench reads the LO-to-Z transimpedance, which includes what the list leaves out. On
+the extracted core at tt it is 520 ohm at -83 degrees, which is 161 fF of effective Z-node
+capacitance. A 0.5 fF difference between two Z nodes moves their LO amplitude by 0.33 to 0.35%
+and their phase by 0.06 to 0.09 degrees over the corners (lotoz.half_ff_mag_pct and
+lotoz.half_ff_phase_deg), which sets the limits of the rows lo_to_z_amplitude_half_ff and
+lo_to_z_phase_half_ff.
+
+Offset budget for LO leakage
+----------------------------
+
+A DC offset o_k on the Z node of combiner k adds 2 K_B o_k b to its type-B current at the LO.
+Its sign is the LO sign of that combiner in the pin table, and the Com_B2 side enters the
+output with a minus sign. The I channel's LO term therefore follows (Z1 - Z2) + (Z3 - Z4), and
+the Q channel's follows (Z6 - Z5) + (Z8 - Z7). A differential input moves these sums by +2 h3
+and -2 h3 per volt, so each sum divided by its own measured step is the input-referred
+differential offset, o_I or o_Q. The wanted output is 8 K_B b (x LOI - y LOQ) for half-inputs
+x and y, and the offsets add 4 K_B b (o_I LOI - o_Q LOQ) on the same scale, so LO leakage is
+sqrt(o_I^2 + o_Q^2)/V_d for a differential baseband amplitude V_d. At -25 dBc (0.056) and
+V_d = 150 mV the combined offset must stay below 8.4 mV. The dcmm_lo bench takes the Z-node
+sums with the LO running (offset_mv) and the same sums of the core's output current at the LO
+(out_offset_mv), which also hold type-B threshold, K_B and LO-amplitude mismatch.
+
+Two type-A devices share each baseband node and feed opposite outputs, so a threshold
+difference between them splits the node's current and moves their Z nodes apart by about
+R_X g_m dVT / 2. That split cancels in both sums above, but not in the Z-node bias, which is
+why z_node_bias holds on the schematic and not under mismatch.
+
 Bias generator
 --------------
 
@@ -144,35 +204,31 @@ Bias generator
 
    * - Output
      - Made by
-     - Value at tt
    * - VTL, VTQ, VQ, VBUF
      - unit diode (nfet_01v8, W 2, L 0.5) on one unit from the constant-gm reference
-     - 0.76 V, 10.3 uA
    * - VLOB
      - one unit through an lvt diode (W 1, L 0.15) above a 22 kohm res_high_po
-     - 0.95 V
    * - V_GB (internal)
-     - lvt type-B replica (W 2.92, L 0.4) at 1/10 density, 40 uA from IBIAS plus 5 uA from VDD
-     - 0.73 V
+     - lvt type-B replica of two type-B fingers (W 11.8, L 0.4), 200 uA mirrored from IBIAS
+       plus about 25 uA from VDD
    * - VB1
-     - type-A replica (W 27, L 0.15) at 1/10 density over a near-threshold lvt diode (W 106,
-       L 0.4), fed by (VDD - V_GB)/(16 R_X)
-     - 1.08 V
+     - regular-VT diode (W 180, L 0.25) over an lvt diode (W 212, L 0.4), three units of the
+       constant-gm current
    * - VSNK
      - OTA of the replica loop
-     - 0.77 V
 
-VB1 follows the loads. A res_high_po of 8 R_X from VDD into a type-B density diode makes a
-copy of (VDD - V_GB)/R_X that needs no IBIAS, and half of it feeds the VB1 stack. Its bottom
-diode follows the type-B threshold, so the type-A sources follow V_GB down at ff and hot. That
-diode is wide enough to sit near threshold, which puts the type-A sources about 0.37 V under
-V_GB at tt and leaves the type-A devices their headroom at the trough of a + b.
+The VB1 stack sets the type-A sources. Both of its diodes run in weak inversion, so at a fixed
+current they rise faster at cold than V_GB does and the type-A headroom shrinks at -40 C. The
+constant-gm current rises about 35% from -40 to 105 C, which takes out part of that slope. The
+type-A sources then sit 0.40 V under V_GB at ss and -40 C and 0.50 V under at ss and 105 C
+(lotoz operating point), and the wider LO-side type-A devices put the LA nodes about 0.1 V above
+them, where the LO tails keep their VDS at 105 C.
 
-The replica combiner has eight R_X in series, 1/8 of each type-A device, and one finger of a
-baseband sink. Its LO share is 1/8 of an LO pair device on VLOB over a 1.75-unit sink on VTL
-(1/16 of a 28-unit tail), so that the sink sits at the VDS of the real tails and carries the
-same fraction of a unit. Four 64 R_in resistors from the four baseband pins let it see the mean
-input common mode.
+The replica combiner is at 1/2 scale, with parts that are whole fingers of the real ones: two
+R_X in series, four of the eight fingers of a baseband type-A device, one
+of the two fingers of an LO-side device and of an LO pair device, a 9-unit sink on VTL (a
+quarter of a 36-unit tail) and four fingers of a baseband sink. Four resistors of 16 R_in from
+the baseband pins let it see the mean input common mode.
 
 The OTA has a degenerated lvt input pair (20 kohm a side) on one unit of tail current and a wide
 PMOS mirror load (W 20). Degeneration cuts the gm to a quarter, so 30 pF of MIM from VSNK to

@@ -138,5 +138,111 @@ in the pending list of the sign-off configuration.
        sink_headroom, lo_tail_headroom, z_node_bias), which includes ff at 1.98 V and
        105 C.
 
+Review of the first cut
+-----------------------
+
+The first cut was read device by device and run again, and its whole-circuit runs were measured
+a second time by demodulating with the QVCO's own phase. The findings D1 to D8 were fixed in the
+second cut. "Pending" means the item stands in the pending list with its figure and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - USB power at ss_hot was -21.94 dBm, 0.06 dB above the limit, on a Z node of about
+       140 fF where every added fF costs output power. Drawing the core adds wiring there.
+     - One Z-node capacitance budget with D2 (doc/combiner.rst): R_X in one precision-width
+       leg (15 fF of end capacitance instead of 58 fF for the 600 um2 that matching alone would
+       ask), regular-VT type-A devices that match better at the first cut's drain area, LO
+       tails from 28 to 36 units, a 10 nH RF inductor with the RF tank centred above the LO,
+       and the core's Z wiring drawn down to 15.3 fF.
+     - Row usb_power on the extracted core at every corner; the Z-node wiring printed by
+       core_zcap against the budget. On the extracted core USB power at ss_hot is
+       D1_SSHOT dBm (aim -21); on the schematic before drawing it was -19.5 dBm (aim -20.5).
+   * - D2
+     - serious
+     - LO leakage under mismatch: about 3.1 mV a channel, even odds of missing -25 dBc.
+     - Type-A baseband devices nfet_01v8 at 10 um2 (1.06 mV), R_X at 207 um2 with the kit's
+       2.06 %·um (0.14%), LO pairs at 2.7 um2 on 36-unit tails, type-B kept at 9.2 um2 because
+       its gate is half of the Z-node capacitance.
+     - Rows dc_offset_mismatch and core_lo_leak_offset_mismatch (dcmm_lo, 30 samples). D2_TEXT
+   * - D3
+     - serious
+     - An off QVCO band switch held its plates at VDD with its gate at 0 V, and the tank swing
+       put 2.3 to 2.5 V across its oxide.
+     - The band inverters switch between VDD/10 and VDD/2 taps of the varactor bias divider,
+       so an off switch sits at mid-supply. The RF bank switch plates go to a twentieth of
+       their band bit, which keeps an on switch's gate-to-plate peak under VDD.
+     - Own rows band_switch_stress (tune) and rf_band_switch_stress (stress_rf), at most
+       1.98 V at every corner. The qvco bench prints the peak VDS, VGS and VGD of the cross
+       pairs, coupling pairs, LO pairs and buffer followers; at ff_cold the largest is
+       1.424 V.
+   * - D4
+     - moderate
+     - The Z nodes followed a 1/8 replica of minimum-size parts, about 9 mV sigma of common Z
+       offset against a 15 mV row.
+     - Replica combiner at 1/2 scale in whole fingers of the real devices (four times the
+       area or more), V_GB diode of two type-B fingers (4.0 times the area).
+     - Rows type_a_headroom_mismatch and z_node_bias_mismatch (mismatch_headroom, 30
+       samples). D4_TEXT
+   * - D5
+     - moderate
+     - tune, qvco and buf biased from ideal sources with stand-in loads; tune counted 5 to
+       9 ns after a kick; the whole run's LO was up to 3.7 MHz off 1.89 GHz.
+     - tune, qvco and buf take their biases from upc_bias fed with IBIAS and see the real core,
+       bbin, RF tank and buffer; tune counts 15 cycles from 78 ns. The top bench corrects VTUNE
+       from runs as long as the whole run's lead-in.
+     - Rows tuning, varactor_stress, qvco_start, qvco_quadrature, buf_gain; own row lo_held
+       (top.lo_error_mhz, at most 1 MHz over 40 ns slices of the window) and the printed
+       drift top.lo_drift_mhz.
+   * - D6
+     - moderate
+     - A Hann window on two baseband periods with a fixed LO read LO leakage of -46.6 dBc at
+       tt where demodulating by the QVCO's phase read -77.5 dBc.
+     - The top bench demodulates by the phase of both QVCO tanks, with the Q tank made
+       orthogonal to the I tank first.
+     - tests/test_demodulation.py: a -70 dBc LO leak under 1 MHz of drift reads within 1 dB,
+       with tank imbalance, swapped tanks and garbled inputs.
+   * - D7
+     - minor
+     - bias.supply_peak_ratio counted the normal ramp, so it could not fall below 1.
+       lo_to_z_match could not fail on the schematic and admitted about 0.75 fF.
+     - Each abnormal case is judged only while its fault lasts and the ratio is printed
+       unrounded. Two rows hold the LO-to-Z spread to the amplitude (0.33%) and phase
+       (0.062 degrees) that 0.5 fF makes at the real Z node.
+     - Rows bias_supply_peak, lo_to_z_amplitude_half_ff and lo_to_z_phase_half_ff, on the
+       extracted core.
+   * - D8
+     - serious
+     - Image under mismatch: -32.4 dBc and LO leakage -27.3 dBc at worst of 8 whole-circuit
+       seeds, from a 2.7 degree QVCO quadrature error and from the LO drivers and core.
+     - Coupling-lag resistors at w 2.85 (head mismatch), larger varactors behind smaller
+       coupling MIMs; LO-to-Z and combiner gain held by the mismatch rows below.
+     - Own rows qvco_quadrature_mismatch, lo_to_z_amplitude_mismatch and
+       lo_to_z_phase_mismatch (30 samples), and ``make mismatch-top`` (below). D8_TEXT
+
+Whole circuit under mismatch
+----------------------------
+
+MISMATCH_TOP
+
+Changes to the plan
+-------------------
+
+The second cut changes the architecture in three places, each read against the same failing
+cases as above. The RF inductor is 10 nH rather than 6 to 8 nH, for output power at ss_hot; its
+larger parallel resistance is cancelled by a Q-enhancement pair cut to 0.8 times, so the RF
+tank's least Re(Y) stays positive (row rf_tank). The VB1 stack is fed from the constant-gm
+reference rather than from a copy of the load current, because its weak-inversion diodes need
+a current that rises with temperature; at ff, 1.98 V and 105 C the sinks keep 0.16 V (the case
+S3 was about). The type-A devices are regular-VT.
+
 What this review did not cover: noise of the LO chain and phase noise (no row asks for
 them), and layout parasitics beyond the Z nodes.
