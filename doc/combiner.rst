@@ -263,10 +263,13 @@ the supply before the sink gates do, and the peak supply current was 1.05 to 1.1
 in earlier versions of the pull-ups. A static supply sweep with and without IBIAS stands for any
 slower ramp.
 
-Results
--------
+Results of the first cut
+------------------------
 
-Every figure is from the schematic. The bias, headroom and lotoz figures are from the sign-off
+The figures of the second cut, with the extracted core, are in the README. The ones below are
+kept from the first cut (lvt type-A devices at W 40 and L 0.15,
+R_X of w 7 and l 42, 28-unit LO tails), for comparison. Its headroom figures were taken at a
+common mode of 0.03 to 0.04 V by mistake (see the design notes). Every figure is from the schematic. The bias, headroom and lotoz figures are from the sign-off
 run of the first cut (signoff run signoff/upc.toml), and the coredc figures from
 ``signoff sim signoff/upc.toml coredc --corner C``. The headroom bench runs each corner at -40,
 27 and 105 C, and the worst of the three is given.
@@ -380,8 +383,8 @@ The coredc bench holds the LO nodes at the tt current at every corner. At ss_col
 unit current is 7.5 uA, its Z nodes therefore sit 54 mV under V_GB, and its figures there are
 for comparison only.
 
-Interface values
-----------------
+Interface values of the first cut
+---------------------------------
 
 From the operating point of the lotoz bench in the sign-off run of the first cut (bias,
 baseband input, core, LO driver and RF amplifier, CM 0.35 V, IBIAS 20 uA).

@@ -297,3 +297,16 @@ Z wiring of 23 fF a node
 Magic exits 0 after a Tcl error
    A Tcl error in the batch layout script still gives exit code 0, so ``make layout`` deletes
    the GDS first and then checks that a new one was written.
+
+LO leakage under mismatch not closed
+   The whole circuit at tt under 8 mismatch seeds reads LO leakage of -24.3 dBc at worst
+   (``make mismatch-top``), against -27.3 dBc for the first cut, while the image improved
+   from -32.4 to -39.5 dBc. dcmm_lo over 30 samples gives 1.81 mV sigma on the I channel and
+   2.70 mV on the Q channel, with one sample at 10.3 mV. Offsets put on single devices in a
+   nominal dcmm_lo run (schematic, tt) give the input-referred Q offset per unit of
+   mismatch: 0.47 mV per mV on a baseband type-A device, 0.19 per mV on an LO-side type-A
+   device, 0.17 per mV on an LO pair device, 4.4 per mV on a baseband sink, 0.37 mV per 0.1%
+   of one R_X, and 0.36 per mV on a type-B device (from the output current). Weighted by the
+   kit's mismatch figures these add to about 2.1 mV a channel from the Z nodes and 2.4 mV
+   with the type-B devices, which does not account for the 10 mV sample; its cause is not
+   found yet.

@@ -165,14 +165,16 @@ second cut. "Pending" means the item stands in the pending list with its figure 
        and the core's Z wiring drawn down to 15.3 fF.
      - Row usb_power on the extracted core at every corner; the Z-node wiring printed by
        core_zcap against the budget. On the extracted core USB power at ss_hot is
-       D1_SSHOT dBm (aim -21); on the schematic before drawing it was -19.5 dBm (aim -20.5).
+       -19.8 dBm (aim -21); on the schematic before drawing it was -19.5 dBm (aim -20.5).
    * - D2
      - serious
      - LO leakage under mismatch: about 3.1 mV a channel, even odds of missing -25 dBc.
      - Type-A baseband devices nfet_01v8 at 10 um2 (1.06 mV), R_X at 207 um2 with the kit's
        2.06 %·um (0.14%), LO pairs at 2.7 um2 on 36-unit tails, type-B kept at 9.2 um2 because
        its gate is half of the Z-node capacitance.
-     - Rows dc_offset_mismatch and core_lo_leak_offset_mismatch (dcmm_lo, 30 samples). D2_TEXT
+     - Rows dc_offset_mismatch and core_lo_leak_offset_mismatch (dcmm_lo, 30 samples), met at
+       6.9 and 8.1 mV. The offset a channel is 2.33 mV (I) and 2.82 mV (Q) sigma against
+       the 2.2 mV aimed for: pending as lo_leak_offset_budget.
    * - D3
      - serious
      - An off QVCO band switch held its plates at VDD with its gate at 0 V, and the tank swing
@@ -191,7 +193,9 @@ second cut. "Pending" means the item stands in the pending list with its figure 
      - Replica combiner at 1/2 scale in whole fingers of the real devices (four times the
        area or more), V_GB diode of two type-B fingers (4.0 times the area).
      - Rows type_a_headroom_mismatch and z_node_bias_mismatch (mismatch_headroom, 30
-       samples). D4_TEXT
+       samples): 43.4 mV at worst (3 of 30 under 50) and 37.3 mV
+       (26 of 30 over 15), pending. The common offset is no longer the cause: the two
+       type-A devices on one baseband node split its current (doc/combiner.rst).
    * - D5
      - moderate
      - tune, qvco and buf biased from ideal sources with stand-in loads; tune counted 5 to
@@ -226,12 +230,91 @@ second cut. "Pending" means the item stands in the pending list with its figure 
      - Coupling-lag resistors at w 2.85 (head mismatch), larger varactors behind smaller
        coupling MIMs; LO-to-Z and combiner gain held by the mismatch rows below.
      - Own rows qvco_quadrature_mismatch, lo_to_z_amplitude_mismatch and
-       lo_to_z_phase_mismatch (30 samples), and ``make mismatch-top`` (below). D8_TEXT
+       lo_to_z_phase_mismatch (30 samples), and ``make mismatch-top`` (below). Quadrature
+       is 0.64 degrees sigma (one sample of 30 at 88.495 degrees), LO-to-Z I against Q
+       0.18% and 0.065 degrees sigma, combiner gain I against Q 1.35% sigma: the first
+       and last are pending.
 
 Whole circuit under mismatch
 ----------------------------
 
-MISMATCH_TOP
+``make mismatch-top`` runs the whole circuit at tt for 8 fixed seeds through
+mismatch/upc_mismatch_top.toml, whose rows hold the aims (image at most -36 dBc, LO leakage at
+most -30 dBc). Before the fix it was run on the first cut (commit 6fcffbb, schematic, with
+``signoff sim mismatch/upc_mismatch_top.toml top --corner tt -j 3``); after the fix on the
+second cut with its extracted core (``make mismatch-top``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Image, first cut (dBc)
+     - LO leakage, first cut (dBc)
+     - Quadrature, first cut (deg)
+     - Image, second cut (dBc)
+     - LO leakage, second cut (dBc)
+     - Quadrature, second cut (deg)
+   * - 1
+     - -39.4
+     - -27.3
+     - 90.79
+     - -45.3
+     - -29.8
+     - 90.42
+   * - 2
+     - -32.4
+     - -38.8
+     - 87.27
+     - -51.9
+     - -27.6
+     - 90.15
+   * - 3
+     - -55.8
+     - -33.1
+     - 89.88
+     - -39.5
+     - -35.0
+     - 90.17
+   * - 4
+     - -37.8
+     - -31.2
+     - 90.94
+     - -48.3
+     - -35.3
+     - 89.92
+   * - 5
+     - -45.4
+     - -38.8
+     - 89.85
+     - -43.1
+     - -33.6
+     - 89.67
+   * - 6
+     - -51.8
+     - -31.5
+     - 89.70
+     - -42.7
+     - -24.3
+     - 89.29
+   * - 7
+     - -33.5
+     - -51.6
+     - 89.78
+     - -42.2
+     - -33.4
+     - 90.80
+   * - 8
+     - -47.4
+     - -28.5
+     - 89.82
+     - -48.2
+     - -28.4
+     - 89.72
+
+The image aim is met in all 8 seeds after the fix (-39.5 dBc at worst, -32.4 before). LO
+leakage is not: four seeds are above -30 dBc, the worst at -24.3 dBc (-27.3 before). The first
+cut's LO leakage was read by its own bench, which mixed down with a fixed LO and has a floor
+near -47 dBc; every first-cut seed is above that floor.
 
 Changes to the plan
 -------------------

@@ -41,7 +41,74 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-RESULTS
+The figures below are from one sign-off run of the second cut, `signoff run
+signoff/upc.toml` on 8 cores (1922 s), which simulated the combiner core from its extracted
+netlist (Magic, capacitance only) and every other block from its schematic with junction
+areas and estimated wire loads. That run ended SIGNOFF FAIL, because the mismatch rows
+listed under Status were not yet in signoff/pending when it ran; they are listed now. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V, 100 ohm
+load.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| USB power (dBm) | at least -22 | -11.3 | -19.8 | -9.6 | -5.4 |
+| Image (dBc) | at most -35 | -74.1 | -76.0 | -77.0 | -80.1 |
+| LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.8 | -75.3 | -71.7 | -84.1 |
+| LO-3BB (dBc) | at most -38 | -47.6 | -59.6 | -40.8 | -43.9 |
+| USB lead, 1.7 to 2.1 GHz (dB) | at least 20 | 47.6 | 59.6 | 40.8 | 43.9 |
+| Supply power (mW) | at most 36 at tt | 34.8 | 27.9 | 25.6 | 44.2 |
+| LO distance from 1.89 GHz over the window (MHz) | at most 1 | 0.89 | 0.51 | 0.55 | 0.41 |
+| LO drift over the window (MHz) |  | -1.03 | -0.22 | -0.67 | 0.01 |
+| Band code chosen |  | 3 | 1 | 1 | 4 |
+| VTUNE (V) |  | 0.92 | 0.93 | 0.84 | 0.69 |
+| Tuning margin, best band (MHz) | at least 0 | 33.1 | 41.9 | 43.6 | 20.2 |
+| Varactor peak abs V(c0,c1) (V) | at most 2.07 | 1.11 | 0.96 | 1.00 | 1.34 |
+| QVCO band switch peak (V) | at most 1.98 | 1.70 | 1.55 | 1.56 | 1.88 |
+| RF band switch peak (V) | at most 1.98 | 1.72 | 1.56 | 1.56 | 1.89 |
+| QVCO start-up (ns) | at most 100 | 7.5 | 8.9 | 7.8 | 5.7 |
+| QVCO phase (deg) | 85 to 95 | 90.00 | 89.99 | 89.99 | 90.01 |
+| RF tank least Re(Y), QVCO off (mS) | at least 0 | 0.807 | 0.986 | 0.762 | 0.688 |
+| RF tank ring-down ratio | at most 0.5 | 2.1e-07 | 9.9e-08 | 8.3e-07 | 4.0e-06 |
+| Bias loop phase margin (deg) | at least 45 | 89.5 | 89.8 | 89.6 | 89.2 |
+| Bias settling after ramp (us) | at most 5 | 1.60 | 2.87 | 2.28 | 0.80 |
+| Peak supply current over normal, abnormal start-up cases | at most 1.0 | 0.9857 | 0.9854 | 0.9807 | 0.9847 |
+| Type-A VDS - VDSAT, -40 to 105 C (mV) | at least 50 | 78.9 | 99.8 | 99.8 | 57.6 |
+| Baseband sink VDS (V) | at least 0.15 | 0.196 | 0.233 | 0.233 | 0.164 |
+| LO tail VDS (V) | at least 0.15 | 0.167 | 0.169 | 0.169 | 0.158 |
+| Z node against V_GB (mV) | at most 15 | 9.6 | 8.2 | 8.2 | 10.5 |
+| LO-to-Z amplitude spread at 1.89 GHz (%) | at most 0.33 | 0.072 | 0.077 | 0.113 | 0.052 |
+| LO-to-Z phase spread (deg) | at most 0.062 | 0.036 | 0.014 | 0.027 | 0.043 |
+| Buffer gain into 100 ohm | at least 0.45 | 0.509 | 0.476 | 0.503 | 0.591 |
+| Sideband check, USB lead (dB) | at least 20 | 47.1 | 60.6 | 38.1 | 39.8 |
+| Same, LO reversed, image lead (dB) | at least 20 | 46.1 | 61.4 | 39.8 | 37.1 |
+
+The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). The headroom
+rows take the worst of -40, 27 and 105 C at the corner's process and supply, so ss_hot and
+ss_cold show the same figures. Every binding row of the specification that the transistors
+carry is met at every corner on the extracted core; the least margins are USB power at ss_hot
+(2.2 dB) and LO-3BB at ss_cold (2.8 dB). Supply power is judged at tt only.
+
+Mismatch at tt, 30 fixed seeds, same run (extracted core):
+
+| Figure | Limit | Worst | Sigma | Samples outside |
+|---|---|---|---|---|
+| QVCO quadrature (deg) | 88.5 to 91.5 | 88.495 | 0.64 | 1 |
+| Combined input-referred offset, Z nodes (mV) | at most 8.4 | 6.86 | | 0 |
+| Same, from the core's output current (mV) | at most 8.4 | 8.15 | | 0 |
+| Offset a channel, I and Q, Z nodes (mV) | (aim 2.2 sigma) | | 2.33, 2.82 | |
+| LO-to-Z amplitude spread (%) | at most 2.8 | 2.86 | 0.56 | 1 |
+| LO-to-Z phase spread (deg) | at most 1.6 | 1.89 | 0.44 | 4 |
+| Type-A VDS - VDSAT at -40 C (mV) | at least 50 | 43.4 | | 3 |
+| Z node against V_GB at 105 C (mV) | at most 15 | 37.3 | | 26 |
+
+The whole circuit at tt under 8 mismatch seeds (`make mismatch-top`, extracted core) reads
+image of -39.5 dBc and LO leakage of -24.3 dBc at worst; the first cut read -32.4 and
+-27.3 dBc (doc/design_review.rst).
+
+![Output spectrum at tt](doc/img/spectrum_tt.png)
+
+The spectrum (tt, extracted core) is drawn by meas/plot_spectrum.py from the spectrum.csv that
+the top bench left in that run.
 
 ## Pins
 
@@ -87,7 +154,9 @@ load each block with the real next stage; some of them stand ideal sources in fo
   outside CI; their results are in doc/crossings.rst and doc/design_review.rst.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`. CI_TIME
+machine lacks them) and calls `make test`. The sign-off run behind the results took 32 minutes on 8 cores
+(1922 s for signoff/upc.toml, 8 s for signoff/upc_core.toml), over the 30 minute aim; the
+mismatch rows with 30 samples and the whole-circuit runs on the extracted core take most of it.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
@@ -114,7 +183,15 @@ The layout picture is drawn by layout/plot_layout.py from the GDS that `make lay
 
 ## Status
 
-STATUS
+The circuit is the second cut at transistor level. The combiner core is drawn in Magic from
+the kit's generators (signoff/upc_core.toml: zero DRC errors, LVS match, Z-node wiring within
+0.013 fF between I and Q, SIGNOFF PASS) and every bench simulates its extracted netlist; the
+other blocks are schematics. The real-number model does not exist yet, so its rows are
+open. Under mismatch the QVCO quadrature, the LO-to-Z spread, the type-A headroom and the
+Z-node bias rows miss, and the offset a channel is above the 2.2 mV aimed for; each of these
+stands in signoff/pending with its figure and reason, which `signoff run` prints. The IP holds
+no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no timing run
+and no logic fault.
 
 ## Planted faults
 
