@@ -255,8 +255,9 @@ The OTA load must work at the supply where the reference starts. With a narrow P
 (W 4) the OTA was starved between 1.2 and 1.35 V at ss_cold, pulled VSNK to 0.1 V and let the
 core draw 26 mA in a static supply sweep.
 
-Without IBIAS, V_GB runs on its 5 uA start-up share. The loop then holds the Z nodes at that
-lower V_GB, and the supply current settles 18 to 24% below its normal value over the corners.
+Without IBIAS, V_GB runs on its start-up share of about 25 uA. The loop then holds the Z nodes
+at that lower V_GB, and the supply current of the whole IP with the QVCO off settles 19 to 26%
+below its normal value over the corners (bias bench, sign-off run of the second cut).
 
 The bias bench ramps the supply over 10 us. At 5 us the type-B devices at ss_cold still reach
 the supply before the sink gates do, and the peak supply current was 1.05 to 1.15 times normal

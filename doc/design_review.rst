@@ -35,8 +35,8 @@ in the pending list of the sign-off configuration.
      - The Q-enhancement pair is sized at ff_cold and 2.5 GHz to cancel at most 80% of the
        loss there. Its gain is not counted on for R1.
      - Row rf_tank (rftank.re_y_min_ms, 1.5 to 2.5 GHz, every band, every corner). Own row
-       rf_kick_decay: a 1 mV kick on the tank with the QVCO off must decay. The extracted
-       core is pending with the layout.
+       rf_kick_decay: a 1 mV kick on the tank with the QVCO off must decay. Both run on the
+       extracted core.
    * - R3
      - serious
      - With no type-A current (IBIAS missing or late, or VB1 = 0 at start) every Z node
@@ -62,17 +62,17 @@ in the pending list of the sign-off configuration.
        worst LO leakage of 30 samples is -13 to -23 dBc.
      - Long-channel sinks of at least 800 um², R_in of at least 100 um², R_X about
        300 um², a ≈ 100 mV. No LO node is shared between combiners of opposite outputs.
-     - Pending: the 30-sample mismatch bench of bbin, core and bias feeding model_mc, row
-       model_lo_leak.
+     - Rows dc_offset_mismatch and core_lo_leak_offset_mismatch (dcmm_lo, 30 samples); see
+       D2. Row model_lo_leak is pending with the model.
    * - R6
      - serious
      - The Z node pole is near 0.9 GHz, not 1.3 GHz, so the LO at Z is 7 dB below the
        estimate, and 1 fF of I/Q asymmetry costs 0.9% amplitude.
      - LO tails sized for b at 1.89 GHz through the real Z impedance. Extracted Z
        capacitances must match within 0.5 fF.
-     - lotoz bench (LO node to Z node at 1.89 GHz, magnitude and phase, every corner). The
-       extracted Z capacitances and image with the extracted core are pending with the
-       layout.
+     - lotoz bench (LO node to Z node at 1.89 GHz, magnitude and phase, every corner) on the
+       extracted core; row z_cap_i_q of the core's own configuration (extracted Z wiring, I
+       against Q within 0.5 fF); row image on the extracted core.
    * - R7
      - moderate
      - The 1/8-scale replica Z node is a second pole at 30 to 90 MHz, so a loop crossing
@@ -108,7 +108,7 @@ in the pending list of the sign-off configuration.
        optimistic.
      - Coefficients h3, h4, g1 fitted from a DC sweep of the core, and the buffer's own
        gain into 100 ohm.
-     - doc/combiner.rst with the coredc bench at tt. Row model_agreement is pending with
+     - The combiner page with the coredc bench at tt. Row model_agreement is pending with
        the model.
    * - S1
      - serious
@@ -132,8 +132,9 @@ in the pending list of the sign-off configuration.
        105 C the type-A current is about 1.46 times typical, the real VGS exceeds the
        diode's by about 35 mV and the type-A sources fall below the 0.15 V that the
        baseband sinks need. No sign-off corner covers ff hot.
-     - The VB1 diode current is a scaled copy of (VDD - V_GB)/R_X made with a res_high_po
-       replica, so its current density follows the type-A devices.
+     - The first cut fed the VB1 diode a copy of (VDD - V_GB)/R_X. The second cut feeds the
+       VB1 stack from the constant-gm reference instead (see Changes to the plan), and at ff,
+       1.98 V and 105 C the sinks keep 0.164 V.
      - headroom bench run at -40, 27 and 105 C at every corner (own rows type_a_headroom,
        sink_headroom, lo_tail_headroom, z_node_bias), which includes ff at 1.98 V and
        105 C.
@@ -158,7 +159,7 @@ second cut. "Pending" means the item stands in the pending list with its figure 
      - serious
      - USB power at ss_hot was -21.94 dBm, 0.06 dB above the limit, on a Z node of about
        140 fF where every added fF costs output power. Drawing the core adds wiring there.
-     - One Z-node capacitance budget with D2 (doc/combiner.rst): R_X in one precision-width
+     - One Z-node capacitance budget with D2 (combiner page, Z-node capacitance budget): R_X in one precision-width
        leg (15 fF of end capacitance instead of 58 fF for the 600 um2 that matching alone would
        ask), regular-VT type-A devices that match better at the first cut's drain area, LO
        tails from 28 to 36 units, a 10 nH RF inductor with the RF tank centred above the LO,
@@ -195,7 +196,7 @@ second cut. "Pending" means the item stands in the pending list with its figure 
      - Rows type_a_headroom_mismatch and z_node_bias_mismatch (mismatch_headroom, 30
        samples): 43.4 mV at worst (3 of 30 under 50) and 37.3 mV
        (26 of 30 over 15), pending. The common offset is no longer the cause: the two
-       type-A devices on one baseband node split its current (doc/combiner.rst).
+       type-A devices on one baseband node split its current (combiner page, offset budget).
    * - D5
      - moderate
      - tune, qvco and buf biased from ideal sources with stand-in loads; tune counted 5 to

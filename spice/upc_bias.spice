@@ -56,7 +56,7 @@ xvs vbs vbs VSS VSS sky130_fd_pr__nfet_01v8_lvt w=212 l=0.4 nf=16 ad=30.7 as=34.
 xrr1 VDD zr1 VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=36.15 $ two R_X in series, same geometry as the core loads
 xrr2 zr1 zr VSS sky130_fd_pr__res_high_po_5p73 w=5.73 l=36.15 $ matched to xrr1
 xra zr VB1 sr VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.6 $ four of the eight fingers of a baseband type-A device
-xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ one of the two fingers of an LO type-A device
+xrl zr VB1 lr VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two of the four fingers of an LO type-A device
 xrlp lr VLOB lt VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ one of the two fingers of an LO pair device, so lt sits where the pair tails do
 xrlt lt VTL VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=9 ad=2.61 as=2.9 pd=20.6 ps=22.9 $ 9 unit-wide fingers, a quarter of a 36-unit LO tail, the LO-side share of one combiner at 1/2 scale
 xrip BBIP sr VSS sky130_fd_pr__res_high_po w=1 l=29.3 $ 16 R_in from each pin, 4 R_in in parallel senses the mean common mode

@@ -4,7 +4,7 @@
 
 * fixed tank capacitance
 * Split into two crossed MIMs so that each tank node carries one bottom plate.
-xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ puts code 3.5 at 1.89 GHz with 10 nH at tt
+xcfp OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ puts each band about 1% above the same QVCO band (band 3 near 1.92 GHz at tt), so the USB and not LO-3BB sits nearest the tank peak
 xcfn OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=8.55 l=8.55  $ same as xcfp, for symmetry
 
 * band bank
@@ -42,7 +42,7 @@ xt2 BAND2 pb2 VSS sky130_fd_pr__res_high_po w=0.35 l=474 $ 475 kohm, top of the 
 xd2 pb2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.5 $ 25 kohm, plates at VDD/20 when the bit is set
 
 * Q enhancement
-xqp OUTP OUTN qs VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ -gm/2 is about 78% of the 10 nH inductor's loss at ff_cold and 2.5 GHz with a 10 uA unit
+xqp OUTP OUTN qs VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 0.8 times the 8 nH sizing (-gm/2 at 78% of the loss at ff_cold and 2.5 GHz), as the 10 nH inductor's loss conductance is 0.8 times lower
 xqn OUTN OUTP qs VSS sky130_fd_pr__nfet_01v8 w=2.3 l=0.5 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ matches xqp
 xqt qs VQ VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16  $ 21 units of VQ, 0.24 mA at tt once the higher VDS than the unit diode is counted
 

@@ -103,7 +103,7 @@ Mismatch at tt, 30 fixed seeds, same run (extracted core):
 
 The whole circuit at tt under 8 mismatch seeds (`make mismatch-top`, extracted core) reads
 image of -39.5 dBc and LO leakage of -24.3 dBc at worst; the first cut read -32.4 and
--27.3 dBc (doc/design_review.rst).
+-27.3 dBc (design review, whole circuit under mismatch).
 
 ![Output spectrum at tt](doc/img/spectrum_tt.png)
 
@@ -151,7 +151,7 @@ load each block with the real next stage; some of them stand ideal sources in fo
   configuration in signoff/, after `make layout` has drawn the core from layout/upc_core.tcl.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's
   ranges, and `make mismatch-top` the whole circuit at tt for 8 mismatch seeds. Both run
-  outside CI; their results are in doc/crossings.rst and doc/design_review.rst.
+  outside CI; their results are on the Crossings page and in the design review.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
 machine lacks them) and calls `make test`. The sign-off run behind the results took 32 minutes on 8 cores
