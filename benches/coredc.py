@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Core DC sweep: fits the combiner coefficients h1, h3, h4 and the type-B K (g1 = -Z_Y K) from operating points."""
+"""Core DC sweep with the LO driver at rest: fits the combiner coefficients h1, h3, h4 and the type-B K (g1 = -Z_Y K) from operating points."""
 
 import os
 import re
@@ -10,13 +10,14 @@ import numpy as np
 from stimulus import SimulationError, run_ngspice
 
 CM = 0.35
-# Half a 28-unit LO pair tail as it runs at tt. The tails sit at a VDS near 0.22 V, so they
-# carry 260 uA rather than 28 units of 10.25 uA.
-LO_DC = 130e-6
 BB_STEPS = np.linspace(-0.1, 0.1, 21)
 LO_STEPS = np.linspace(-10e-6, 10e-6, 11)
 GRID_BB = np.linspace(-0.06, 0.06, 5)
 GRID_LO = np.linspace(-30e-6, 30e-6, 5)
+
+# Type-B curve: Z1 forced about its rest value over about the peak of a + b
+CURVE_SPAN_V = 0.2
+CURVE_STEPS = 41
 
 # LO sign of each LA node for an I-channel drive (LA1 +, LA2 -, LA3 -, LA4 +)
 I_SIGNS = {1: 1, 2: -1, 3: -1, 4: 1}
@@ -26,7 +27,7 @@ class BenchError(Exception):
     pass
 
 
-def deck(points):
+def deck(points, curve_around=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -35,13 +36,26 @@ def deck(points):
         lines.append(f"alter vbip dc = {CM + x:.6f}")
         lines.append(f"alter vbin dc = {CM - x:.6f}")
         for node in range(1, 9):
-            current = LO_DC + lo.get(node, 0.0)
+            current = lo.get(node, 0.0)
             lines.append(f"alter ila{node} dc = {current:.9e}")
         lines.append("op")
         lines.append(
             f'echo "point {index} $&v(xcore.z1) $&v(xcore.z2) $&v(la1) $&i(voutp) $&i(voutn) $&v(xbias.vgb)"'
         )
         lines.append("destroy all")
+    force = ""
+    if curve_around is not None:
+        force = f"vforce xcore.z1 0 dc {curve_around}"
+        step = 2 * CURVE_SPAN_V / (CURVE_STEPS - 1)
+        lines = [f"dc vforce {curve_around - CURVE_SPAN_V:.6f} {curve_around + CURVE_SPAN_V + step / 2:.6f} {step:.6f}",
+                 "let count = length(i(voutp))",
+                 "let index = 0",
+                 "while index < count",
+                 "  let force_v = v(xcore.z1)[index]",
+                 "  let drawn = i(voutp)[index]",
+                 '  echo "curve $&force_v $&drawn"',
+                 "  let index = index + 1",
+                 "end"]
     control = "\n".join(lines)
     return f"""* core DC sweep
 .include {header}
@@ -61,17 +75,24 @@ rbqn sbqn bbqn 50
 xbias ibias en_qvco bbip bbin bbqp bbqn vb1 vsnk vlob vtl vtq vq vbuf vdd 0 upc_bias
 xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_core
-* LO pair drains held at their DC current; type-B drains held at VDD through ammeters
-ila1 la1 0 {LO_DC}
-ila2 la2 0 {LO_DC}
-ila3 la3 0 {LO_DC}
-ila4 la4 0 {LO_DC}
-ila5 la5 0 {LO_DC}
-ila6 la6 0 {LO_DC}
-ila7 la7 0 {LO_DC}
-ila8 la8 0 {LO_DC}
+* LO driver at rest with its tank inputs at VDD, and added LO currents for the sweep
+rtip vdd tip 1
+rtin vdd tin 1
+rtqp vdd tqp 1
+rtqn vdd tqn 1
+xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
+ila1 la1 0 0
+ila2 la2 0 0
+ila3 la3 0 0
+ila4 la4 0 0
+ila5 la5 0 0
+ila6 la6 0 0
+ila7 la7 0 0
+ila8 la8 0 0
+* type-B drains held at VDD through ammeters
 voutp vdd outp 0
 voutn vdd outn 0
+{force}
 .control
 set num_threads=1
 {control}
@@ -80,8 +101,8 @@ set num_threads=1
 """
 
 
-def simulate(points):
-    work = run_ngspice(os.environ["SIGNOFF_DIR"], "coredc", deck(points))
+def simulate(points, folder=None):
+    work = run_ngspice(folder or os.environ["SIGNOFF_DIR"], "coredc", deck(points))
     log = (work / "coredc.log").read_text()
     rows = {}
     for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
@@ -89,6 +110,27 @@ def simulate(points):
     if sorted(rows) != list(range(len(points))):
         raise BenchError(f"{len(rows)} of {len(points)} operating points were printed")
     return np.array([rows[index] for index in range(len(points))])
+
+
+def type_b_curve(folder=None):
+    """Linear, square and cubic terms of one type-B device's current about its rest point.
+
+    Z1 is forced by a source over +/- CURVE_SPAN_V about the value that the bias gives it,
+    and the change of the OUTP current, which only xb1 of the OUTP devices sees, is fitted
+    by a cubic in the distance from rest.
+    """
+    folder = folder or os.environ["SIGNOFF_DIR"]
+    rest = simulate([(0.0, {})], folder)[0][0]
+    work = run_ngspice(folder, "coredc_curve", deck([], curve_around=rest))
+    rows = [(float(m.group(1)), float(m.group(2)))
+            for m in re.finditer(r"^curve (\S+) (\S+)\s*$", (work / "coredc_curve.log").read_text(), re.M)]
+    if len(rows) != CURVE_STEPS:
+        raise BenchError(f"the type-B curve printed {len(rows)} of {CURVE_STEPS} points")
+    force, drawn = np.array(rows).T
+    g3, g1, gm, _ = np.polyfit(force - rest, drawn, 3)
+    if not (gm > 0 and g1 > 0):
+        raise BenchError(f"the type-B curve does not rise as a square law (gm {gm:.3g}, g1 {g1:.3g})")
+    return {"z_rest_v": rest, "gm_a_per_v": gm, "g1_a_per_v2": g1, "g3_a_per_v3": g3}
 
 
 def main():
@@ -141,6 +183,11 @@ def main():
     print(f"product_per_v = {product:.5g}")
     print(f"product_predicted_per_v = {predicted:.5g}")
     print(f"product_ratio = {product / predicted:.4f}")
+
+    curve = type_b_curve()
+    print(f"typeb_gm_ma_per_v = {curve['gm_a_per_v'] * 1e3:.5g}")
+    print(f"typeb_g1_ma_per_v2 = {curve['g1_a_per_v2'] * 1e3:.5g}")
+    print(f"typeb_g3_ma_per_v3 = {curve['g3_a_per_v3'] * 1e3:.5g}")
 
 
 if __name__ == "__main__":

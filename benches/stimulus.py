@@ -1,7 +1,12 @@
 """Pieces shared by the Python command benches: the baseband stimulus and one ngspice run."""
 
+import os
+import re
 import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("upc_core", "upc_bbin", "upc_lodrv", "upc_qvco", "upc_rfamp", "upc_buf", "upc_bias")
 
 
 class SimulationError(Exception):
@@ -28,3 +33,58 @@ def run_ngspice(folder, name, text):
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed in {name}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
     return folder
+
+
+def ip_deck(vdd, band, vtune, baseband, body):
+    """The whole IP as the top bench wires it: supply, controls through 1 kohm, IBIAS, 100 ohm load."""
+    bits = [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+    return f"""* upconverter in its bench
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/upc_ind.spice
+.include {ROOT}/spice/upc_top.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* baseband
+{baseband}
+
+* tuning voltage and static controls through 1 kohm
+vtune stune 0 {vtune}
+rtune stune vtune 1k
+vband0 sband0 0 {bits[0]}
+vband1 sband1 0 {bits[1]}
+vband2 sband2 0 {bits[2]}
+rband0 sband0 band0 1k
+rband1 sband1 band1 1k
+rband2 sband2 band2 1k
+ven sen 0 {vdd}
+ren sen en_qvco 1k
+
+* bias current from a source with 1 Mohm in parallel
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+xdut vdd 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
+rload rfp rfn 100
+{body}
+.end
+"""
+
+
+def with_signoff_cells(deck_path, header, netlist):
+    """A plain bench deck with the kit and cells from signoff: its own copies of the cells
+    are dropped and its other includes are made absolute."""
+    deck_path = Path(deck_path)
+    lines = deck_path.read_text().split("\n")
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            target = include.group(1)
+            if Path(target).stem in CELLS and Path(target).parent.name == "spice":
+                continue
+            line = f".include {(deck_path.parent / target).resolve()}"
+        out.append(line)
+    return "\n".join(out)

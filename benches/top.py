@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import spectrum  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
-from stimulus import SimulationError, baseband_sources, run_ngspice  # noqa: E402
+from model_params import BenchError as ParameterError  # noqa: E402
+from model_params import model_params, print_params, run_model  # noqa: E402
+from stimulus import SimulationError, baseband_sources, ip_deck, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 1890.0
@@ -45,41 +47,8 @@ class BenchError(Exception):
     pass
 
 
-def deck(corner_vdd, band, vtune, body):
-    bits = [corner_vdd if band >> bit & 1 else 0.0 for bit in range(3)]
-    return f"""* upconverter top bench
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/upc_ind.spice
-.include {ROOT}/spice/upc_top.spice
-
-* supply
-vdd vdd 0 {corner_vdd}
-
-* baseband
-{baseband_sources(BB_HZ)}
-
-* tuning voltage and static controls through 1 kohm
-vtune stune 0 {vtune}
-rtune stune vtune 1k
-vband0 sband0 0 {bits[0]}
-vband1 sband1 0 {bits[1]}
-vband2 sband2 0 {bits[2]}
-rband0 sband0 band0 1k
-rband1 sband1 band1 1k
-rband2 sband2 band2 1k
-ven sen 0 {corner_vdd}
-ren sen en_qvco 1k
-
-* bias current from a source with 1 Mohm in parallel
-ibias 0 ibias 20u
-rbias ibias 0 1meg
-
-xdut vdd 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
-rload rfp rfn 100
-{body}
-.end
-"""
+def deck(vdd, band, vtune, body):
+    return ip_deck(vdd, band, vtune, baseband_sources(BB_HZ), body)
 
 
 def kicked_frequency(vdd, band, vtune, count, name=None, stop_ns=SEARCH_NS, from_ns=SEARCH_FROM_NS):
@@ -244,11 +213,21 @@ def main():
         print(f"vtune_v = {vtune:.4f}")
         print(f"settled_mhz = {settled:.2f}")
         figures = measure_whole(whole_run(vdd, band, vtune), vdd)
-    except (BenchError, MeasurementError, SimulationError) as error:
+
+        # The model takes its parameters from block benches at this corner and the band and
+        # VTUNE of the search, never from the whole run above.
+        params, f_lo, notes = model_params(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, band, vtune)
+        model = run_model(Path(os.environ["SIGNOFF_DIR"]) / "model", params, f_lo, BB_HZ)
+    except (BenchError, ParameterError, MeasurementError, SimulationError) as error:
         print(f"top bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print_params(params, notes, prefix="model_param_")
+    print(f"model_usb_dbm = {model['usb_dbm']:.4f}")
+    print(f"model_image_dbc = {model['image_dbc']:.4f}")
+    print(f"model_lo_leak_dbc = {model['lo_leak_dbc']:.4f}")
+    print(f"model_err_db = {abs(model['usb_dbm'] - figures['usb_dbm']):.4f}")
     return 0
 
 

@@ -310,3 +310,42 @@ LO leakage under mismatch not closed
    kit's mismatch figures these add to about 2.1 mV a channel from the Z nodes and 2.4 mV
    with the type-B devices, which does not account for the 10 mV sample; its cause is not
    found yet.
+
+Behavioural model
+-----------------
+
+Type-B curve at the first cut's LO current
+   The first type-B curve from coredc gave g_m = 4.86 mS, where the type-B devices of the
+   rest run read 3.6 to 3.9 mS (tt). coredc still held each LA node with a 130 uA sink, half
+   of the first cut's 28-unit tail, so Z1 rested at the wrong point. coredc now runs the real
+   LO driver at rest, with the LO sweep as added currents, and reads g_m = 3.76 mS and
+   g1 = 6.32 mA/V².
+
+Mismatch drawn in netlist order
+   ngspice draws a device's mismatch in the order in which it expands the netlist, so the
+   same seed gives a device another draw in a deck that instances the blocks in another
+   order (two nfets swapped in a two-line deck swap their currents). The rest run that
+   feeds the model therefore instances the whole IP exactly as the top bench does, and a
+   seed of model_mc is the same circuit as that seed of ``make mismatch-top``.
+
+QVCO quadrature not settled in the rest window
+   The model's image without mismatch read -53.7 dBc at tt against -74.1 dBc for the
+   transistors. The rest run reads the tanks at 30 to 40 ns, where the I tank still leads
+   by 90.26 degrees. In the top bench's whole run the lead is 90.12 degrees at 50 to 90 ns
+   and within 0.02 of 90 after 110 ns, as the tank amplitude settles from 0.99 to 0.90 V.
+   Moving the window later doubles the run, so it stays, and the model's image is about
+   0.2 degrees pessimistic in quadrature.
+
+Step edge in the gain reading
+   A synthetic rest run with known gains read h3 0.3% low: the Z mean over the cycles
+   ending at a step's end took the sample on the next step's edge. The means are now
+   taken at mid-steps.
+
+Tank fit out of scale
+   The first fit of the RF tank returned a negative capacitance: its two columns, w and
+   1/w, differ by twenty orders of magnitude. They are now scaled to the middle frequency.
+
+Mismatch table lost on a missed aim
+   ``make mismatch-top`` stopped at signoff sim's exit code when the LO leakage aim of
+   -30 dBc was missed, before printing the table of transistor against model figures. The
+   target now reports the miss and prints the table.

@@ -4,10 +4,8 @@ Design review
 Before circuit work the plan was read against the specification and the kit's model files,
 and concrete cases were worked through it at the worst corner. The findings R1 to R11 were
 taken into the plan. A second reading of the plan and the specification gave the cases S1
-to S3. S1 and S3 were then run on the circuits (bias and headroom benches), and S2 waits
-for the model.
-"Pending" in the last column means the covering run is not built yet and the item stands
-in the pending list of the sign-off configuration.
+to S3. S1 and S3 were run on the circuits (bias and headroom benches), and S2 on the
+behavioural model.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +61,7 @@ in the pending list of the sign-off configuration.
      - Long-channel sinks of at least 800 um², R_in of at least 100 um², R_X about
        300 um², a ≈ 100 mV. No LO node is shared between combiners of opposite outputs.
      - Rows dc_offset_mismatch and core_lo_leak_offset_mismatch (dcmm_lo, 30 samples); see
-       D2. Row model_lo_leak is pending with the model.
+       D2. Row model_lo_leak (model_mc, 30 samples).
    * - R6
      - serious
      - The Z node pole is near 0.9 GHz, not 1.3 GHz, so the LO at Z is 7 dB below the
@@ -108,8 +106,8 @@ in the pending list of the sign-off configuration.
        optimistic.
      - Coefficients h3, h4, g1 fitted from a DC sweep of the core, and the buffer's own
        gain into 100 ohm.
-     - The combiner page with the coredc bench at tt. Row model_agreement is pending with
-       the model.
+     - The combiner page with the coredc bench at tt. Row model_agreement (the model's USB
+       power against the transistors' at every corner).
    * - S1
      - serious
      - VDD up, IBIAS absent or late: the VB1 diode takes its current from the IBIAS
@@ -124,8 +122,9 @@ in the pending list of the sign-off configuration.
        whatever the model.
      - The model takes each parameter from its own block bench at the same corner. The
        whole-circuit output is used only for the comparison, never for a fit.
-     - Pending with the model (model_agreement, model_mc). The rule stands in the model's
-       description.
+     - The model's parameters come from coredc, the IP at rest with its QVCO running, rftank
+       and buf, run inside the top bench at its corner (Behavioural model page). Row
+       model_agreement compares, and the top bench's output feeds no parameter.
    * - S3
      - serious
      - VB1 from a diode at a fixed IBIAS current does not follow R_X. At ff, 1.98 V and

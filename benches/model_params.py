@@ -1,0 +1,266 @@
+"""Parameters of the behavioural model from block benches at the bench's own corner and sample.
+
+The IP's whole output is never read here: the combiners, the QVCO, the RF tank and the
+buffer are each measured on their own, and the model is compared with the transistors only
+afterwards.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from coredc import type_b_curve  # noqa: E402
+from meas import spectrum  # noqa: E402
+from meas.spectrum import MeasurementError  # noqa: E402
+from model import upc_model  # noqa: E402
+from stimulus import ROOT, SimulationError, ip_deck, run_ngspice, with_signoff_cells  # noqa: E402
+
+BB_AMP_V = 0.075
+KICK_V = 0.0005
+COMBINERS = range(1, 9)
+PIN = {1: "bip", 2: "bin", 3: "bip", 4: "bin", 5: "bqp", 6: "bqn", 7: "bqp", 8: "bqn"}
+PIN_SIGN = {1: 1, 2: -1, 3: 1, 4: -1, 5: 1, 6: -1, 7: 1, 8: -1}
+LO_SIGN = {1: 1, 2: -1, 3: -1, 4: 1, 5: -1, 6: 1, 7: 1, 8: -1}
+
+# IP at rest with the QVCO running, then a differential step of both channels up and down.
+# The tanks start from a 1 mV kick as in the top bench; the LO is read over whole cycles of
+# the rest window, and each step over the last part of its segment.
+STEP_V = 0.005
+REST_WINDOW_NS = (30.0, 40.0)
+STEP_UP_NS = (40.0, 46.0)
+STEP_DOWN_NS = (46.0, 52.0)
+STEP_READ_NS = 3.0
+
+# RF tank read at the LO and 10, 20 and 30 MHz either side
+TANK_OFFSETS_HZ = np.arange(-30e6, 30.1e6, 10e6)
+
+
+class BenchError(Exception):
+    pass
+
+
+def type_b_fingers(netlist_text):
+    """Instance names of the type-B devices of each combiner: one device on the schematic, one per finger when extracted."""
+    match = re.search(r"^\.subckt\s+upc_core\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("upc_core not found in the netlist")
+    fingers = {k: [] for k in COMBINERS}
+    for line in match.group(0).lower().split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x") or "nfet_01v8_lvt" not in line:
+            continue
+        drain, gate, source = words[1:4]
+        outer = {drain, source}
+        gate_index = re.fullmatch(r"z([1-8])", gate)
+        if gate_index and outer in ({"outp", "vss"}, {"outn", "vss"}):
+            fingers[int(gate_index.group(1))].append(words[0])
+    empty = [k for k, names in fingers.items() if not names]
+    if empty:
+        raise BenchError(f"no type-B device found for combiners {empty}")
+    return fingers
+
+
+def rest_baseband():
+    """Baseband pins at 0.35 V through 50 ohm, both channels stepped up, then down."""
+    lines = []
+    for pin in ("bbip", "bbin", "bbqp", "bbqn"):
+        sign = 1 if pin.endswith("p") else -1
+        up, down = 0.35 + sign * STEP_V, 0.35 - sign * STEP_V
+        points = [(0, 0.35), (STEP_UP_NS[0], 0.35), (STEP_UP_NS[0] + 0.1, up), (STEP_DOWN_NS[0], up),
+                  (STEP_DOWN_NS[0] + 0.1, down)]
+        lines.append(f"v{pin} s{pin} 0 pwl(" + " ".join(f"{t}n {v}" for t, v in points) + ")")
+        lines.append(f"r{pin} s{pin} {pin} 50")
+    return "\n".join(lines)
+
+
+def rest_run(folder, vdd, band, vtune, fingers):
+    """Type-B transconductance at the operating point, then the IP at rest with its LO running."""
+    gm_lines = []
+    for k in COMBINERS:
+        terms = " + ".join(f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k])
+        gm_lines.append(f"let gm{k} = {terms}")
+        gm_lines.append(f'echo "operating {k} $&gm{k} $&v(xdut.xcore.z{k})"')
+    nodes = ["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"] + [f"v(xdut.xcore.z{k})" for k in COMBINERS]
+    body = f"""
+.ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+{chr(10).join(gm_lines)}
+save {' '.join(nodes)}
+tran 5p {STEP_DOWN_NS[1]}n 0 5p
+wrdata rest.txt {' '.join(nodes)}
+.endc
+"""
+    folder = run_ngspice(folder, "rest", ip_deck(vdd, band, vtune, rest_baseband(), body))
+    log = (folder / "rest.log").read_text()
+    operating = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
+                 for m in re.finditer(r"^operating (\d) (\S+) (\S+)\s*$", log, re.M)}
+    if sorted(operating) != list(COMBINERS):
+        raise BenchError(f"the rest run printed {len(operating)} of 8 operating points")
+    table = spectrum.read_table(folder / "rest.txt", ["time", *nodes])
+    return operating, table
+
+
+def phasor(time, wave, frequency, start, stop):
+    """Complex amplitude of the wave at frequency, over the whole cycles between start and stop."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 5:
+        raise BenchError(f"only {cycles} LO cycles between {start*1e9:.1f} and {stop*1e9:.1f} ns")
+    grid = start + np.arange(cycles * 64) / (64 * frequency)
+    uniform = np.interp(grid, time, wave)
+    return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * frequency * grid))
+
+
+def mean_over(time, wave, frequency, start, stop):
+    """Mean of the wave over the whole LO cycles that end at stop, sampled at mid-steps so
+    that an edge at stop is left out."""
+    cycles = math.floor((stop - start) * frequency)
+    grid = stop - (np.arange(cycles * 64)[::-1] + 0.5) / (64 * frequency)
+    return float(np.mean(np.interp(grid, time, wave)))
+
+
+def combiner_params(operating, table, g1, g3):
+    """Each combiner's gain, offset, LO at Z and phase, the QVCO's quadrature error and frequency."""
+    time = table["time"]
+    rest = [t * 1e-9 for t in REST_WINDOW_NS]
+    inside = (time >= rest[0]) & (time <= rest[1])
+    lo_i = table["v(xdut.tip)"] - table["v(xdut.tin)"]
+    lo_q = table["v(xdut.tqp)"] - table["v(xdut.tqn)"]
+    try:
+        f_lo = spectrum.lo_frequency(time[inside], lo_i[inside], least_cycles=10)
+    except MeasurementError as error:
+        raise BenchError(f"rest run: {error}") from None
+    tank_i = phasor(time, lo_i, f_lo, *rest)
+    tank_q = phasor(time, lo_q, f_lo, *rest)
+    reference = {"i": tank_i / abs(tank_i), "q": tank_q / abs(tank_q)}
+    # I leads Q: the Q tank's phasor lags the I tank's by 90 degrees plus the error
+    quad_error = -math.degrees(np.angle(tank_q / tank_i)) - 90.0
+
+    params = {"quad_error_deg": quad_error}
+    linear = {}
+    for k in COMBINERS:
+        z = table[f"v(xdut.xcore.z{k})"]
+        lo_at_z = phasor(time, z, f_lo, *rest) / (LO_SIGN[k] * reference["i" if k <= 4 else "q"])
+        params[f"b_v_{k}"] = abs(lo_at_z)
+        params[f"theta_deg_{k}"] = math.degrees(np.angle(lo_at_z))
+
+        up = mean_over(time, z, f_lo, STEP_UP_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_UP_NS[1] * 1e-9)
+        down = mean_over(time, z, f_lo, STEP_DOWN_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_DOWN_NS[1] * 1e-9)
+        params[f"h3_{k}"] = PIN_SIGN[k] * (up - down) / (2 * STEP_V)
+
+        # The LO shifts each Z node's mean a little, which moves its type-B device along its curve
+        gm, z_operating = operating[k]
+        shift = mean_over(time, z, f_lo, *rest) - z_operating
+        linear[k] = gm + 2 * g1 * shift + 3 * g3 * shift**2
+
+    g_lin = float(np.mean(list(linear.values())))
+    params["g_lin_a_per_v"] = g_lin
+    for k in COMBINERS:
+        params[f"offset_v_{k}"] = (linear[k] - g_lin) / (2 * g1 * params[f"h3_{k}"])
+    if not all(0.2 < params[f"h3_{k}"] < 5 for k in COMBINERS):
+        raise BenchError("a combiner's baseband gain is out of range: " + ", ".join(f"{params[f'h3_{k}']:.3g}" for k in COMBINERS))
+    return params, f_lo
+
+
+def tank_deck(vdd, band, f_lo):
+    bits = [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+    low, high = f_lo + TANK_OFFSETS_HZ[0], f_lo + TANK_OFFSETS_HZ[-1]
+    return f"""RF tank impedance at the LO and its sidebands, QVCO off
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/upc_ind.spice
+vsup vdd 0 {vdd}
+xlrf outp outn vdd 0 upc_ind_rf
+xamp outp outn band0 band1 band2 vq 0 upc_rfamp
+xbuf outp outn rfp rfn vbuf vdd 0 upc_buf
+rload rfp rfn 100
+.include {ROOT}/benches/tank_load.spice
+vb0 band0 0 {bits[0]}
+vb1 band1 0 {bits[1]}
+vb2 band2 0 {bits[2]}
+iin outn outp dc 0 ac 1
+.control
+set num_threads=1
+ac lin {len(TANK_OFFSETS_HZ)} {low} {high}
+let z = v(outp) - v(outn)
+let count = length(z)
+let index = 0
+while index < count
+  let f = real(frequency[index])
+  let re = real(z[index])
+  let im = imag(z[index])
+  echo "tank $&f $&re $&im"
+  let index = index + 1
+end
+.endc
+.end
+"""
+
+
+def tank_params(folder, vdd, band, f_lo):
+    folder = run_ngspice(folder, "tank", tank_deck(vdd, band, f_lo))
+    rows = [[float(value) for value in m.groups()]
+            for m in re.finditer(r"^tank (\S+) (\S+) (\S+)\s*$", (folder / "tank.log").read_text(), re.M)]
+    if len(rows) != len(TANK_OFFSETS_HZ):
+        raise BenchError(f"the tank run printed {len(rows)} of {len(TANK_OFFSETS_HZ)} frequencies")
+    frequency, real, imaginary = np.array(rows).T
+    try:
+        conductance, capacitance, inductance, error_db = upc_model.fit_tank(frequency, real + 1j * imaginary)
+    except upc_model.ModelError as error:
+        raise BenchError(str(error)) from None
+    peak_mhz = 1e-6 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    return {"tank_g_s": conductance, "tank_c_f": capacitance, "tank_l_h": inductance}, error_db, peak_mhz
+
+
+def buffer_gain(folder):
+    text = with_signoff_cells(ROOT / "benches" / "buf.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    folder = run_ngspice(folder, "buffer", text)
+    found = re.search(r"^gain = (\S+)\s*$", (folder / "buffer.log").read_text(), re.M)
+    if not found:
+        raise BenchError("the buffer bench printed no gain")
+    return float(found.group(1))
+
+
+def model_params(folder, vdd, band, vtune):
+    """Every parameter of the model at this corner and sample, and a few figures of the fits."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    curve = type_b_curve(folder)
+    operating, table = rest_run(folder, vdd, band, vtune, type_b_fingers(netlist))
+    params, f_lo = combiner_params(operating, table, curve["g1_a_per_v2"], curve["g3_a_per_v3"])
+    tank, error_db, peak_mhz = tank_params(folder, vdd, band, f_lo)
+    params |= {"g1_a_per_v2": curve["g1_a_per_v2"], "g3_a_per_v3": curve["g3_a_per_v3"], "bb_amp_v": BB_AMP_V,
+               "buf_gain": buffer_gain(folder)} | tank
+    notes = {"rest_lo_mhz": f_lo / 1e6, "tank_fit_error_db": error_db, "tank_peak_mhz": peak_mhz,
+             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3}
+    return params, f_lo, notes
+
+
+def print_params(params, notes, prefix="param_"):
+    """Every parameter on its own line, so the model's figures can be traced to their source."""
+    for name in upc_model.parameter_names():
+        if name in params:
+            print(f"{prefix}{name} = {params[name]:.6g}")
+    for name, value in notes.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+def run_model(folder, params, f_lo, f_bb):
+    """The model's figures at the LO of the rest run and the given baseband."""
+    try:
+        return upc_model.predict(upc_model.with_timing(params, f_lo, f_bb), folder)
+    except upc_model.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+
+
+__all__ = ["BenchError", "SimulationError", "model_params", "print_params", "run_model"]

@@ -1,0 +1,126 @@
+"""Runs the real-number model upc_model.sv in Icarus and measures its output with the benches' spectrum code."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from meas import spectrum
+from meas.spectrum import MeasurementError
+
+SOURCE = Path(__file__).resolve().parent / "upc_model.sv"
+PERIODS = 2
+LEAD_IN_S = 40e-9
+SAMPLES_PER_CYCLE = 32
+COMBINERS = range(1, 9)
+
+
+class ModelError(Exception):
+    """The model could not be built, run or measured."""
+
+
+def parameter_names():
+    """Names in the order in which upc_model.sv reads them."""
+    names = ["f_lo_hz", "f_bb_hz", "bb_amp_v", "lead_in_s", "record_s", "samples_per_cycle"]
+    for k in COMBINERS:
+        names += [f"h3_{k}", f"offset_v_{k}", f"b_v_{k}", f"theta_deg_{k}"]
+    names += ["quad_error_deg", "g_lin_a_per_v", "g1_a_per_v2", "g3_a_per_v3",
+              "tank_g_s", "tank_c_f", "tank_l_h", "buf_gain"]
+    return names
+
+
+def write_params(params, path):
+    """The parameter file, a 'name value' line each; every parameter must be there and finite."""
+    missing = [name for name in parameter_names() if name not in params]
+    if missing:
+        raise ModelError(f"the model lacks the parameters {', '.join(missing)}")
+    extra = sorted(set(params) - set(parameter_names()))
+    if extra:
+        raise ModelError(f"the model has no parameters named {', '.join(extra)}")
+    bad = [name for name in parameter_names() if not math.isfinite(float(params[name]))]
+    if bad:
+        raise ModelError(f"the parameters {', '.join(bad)} are not finite")
+    Path(path).write_text("".join(f"{name} {float(params[name]):.12e}\n" for name in parameter_names()))
+
+
+def with_timing(params, f_lo_hz, f_bb_hz):
+    """The parameters with the LO, the baseband and the record of two baseband periods set."""
+    return {**params, "f_lo_hz": f_lo_hz, "f_bb_hz": f_bb_hz, "lead_in_s": LEAD_IN_S,
+            "record_s": PERIODS / f_bb_hz, "samples_per_cycle": SAMPLES_PER_CYCLE}
+
+
+def run_model(param_file, folder):
+    """Compiles and runs the model on a written parameter file; returns the output table."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    folder = Path(folder)
+    binary = folder / "upc_model.vvp"
+    wave = folder / "model_wave.txt"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(SOURCE)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
+    wave.unlink(missing_ok=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={Path(param_file).resolve()}", f"+out={wave.resolve()}"],
+                          capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        lines = [line for line in (done.stdout + done.stderr).split("\n") if line.strip()]
+        raise ModelError(f"the model stopped: {lines[0] if lines else 'exit code ' + str(done.returncode)}")
+    try:
+        return spectrum.read_table(wave, ["time", "v_out", "lo_i", "lo_q"])
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+
+
+def measure(table, f_bb_hz, lead_in_s=LEAD_IN_S):
+    """USB power and the other tones against it, mixed down by the model's own LO."""
+    time = table["time"]
+    found = spectrum.demodulated_spectrum(time, table["v_out"], table["lo_i"], table["lo_q"],
+                                          f_bb_hz, lead_in_s, PERIODS)
+    lo_hz = spectrum.lo_frequency(time, table["lo_i"])
+    return spectrum.figures(found, PERIODS, spectrum.band_bins(lo_hz, f_bb_hz, PERIODS)), found
+
+
+def predict(params, folder):
+    """Writes the parameters into folder, runs the model and returns its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    param_file = folder / "model_params.txt"
+    write_params(params, param_file)
+    table = run_model(param_file, folder)
+    try:
+        figures, _ = measure(table, params["f_bb_hz"], params["lead_in_s"])
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    return figures
+
+
+def fit_tank(frequencies_hz, impedances):
+    """Parallel G, C and L whose admittance fits the tank's at the given frequencies.
+
+    G is the mean real part of the admittance, and C and 1/L fit its imaginary part
+    w C - 1/(w L) by least squares. Returns G, C, L and the worst error of |Z| in dB.
+    """
+    frequencies_hz = np.asarray(frequencies_hz, dtype=float)
+    impedances = np.asarray(impedances, dtype=complex)
+    if len(frequencies_hz) < 3 or len(frequencies_hz) != len(impedances):
+        raise ModelError("the tank fit needs at least three frequencies, each with an impedance")
+    if not np.all(np.isfinite(impedances)) or np.any(impedances == 0):
+        raise ModelError("the tank impedance holds a zero or a value that is not finite")
+    omega = 2 * math.pi * frequencies_hz
+    admittance = 1.0 / impedances
+    conductance = float(np.mean(admittance.real))
+    # columns scaled to the middle frequency, so that the solve is well conditioned
+    middle = float(np.mean(omega))
+    basis = np.column_stack([omega / middle, -middle / omega])
+    (scaled_c, scaled_inverse_l), *_ = np.linalg.lstsq(basis, admittance.imag, rcond=None)
+    capacitance, inverse_l = scaled_c / middle, scaled_inverse_l * middle
+    if conductance <= 0 or capacitance <= 0 or inverse_l <= 0:
+        raise ModelError(f"the tank does not fit a parallel resonator (G {conductance:.3g}, C {capacitance:.3g}, 1/L {inverse_l:.3g})")
+    fitted = 1.0 / (conductance + 1j * (omega * capacitance - inverse_l / omega))
+    error_db = float(np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(impedances)))))
+    return conductance, float(capacitance), float(1.0 / inverse_l), error_db

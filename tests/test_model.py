@@ -1,0 +1,125 @@
+"""Known answers of the real-number model: matched image, gain error, offset, LO sequence, bad parameter files."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import spectrum
+from model import upc_model
+from model.upc_model import ModelError
+
+F_LO = 1.89e9
+F_BB = 10e6
+AMP = 0.075
+
+
+def matched():
+    """Eight equal combiners, exact quadrature and a tank centred on the LO."""
+    params = {"bb_amp_v": AMP, "quad_error_deg": 0.0, "g_lin_a_per_v": 3.6e-3, "g1_a_per_v2": 6.3e-3,
+              "g3_a_per_v3": -5.1e-3, "tank_g_s": 1.16e-3, "tank_l_h": 10e-9, "buf_gain": 0.51}
+    params["tank_c_f"] = 1.0 / ((2 * math.pi * F_LO) ** 2 * params["tank_l_h"])
+    for k in range(1, 9):
+        params |= {f"h3_{k}": 1.26, f"offset_v_{k}": 0.0, f"b_v_{k}": 0.11, f"theta_deg_{k}": 93.0}
+    return upc_model.with_timing(params, F_LO, F_BB)
+
+
+def image_formula_dbc(gain_ratio, phase_deg):
+    """Image against USB for an I/Q amplitude ratio and phase error."""
+    phase = math.radians(phase_deg)
+    image = 1 + gain_ratio**2 - 2 * gain_ratio * math.cos(phase)
+    wanted = 1 + gain_ratio**2 + 2 * gain_ratio * math.cos(phase)
+    return 10 * math.log10(image / wanted)
+
+
+def test_matched_usb_and_image(tmp_path):
+    params = matched()
+    figures = upc_model.predict(params, tmp_path)
+    assert figures["image_dbc"] < -80
+    assert figures["lo_leak_dbc"] < -80
+
+    # USB: 8 g1 h3 A b into half the tank's impedance at LO + BB, through the buffer
+    omega = 2 * math.pi * (F_LO + F_BB)
+    tank = 1 / (params["tank_g_s"] + 1j * (omega * params["tank_c_f"] - 1 / (omega * params["tank_l_h"])))
+    current = 8 * params["g1_a_per_v2"] * 1.26 * AMP * 0.11
+    expected = spectrum.dbm(abs(tank) * current / 2 * params["buf_gain"])
+    assert figures["usb_dbm"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("combiner", [1, 6])
+def test_gain_error_on_one_combiner(tmp_path, combiner):
+    params = matched()
+    params[f"h3_{combiner}"] *= 1.02
+    figures = upc_model.predict(params, tmp_path)
+    # one combiner of four carries 2% more, so its channel is 0.5% up
+    expected = image_formula_dbc(1.005, 0.0)
+    assert figures["image_dbc"] == pytest.approx(expected, abs=0.5)
+
+
+def test_quadrature_error(tmp_path):
+    params = matched()
+    params["quad_error_deg"] = 2.0
+    figures = upc_model.predict(params, tmp_path)
+    assert figures["image_dbc"] == pytest.approx(image_formula_dbc(1.0, 2.0), abs=0.5)
+
+
+@pytest.mark.parametrize("channel, offset_mv", [("i", 4.0), ("q", 2.5)])
+def test_offset_gives_lo_leakage(tmp_path, channel, offset_mv):
+    params = matched()
+    # a differential input offset: half on the P pin's combiners, minus half on the N pin's
+    first = 1 if channel == "i" else 5
+    for k in range(first, first + 4):
+        params[f"offset_v_{k}"] = (0.5 if k % 2 else -0.5) * offset_mv * 1e-3
+    figures = upc_model.predict(params, tmp_path)
+    expected = 20 * math.log10(offset_mv * 1e-3 / (2 * AMP))
+    assert figures["lo_leak_dbc"] == pytest.approx(expected, abs=0.5)
+
+
+def test_reversed_lo_gives_lower_sideband(tmp_path):
+    params = matched()
+    params["quad_error_deg"] = 180.0
+    param_file = tmp_path / "params.txt"
+    upc_model.write_params(params, param_file)
+    table = upc_model.run_model(param_file, tmp_path)
+    bins = spectrum.envelope_spectrum(table["time"], table["v_out"], F_LO, F_BB, params["lead_in_s"])
+    lower, upper = abs(bins[-2]), abs(bins[2])
+    assert 20 * math.log10(lower / upper) > 40
+
+
+def test_tank_fit_recovers_a_resonator():
+    conductance, capacitance, inductance = 1.2e-3, 0.7e-12, 10e-9
+    frequencies = 1.89e9 + np.arange(-30e6, 31e6, 10e6)
+    omega = 2 * math.pi * frequencies
+    impedances = 1 / (conductance + 1j * (omega * capacitance - 1 / (omega * inductance)))
+    fitted = upc_model.fit_tank(frequencies, impedances)
+    assert fitted[0] == pytest.approx(conductance, rel=1e-6)
+    assert fitted[1] == pytest.approx(capacitance, rel=1e-6)
+    assert fitted[2] == pytest.approx(inductance, rel=1e-6)
+    assert fitted[3] < 1e-6
+
+
+def test_missing_parameter_is_refused(tmp_path):
+    params = matched()
+    del params["g1_a_per_v2"]
+    with pytest.raises(ModelError, match="g1_a_per_v2"):
+        upc_model.write_params(params, tmp_path / "params.txt")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="can't open the parameter file"):
+        upc_model.run_model(tmp_path / "absent.txt", tmp_path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:20], "not 'name value'"),
+    (lambda lines: [lines[7], lines[6]] + lines[:6] + lines[8:], "where"),
+    (lambda lines: lines[:3] + ["bb_amp_v seventy"] + lines[4:], "not 'name value'|where"),
+    (lambda lines: lines + ["buf_gain 0.5"], "after the last parameter"),
+])
+def test_garbled_parameter_file_fails(tmp_path, damage, message):
+    param_file = tmp_path / "params.txt"
+    upc_model.write_params(matched(), param_file)
+    lines = param_file.read_text().split("\n")[:-1]
+    param_file.write_text("\n".join(damage(lines)) + "\n")
+    with pytest.raises(ModelError, match=message):
+        upc_model.run_model(param_file, tmp_path)

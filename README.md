@@ -131,7 +131,7 @@ load each block with the real next stage; some of them stand ideal sources in fo
 
 | Bench | Blocks | Drive | Prints |
 |---|---|---|---|
-| top | the whole IP | baseband through 50 ohm, VTUNE and band bits through 1 kohm, IBIAS | USB, image, LO leakage, LO-3BB, supply power, LO drift |
+| top | the whole IP | baseband through 50 ohm, VTUNE and band bits through 1 kohm, IBIAS | USB, image, LO leakage, LO-3BB, supply power, LO drift; the model's USB, image and LO leakage from block benches at the same corner, and its distance from the transistors |
 | bias | the whole IP | supply ramps and sweeps, IBIAS absent or late | loop phase margin, settling, peak supply current |
 | tune, qvco | QVCO with bias, LO driver, core, bbin, RF tank and buffer | kicked tank; seeded tank noise | tuning per band, switch stress, start-up, quadrature |
 | stress_rf | RF tank, bank and buffer | stand-in source through 1 kohm a side | RF switch stress |
@@ -140,7 +140,8 @@ load each block with the real next stage; some of them stand ideal sources in fo
 | headroom, mismatch_headroom | bias, bbin, core, LO driver, RF inductor | stand-in LO sine sources through 100 ohm | type-A, sink and tail headroom, Z-node bias |
 | dcmm_lo, dcmm | bias, bbin, core, LO driver | stand-in LO sine sources (dcmm: LO at rest) | combiner gain and offset, input-referred offset |
 | sideband | bias, bbin, core, LO driver, RF tank, buffer | stand-in LO in both sequences | USB lead, image lead |
-| coredc | bias, bbin, core | LO nodes held by current sinks | combiner coefficients (run by hand) |
+| model_mc | the whole IP at rest with its QVCO running, coredc, RF tank, buffer | baseband steps of 10 mV; one run a mismatch sample | every model parameter, the model's image and LO leakage |
+| coredc | bias, bbin, core, LO driver at rest | DC sweeps, Z1 forced over 0.4 V | combiner coefficients and the type-B curve (also run inside top and model_mc) |
 | core_zcap (signoff/upc_core.toml) | extracted core | none | Z-node wiring capacitance, I against Q |
 
 ## Use
@@ -162,7 +163,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 benches' figures against the locked limits of the specification. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending, the list of what is not met or not built yet, each with
-its reason. It also needs ngspice 45, Magic and the SKY130 kit under PDK_ROOT.
+its reason. It also needs ngspice 45, Magic, Icarus Verilog (iverilog and vvp) and the SKY130 kit under PDK_ROOT.
 
 ## Files
 
@@ -172,10 +173,11 @@ its reason. It also needs ngspice 45, Magic and the SKY130 kit under PDK_ROOT.
 | layout/ | the Magic script that draws the combiner core, and the script of its picture |
 | benches/ | ngspice decks and Python command benches |
 | meas/ | spectrum measurement (demodulation by the QVCO's own phase, windowed FFT) and its plot |
+| model/ | the real-number SystemVerilog model and the Python that runs it in Icarus |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/, mismatch/ | configurations for the runs outside CI |
-| tests/ | pytest tests of the measurement code, planted faults, test cases |
-| doc/ | design review, combiner derivation and budgets, crossings, design notes |
+| tests/ | pytest tests of the measurement code and the model, planted faults, test cases |
+| doc/ | datasheet, design review, combiner derivation and budgets, behavioural model, crossings, design notes |
 
 ![Combiner core layout](doc/img/layout_core.png)
 
@@ -199,3 +201,4 @@ and no logic fault.
 |---|---|---|
 | tests/faults/qvco_q_coupling_reversed.patch | swaps the two coupling inputs of the Q core, as a mistyped netlist would | row qvco_quadrature, which leaves 85 to 95 degrees |
 | tests/faults/layout_z1_detour.patch | takes combiner 1's Z line the long way round in the layout script, which LVS cannot see | row z_cap_i_q of signoff/upc_core.toml |
+| tests/faults/bbin_rqp_length_slip.patch | drops a digit of the BQP input resistor's length (l=3.5 for 13.5), so two Q combiners gain too much | row model_image, through the short benches of model_mc |
