@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/upc.sim.top/spec/top/tt
 
-.PHONY: sim test pytest signoff layout crossings mismatch-top clean
+.PHONY: sim test pytest signoff layout crossings mismatch-top datasheet clean
 
 # whole circuit at tt, with the output spectrum as a picture
 sim:
@@ -38,6 +38,28 @@ crossings: layout
 # the whole circuit at tt for 8 fixed mismatch seeds, outside CI
 mismatch-top: layout
 	signoff sim mismatch/upc_mismatch_top.toml top --corner tt -j $(shell nproc) --out build/mismatch_top
+
+# datasheet pictures, outside CI: QVCO tuning curves at the sign-off corners, the whole circuit
+# over supply and temperature at tt, its spectrum and the core layout. The spectrum is drawn
+# from the 1.8 V point of the supply sweep, which is the run that make sim makes.
+# Away from 1.8 V and 27 C a top run can miss a row that the specification sets at typical
+# alone (supply power at 1.98 V still counts as tt), and signoff sim then exits 1. Make goes
+# on past those two runs, and the plot script stops on any point that gave no figures.
+# PYTHON_EXE must have the klayout module.
+PYTHON_EXE ?= python3
+DATASHEET_DIR := build/datasheet
+DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
+datasheet: layout
+	signoff sim datasheet/upc_datasheet.toml tuning_curve --corner $(DATASHEET_CORNERS) \
+		--at band=0,1,2,3,4,5,6,7 -j $(shell nproc) --out $(DATASHEET_DIR)/tuning
+	-signoff sim signoff/upc.toml top --corner tt --at vdd=1.62,1.8,1.98 -j $(shell nproc) --out $(DATASHEET_DIR)/supply
+	-signoff sim signoff/upc.toml top --corner tt --at temp=-40,105 -j $(shell nproc) --out $(DATASHEET_DIR)/temperature
+	$(PYTHON) doc/plots/plot_tuning.py $(DATASHEET_DIR)/tuning doc/img/qvco_tuning.png
+	$(PYTHON) doc/plots/plot_supply_temp.py $(DATASHEET_DIR)/supply/spec/values.csv \
+		$(DATASHEET_DIR)/temperature/spec/values.csv doc/img/supply_temp.png
+	$(PYTHON) meas/plot_spectrum.py $(DATASHEET_DIR)/supply/spec/top/tt_vdd_1.8/spectrum.csv doc/img/spectrum_tt.png \
+		"Output spectrum, tt, 1.8 V, 27 C, extracted core"
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/upc_core.gds doc/img/layout_core.png
 
 clean:
 	rm -rf build
