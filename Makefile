@@ -54,8 +54,9 @@ DATASHEET_CORNERS := tt,ss_hot,ss_cold,ff_cold
 datasheet: layout
 	signoff sim datasheet/upc_datasheet.toml tuning_curve --corner $(DATASHEET_CORNERS) \
 		--at band=0,1,2,3,4,5,6,7 -j $(shell nproc) --out $(DATASHEET_DIR)/tuning
+	signoff sim datasheet/upc_datasheet.toml current_budget --corner tt --out $(DATASHEET_DIR)/current
 	-signoff sim signoff/upc.toml top --corner tt --at vdd=1.62,1.8,1.98 -j $(shell nproc) --out $(DATASHEET_DIR)/supply
-	-signoff sim signoff/upc.toml top --corner tt --at temp=-40,105 -j $(shell nproc) --out $(DATASHEET_DIR)/temperature
+	-signoff sim signoff/upc.toml top --corner tt --at temp=-40,27,105 -j $(shell nproc) --out $(DATASHEET_DIR)/temperature
 	$(PYTHON) doc/plots/plot_tuning.py $(DATASHEET_DIR)/tuning doc/img/qvco_tuning.png
 	$(PYTHON) doc/plots/plot_supply_temp.py $(DATASHEET_DIR)/supply/spec/values.csv \
 		$(DATASHEET_DIR)/temperature/spec/values.csv doc/img/supply_temp.png

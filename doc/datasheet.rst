@@ -1,0 +1,534 @@
+newquadupconverter datasheet
+============================
+
+newquadupconverter is a direct-conversion quadrature upconverter for the DECT band (1.88 to
+1.90 GHz) on SKY130. It takes differential baseband I and Q, makes its own quadrature LO in an
+LC QVCO with a 3-bit band bank, and delivers the upper sideband into a 100 ohm differential
+load through source followers. The modulator is a square-law combiner core: eight type-A
+combiners each add one baseband and one LO signal on a Z node, and two type-B combiners
+square and sum the Z nodes on one shared LC tank, where only BBI·LOI - BBQ·LOQ survives. The
+combiner core is drawn in Magic; the other blocks are hand-written SPICE on the kit's devices,
+and the inductors are lumped spiral models with a Q of 10.
+
+Where a figure comes from is marked in every table: *extracted* is the transistor circuit
+with the combiner core simulated from its extracted netlist (capacitance only) and the other
+blocks from their schematics with junction areas and estimated wire loads; *model* is the
+real-number SystemVerilog model with parameters from block benches at the same corner (see the
+Behavioural model page). Unless a table says otherwise, the figures are from the sign-off run
+``signoff run signoff/upc.toml`` named in the README's results.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, one rail
+   * - BBIP, BBIN, BBQP, BBQN
+     - analog input
+     - 300 mVpp differential a channel at 10 MHz, common mode 0.30 to 0.40 V, 50 ohm source a
+       pin; each pin draws about 0.12 mA of DC into the IP at 0.35 V
+   * - VTUNE
+     - analog input
+     - 0 V to VDD through 1 kohm; a higher VTUNE tunes higher
+   * - BAND0, BAND1, BAND2
+     - static digital input
+     - CMOS levels through 1 kohm, shared by the QVCO and the RF tank (code 0 is the highest
+       frequency); a set bit draws about 4 uA
+   * - EN_QVCO
+     - static digital input
+     - CMOS level; high runs the QVCO
+   * - IBIAS
+     - current input
+     - 20 uA into the pin from a source with 1 Mohm in parallel; the IP starts and draws no
+       more than its normal current without it
+   * - RFP, RFN
+     - RF output
+     - differential into 100 ohm, DC level about 0.9 V at tt (source followers)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - LO frequency, one band setting
+     - 1880
+     - 1890
+     - 1900
+     - MHz
+   * - Baseband, differential a channel
+     -
+     - 300
+     -
+     - mVpp
+   * - Baseband frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Baseband common mode
+     - 0.30
+     - 0.35
+     - 0.40
+     - V
+   * - IBIAS
+     -
+     - 20
+     -
+     - uA
+   * - Load between RFP and RFN
+     -
+     - 100
+     -
+     - ohm
+
+Results per corner
+------------------
+
+LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, common mode 0.35 V. The corners are
+tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and MIMs high), ss_cold (1.62 V, -40 C,
+high) and ff_cold (1.98 V, -40 C, low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - USB power (dBm)
+     - extracted
+     - at least -22
+     - -11.3
+     - -19.8
+     - -9.6
+     - -5.4
+   * - USB power (dBm)
+     - model
+     - at least -22 (stretch)
+     - -11.8
+     - -20.0
+     - -9.3
+     - -4.6
+   * - Image (dBc)
+     - extracted
+     - at most -35
+     - -74.1
+     - -76.0
+     - -77.0
+     - -80.1
+   * - LO leakage, no mismatch (dBc)
+     - extracted
+     -
+     - -68.8
+     - -75.3
+     - -71.7
+     - -84.1
+   * - LO-3BB (dBc)
+     - extracted
+     - at most -38
+     - -47.6
+     - -59.6
+     - -40.8
+     - -43.9
+   * - USB lead over every tone, 1.7 to 2.1 GHz (dB)
+     - extracted
+     - at least 20
+     - 47.6
+     - 59.6
+     - 40.8
+     - 43.9
+   * - Supply power (mW)
+     - extracted
+     - at most 36 at tt
+     - 34.8
+     - 27.9
+     - 25.6
+     - 44.2
+   * - Band code chosen
+     - extracted
+     -
+     - 3
+     - 1
+     - 1
+     - 4
+   * - Tuning margin around 1.88 to 1.90 GHz, best band (MHz)
+     - extracted
+     - at least 0
+     - 33.1
+     - 41.9
+     - 43.6
+     - 20.2
+   * - QVCO start-up from rest (ns)
+     - extracted
+     - at most 100
+     - 7.5
+     - 8.9
+     - 7.8
+     - 5.7
+   * - QVCO quadrature, I leading Q (deg)
+     - extracted
+     - 85 to 95
+     - 90.00
+     - 89.99
+     - 89.99
+     - 90.01
+   * - RF tank least Re(Y), QVCO off, 1.5 to 2.5 GHz (mS)
+     - extracted
+     - at least 0
+     - 0.807
+     - 0.986
+     - 0.762
+     - 0.688
+   * - Buffer gain into 100 ohm
+     - extracted
+     - at least 0.45
+     - 0.509
+     - 0.476
+     - 0.503
+     - 0.591
+
+The output power spread over the corners is 14.4 dB on the transistors and 15.4 dB in the
+model, against the stretch target of 3 dB. Most of it is the type-B curvature g1, which is
+4.4 mA/V² at ss_hot and 9.2 mA/V² at ff_cold, and the LO amplitude at the Z nodes.
+
+.. image:: img/spectrum_tt.png
+   :alt: Output spectrum at tt
+
+The output spectrum at tt, extracted core, 1.8 V, 27 C (LO at 0 MHz, USB at +10 MHz, image
+at -10 MHz, LO-3BB at -30 MHz).
+
+.. image:: img/supply_temp.png
+   :alt: USB power and image over supply and temperature at tt
+
+USB power and image at tt over supply (27 C) and temperature (1.8 V), from
+``signoff sim signoff/upc.toml top --corner tt --at vdd=1.62,1.8,1.98 -j 3`` and ``--at
+temp=-40,27,105 -j 3`` (extracted core, with the model's figures from the same runs).
+USB power moves by 0.8 dB over supply and by 10.3 dB over temperature (-7.6 dBm at -40 C,
+-17.9 dBm at 105 C); the image stays between -73.9 and -76.4 dBc. The model's image reads
+-53 to -59 dBc, because its rest run reads the QVCO before the quadrature has settled
+(Behavioural model page). At -40 C the LO sits up to 1.07 MHz from 1.89 GHz in the spectrum
+window, above the 1 MHz of the lo_held row, which is judged at the sign-off corners only; the
+case stands in the pending list. Supply power at 105 C is 36.1 mW; the 36 mW row holds at
+27 C only.
+
+.. image:: img/qvco_tuning.png
+   :alt: QVCO tuning per band over the corners
+
+QVCO frequency against VTUNE for every band code at the four sign-off corners, from
+``signoff sim datasheet/upc_datasheet.toml tuning_curve --corner tt,ss_hot,ss_cold,ff_cold
+--at band=0,1,2,3,4,5,6,7``; the shaded strip is 1.88 to 1.90 GHz.
+
+Mismatch
+--------
+
+Mismatch at tt, 30 fixed seeds, in the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Limit
+     - Worst
+     - Samples outside
+   * - Image ratio (dBc)
+     - model
+     - at most -30
+     - -36.4
+     - 0
+   * - LO leakage (dBc)
+     - model
+     - at most -25
+     - -26.0
+     - 0
+   * - QVCO quadrature (deg)
+     - extracted
+     - 88.5 to 91.5
+     - 88.495 (sigma 0.64)
+     - 1
+   * - Combined input-referred offset, Z nodes (mV)
+     - extracted
+     - at most 8.4
+     - 6.86
+     - 0
+   * - Same, from the core's output current (mV)
+     - extracted
+     - at most 8.4
+     - 8.15
+     - 0
+   * - LO-to-Z amplitude spread (%)
+     - extracted
+     - at most 2.8
+     - 2.86
+     - 1
+   * - LO-to-Z phase spread (deg)
+     - extracted
+     - at most 1.6
+     - 1.89
+     - 4
+   * - Type-A VDS - VDSAT at -40 C (mV)
+     - extracted
+     - at least 50
+     - 43.4
+     - 3
+   * - Z node against V_GB at 105 C (mV)
+     - extracted
+     - at most 15
+     - 37.3
+     - 26
+
+The whole circuit was run at tt for 8 of the same seeds with ``make mismatch-top``, which
+prints the transistors' figures beside the model's for each seed (the model from the top
+bench's own block benches of that seed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Image, extracted (dBc)
+     - Image, model (dBc)
+     - LO leakage, extracted (dBc)
+     - LO leakage, model (dBc)
+   * - 1
+     - -45.3
+     - -42.8
+     - -29.8
+     - -32.3
+   * - 2
+     - -51.9
+     - -50.1
+     - -27.6
+     - -28.4
+   * - 3
+     - -39.5
+     - -38.2
+     - -35.0
+     - -36.4
+   * - 4
+     - -48.3
+     - -47.4
+     - -35.3
+     - -39.0
+   * - 5
+     - -43.1
+     - -44.2
+     - -33.6
+     - -36.0
+   * - 6
+     - -42.7
+     - -44.7
+     - -24.3
+     - -26.1
+   * - 7
+     - -42.2
+     - -40.3
+     - -33.4
+     - -35.2
+   * - 8
+     - -48.2
+     - -50.3
+     - -28.4
+     - -29.0
+
+The two agree within 3 dB but once: at seed 4 the model reads LO leakage 3.7 dB below the
+transistors. The model reads LO leakage 0.5 to 3.7 dB low at every seed. Part of this was
+found: the model carries only the LO's fundamental at each Z node, while the LO pairs' duty
+offsets leave 5 to 8 mV of second harmonic there, which the type-B square mixes with the
+fundamental. Applying each type-B device's fitted curve to the whole Z-node waveforms of the
+rest run gives 0.3 to 0.7 dB more LO leakage than the fundamentals alone (seeds 1, 4 and 6).
+The rest of the gap has not been found. A run of model_mc's benches with the rest window
+moved from 30 to 40 ns to 120 to 130 ns (seeds 1 to 8, not kept in the project) moved the
+model's LO leakage by less than 0.5 dB. The same run brought the model's quadrature within
+0.17 degrees of the whole runs' and its image within 1.7 dB of the transistors' at seven
+seeds (3.8 dB at seed 2), so most of the image gap in the table is the quadrature that has
+not settled in the early window. The harmonic estimate above was made with a script on the
+kept rest-run waveforms, also not in the project.
+
+The model therefore meets the LO leakage row by 1.0 dB, while the whole circuit reads
+-24.3 dBc at seed 6, 0.7 dB over the row's -25 dBc. The LO leakage aim of -30 dBc for the
+worst of 8 seeds is missed and stands in the pending list (lo_leak_offset_budget).
+
+Current budget
+--------------
+
+Supply current at tt, 1.8 V, 27 C, with the QVCO running in band 3 at VTUNE = 0.9 V and the
+baseband at rest, read where each block returns to ground
+(``signoff sim datasheet/upc_datasheet.toml current_budget --corner tt``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (mA)
+     - What it carries
+   * - upc_qvco
+     - 6.42
+     - two cores and their coupling pairs
+   * - upc_buf
+     - 4.08
+     - two source followers
+   * - upc_core
+     - 3.94
+     - eight type-B devices
+   * - upc_bbin
+     - 3.10
+     - four baseband sinks: the baseband-side type-A current and 0.48 mA from the baseband
+       sources
+   * - upc_lodrv
+     - 1.35
+     - four LO pair tails, the LO-side type-A current
+   * - upc_bias
+     - 0.68
+     - references, replica combiner, OTA, start-up
+   * - upc_rfamp
+     - 0.26
+     - Q-enhancement tail, band plate dividers
+   * - Total from VDD
+     - 19.33
+     - 34.8 mW
+
+Model agreement
+---------------
+
+USB power of the model against the transistors at every corner, in the sign-off run (row
+model_agreement, at most 1.5 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (dBm)
+     - Model (dBm)
+     - Difference (dB)
+   * - tt
+     - -11.30
+     - -11.75
+     - 0.46
+   * - ss_hot
+     - -19.83
+     - -19.99
+     - 0.15
+   * - ss_cold
+     - -9.58
+     - -9.27
+     - 0.31
+   * - ff_cold
+     - -5.40
+     - -4.61
+     - 0.79
+
+Over supply and temperature at tt the difference stays between 0.43 and 0.49 dB (the runs of
+the supply and temperature picture).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at six crossings of the specification's ranges
+outside the sign-off corners (ss at 1.98 V and -40 C, ff at 1.62 V and 105 C, and the four
+pairings of process with the opposite passives; ``make crossings``, recorded on the Crossings
+page). Every block works at every crossing. One row misses: at ff with high resistors and
+MIMs, 1.98 V and 105 C, the baseband sinks keep 0.149 V of VDS against 0.15 V. Bias settling
+at the same crossing is 4.61 us against 5 us.
+
+Device voltages
+---------------
+
+Largest voltage across any pair of terminals of each large-signal device in the sign-off
+run, over the four corners. The kit's 1.8 V devices are held to 1.98 V (VDD plus 10%), the
+varactor to the 2.07 V that its model states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Terminals
+     - Peak (V)
+     - Corner
+     - Limit (V)
+   * - QVCO cross-coupled pair
+     - drain-source, gate-source
+     - 1.35
+     - ff_cold
+     - 1.98
+   * - QVCO cross-coupled pair
+     - gate-drain
+     - 1.33
+     - ff_cold
+     - 1.98
+   * - QVCO coupling pair
+     - drain-source
+     - 1.42
+     - ff_cold
+     - 1.98
+   * - QVCO coupling pair
+     - gate-source, gate-drain
+     - 1.12
+     - ff_cold
+     - 1.98
+   * - QVCO varactor
+     - plate to plate
+     - 1.34
+     - ff_cold
+     - 2.07
+   * - QVCO band switch
+     - gate-drain, gate-source, on or off
+     - 1.88
+     - ff_cold
+     - 1.98
+   * - RF band switch
+     - gate-drain, gate-source, on or off
+     - 1.89
+     - ff_cold
+     - 1.98
+   * - LO pair
+     - gate-source, gate-drain
+     - 1.11
+     - ss_hot
+     - 1.98
+   * - LO pair
+     - drain-source
+     - 0.31
+     - ss_cold
+     - 1.98
+   * - Output follower
+     - drain-source, gate-source
+     - 0.94
+     - ss_cold
+     - 1.98
+
+The QVCO tank nodes swing to 2.68 V above ground at ff_cold; no device sees more than the
+figures above across its own terminals.
+
+Layout
+------
+
+.. image:: img/layout_core.png
+   :alt: Combiner core layout
+
+The combiner core (upc_core) in Magic, 8750 um², zero DRC errors, LVS match, Z-node wiring
+15.28 fF a node and 0.013 fF between I and Q (signoff/upc_core.toml, SIGNOFF PASS).
