@@ -49,7 +49,7 @@ Pins
        more than its normal current without it
    * - RFP, RFN
      - RF output
-     - differential into 100 ohm, DC level about 0.9 V at tt (source followers)
+     - differential into 100 ohm, DC level 0.92 V at tt (source followers)
 
 Operating conditions
 --------------------
@@ -431,16 +431,16 @@ model_agreement, at most 1.5 dB):
      - 0.46
    * - ss_hot
      - -19.83
-     - -19.99
-     - 0.15
+     - -20.00
+     - 0.16
    * - ss_cold
      - -9.58
-     - -9.27
-     - 0.31
+     - -9.28
+     - 0.30
    * - ff_cold
      - -5.40
-     - -4.61
-     - 0.79
+     - -4.63
+     - 0.77
 
 Over supply and temperature at tt the difference stays between 0.43 and 0.49 dB (the runs of
 the supply and temperature picture).

@@ -98,8 +98,8 @@ Agreement with the transistors
 
 The top bench runs the model at each corner after its own whole run and prints model_usb_dbm
 and model_err_db, the distance of the model's USB power from the transistors'. The figures
-below are from ``signoff sim signoff/upc.toml top --corner tt,ss_hot,ss_cold,ff_cold``
-(extracted core).
+below are from the sign-off run named in the README's results (``signoff run
+signoff/upc.toml``, extracted core); h3 and b are those of combiner 1.
 
 .. list-table::
    :header-rows: 1
@@ -113,31 +113,31 @@ below are from ``signoff sim signoff/upc.toml top --corner tt,ss_hot,ss_cold,ff_
      - b (mV)
    * - tt
      - -11.30
-     - -11.74
-     - 0.45
+     - -11.75
+     - 0.46
      - 6.32
      - 1.258
-     - 110.3
+     - 110.2
    * - ss_hot
      - -19.83
-     - -19.99
-     - 0.15
-     -
+     - -20.00
+     - 0.16
+     - 4.41
      - 1.184
-     - 92.0
+     - 91.9
    * - ss_cold
      - -9.58
-     - -9.27
-     - 0.31
-     -
+     - -9.28
+     - 0.30
+     - 8.69
      - 1.331
      - 94.4
    * - ff_cold
      - -5.40
-     - -4.61
-     - 0.79
-     -
-     - 1.326
+     - -4.63
+     - 0.77
+     - 9.23
+     - 1.327
      - 119.8
 
 The model's own image and LO leakage without mismatch (-54 to -60 and -54 to -64 dBc) are
@@ -147,6 +147,15 @@ after about 110 ns in the whole run, and the Z-node phases of the eight combiner
 about 0.1 degree there. Both are small against the spread that mismatch brings (0.64 degrees
 of quadrature sigma), and a longer rest run would double the time of the mismatch run.
 
+Under mismatch
+--------------
+
+In the sign-off run the model's worst image over 30 samples is -36.4 dBc (row at most -30)
+and its worst LO leakage -26.0 dBc (row at most -25). The datasheet sets these beside the
+whole circuit for 8 of the same seeds. The planted fault tests/faults/bbin_rqp_length_slip.patch
+(the BQP input resistor at l 3.5 for 13.5) moves the model's image to -16 to -20 dBc in every
+sample and fails model_image.
+
 Known limits
 ------------
 
@@ -155,8 +164,11 @@ Known limits
   out.
 - The tank fit misses the tank's impedance by up to 0.18 dB over 60 MHz at tt.
 - The buffer is linear and its gain is taken at 1.89 GHz.
-- Only the LO's fundamental reaches the Z nodes in the model. Its harmonics fall outside the
-  band that the spectrum reads.
+- Only the LO's fundamental reaches the Z nodes in the model. The LO pairs' duty offsets leave
+  5 to 8 mV of second harmonic on each Z node, which the type-B square mixes with the
+  fundamental into the LO bin, so the model reads LO leakage 0.3 to 0.7 dB low on that count
+  alone (datasheet, mismatch section). Against the whole circuit under mismatch it reads
+  0.5 to 3.7 dB low, and the rest of that gap is not found.
 - The rest window lies before the QVCO's quadrature has fully settled (above).
 
 Tests

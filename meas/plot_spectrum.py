@@ -14,7 +14,7 @@ from spectrum import dbm  # noqa: E402
 BASEBAND_MHZ = 10.0
 
 
-def main(source, picture, title="Output spectrum, tt, 1.8 V, 27 C, schematic"):
+def main(source, picture, title="Output spectrum, tt, 1.8 V, 27 C, extracted core"):
     data = np.genfromtxt(source, delimiter=",", names=True)
     if data.size == 0:
         sys.exit(f"{source} holds no spectrum")

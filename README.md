@@ -41,16 +41,21 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-The figures below are from one sign-off run of the second cut, `signoff run
-signoff/upc.toml` on 8 cores (1922 s), which simulated the combiner core from its extracted
-netlist (Magic, capacitance only) and every other block from its schematic with junction
-areas and estimated wire loads. That run ended SIGNOFF FAIL, because the mismatch rows
-listed under Status were not yet in signoff/pending when it ran; they are listed now. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V, 100 ohm
-load.
+The figures below are from one sign-off run of the second cut with its behavioural model,
+`signoff run signoff/upc.toml` on 8 cores (2726 s), which simulated the combiner core from
+its extracted netlist (Magic, capacitance only) and every other block from its schematic with
+junction areas and estimated wire loads. That run ended SIGNOFF FAIL only because the pending
+list still held the rows of the model (model_image, model_lo_leak, model_agreement and the
+spread goal), which it then measured; they are removed now. The planted faults were both
+caught. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V, 100 ohm load.
+The datasheet (doc/datasheet.rst) holds the same figures with pins, current budget, device
+voltages and plots.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | USB power (dBm) | at least -22 | -11.3 | -19.8 | -9.6 | -5.4 |
+| USB power, model (dBm) | (stretch: -22 to 10) | -11.8 | -20.0 | -9.3 | -4.6 |
+| Model against transistors (dB) | at most 1.5 | 0.46 | 0.16 | 0.30 | 0.77 |
 | Image (dBc) | at most -35 | -74.1 | -76.0 | -77.0 | -80.1 |
 | LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.8 | -75.3 | -71.7 | -84.1 |
 | LO-3BB (dBc) | at most -38 | -47.6 | -59.6 | -40.8 | -43.9 |
@@ -92,6 +97,8 @@ Mismatch at tt, 30 fixed seeds, same run (extracted core):
 
 | Figure | Limit | Worst | Sigma | Samples outside |
 |---|---|---|---|---|
+| Image ratio, model (dBc) | at most -30 | -36.4 | | 0 |
+| LO leakage, model (dBc) | at most -25 | -26.0 | | 0 |
 | QVCO quadrature (deg) | 88.5 to 91.5 | 88.495 | 0.64 | 1 |
 | Combined input-referred offset, Z nodes (mV) | at most 8.4 | 6.86 | | 0 |
 | Same, from the core's output current (mV) | at most 8.4 | 8.15 | | 0 |
@@ -101,9 +108,13 @@ Mismatch at tt, 30 fixed seeds, same run (extracted core):
 | Type-A VDS - VDSAT at -40 C (mV) | at least 50 | 43.4 | | 3 |
 | Z node against V_GB at 105 C (mV) | at most 15 | 37.3 | | 26 |
 
-The whole circuit at tt under 8 mismatch seeds (`make mismatch-top`, extracted core) reads
-image of -39.5 dBc and LO leakage of -24.3 dBc at worst; the first cut read -32.4 and
--27.3 dBc (design review, whole circuit under mismatch).
+The output power spreads 14.4 dB over the corners on the transistors and 15.4 dB in the model,
+against the stretch target of 3 dB (pending). The whole circuit at tt under 8 mismatch seeds
+(`make mismatch-top`, extracted core) reads image of -39.5 dBc and LO leakage of -24.3 dBc at
+worst; the first cut read -32.4 and -27.3 dBc. For the same seeds the model reads -38.2 and
+-26.1 dBc: it follows the transistors within 3 dB at every seed but one, and reads LO leakage
+0.5 to 3.7 dB low at every seed (datasheet, mismatch section). The model's LO leakage row is
+therefore met with less certainty than its 1.0 dB margin suggests.
 
 ![Output spectrum at tt](doc/img/spectrum_tt.png)
 
@@ -151,13 +162,17 @@ load each block with the real next stage; some of them stand ideal sources in fo
 - `make test` runs the pytest tests of the measurement code and `signoff run` on each
   configuration in signoff/, after `make layout` has drawn the core from layout/upc_core.tcl.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's
-  ranges, and `make mismatch-top` the whole circuit at tt for 8 mismatch seeds. Both run
-  outside CI; their results are on the Crossings page and in the design review.
+  ranges, `make mismatch-top` the whole circuit at tt for 8 mismatch seeds beside the model's
+  figures for each seed, and `make datasheet` the benches behind the datasheet's pictures and
+  current budget (the QVCO tuning curves alone take about 70 minutes on 2 cores). They run
+  outside CI; their results are in the datasheet, on the Crossings page and in the design
+  review.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`. The sign-off run behind the results took 32 minutes on 8 cores
-(1922 s for signoff/upc.toml, 8 s for signoff/upc_core.toml), over the 30 minute aim; the
-mismatch rows with 30 samples and the whole-circuit runs on the extracted core take most of it.
+machine lacks them) and calls `make test`. The sign-off run behind the results took 45 minutes
+on 8 cores (2726 s for signoff/upc.toml), over the 30 minute aim; the mismatch rows with 30
+samples, the model's mismatch run and its fault, and the whole-circuit runs on the extracted
+core take most of it.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
@@ -188,12 +203,15 @@ The layout picture is drawn by layout/plot_layout.py from the GDS that `make lay
 The circuit is the second cut at transistor level. The combiner core is drawn in Magic from
 the kit's generators (signoff/upc_core.toml: zero DRC errors, LVS match, Z-node wiring within
 0.013 fF between I and Q, SIGNOFF PASS) and every bench simulates its extracted netlist; the
-other blocks are schematics. The real-number model does not exist yet, so its rows are
-open. Under mismatch the QVCO quadrature, the LO-to-Z spread, the type-A headroom and the
-Z-node bias rows miss, and the offset a channel is above the 2.2 mV aimed for; each of these
-stands in signoff/pending with its figure and reason, which `signoff run` prints. The IP holds
-no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no timing run
-and no logic fault.
+other blocks are schematics. The real-number model (model/upc_model.sv, doc/model.rst) takes
+its parameters from block benches at each corner and agrees with the transistors on USB power
+within 0.77 dB, and its mismatch run meets the image and LO leakage rows. Under mismatch the
+QVCO quadrature, the LO-to-Z spread, the type-A headroom and the Z-node bias rows miss, and the
+offset a channel is above the 2.2 mV aimed for; each of these stands in signoff/pending with
+its figure and reason, which `signoff run` prints, as do the output power spread, the model's
+low LO leakage against the transistors and two misses outside the sign-off corners. The IP
+holds no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no
+timing run and no logic fault.
 
 ## Planted faults
 
