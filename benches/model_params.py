@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from coredc import type_b_curve  # noqa: E402
+from core_probe import core_devices  # noqa: E402
 from meas import spectrum  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
 from model import upc_model  # noqa: E402
@@ -47,19 +48,11 @@ class BenchError(Exception):
 
 def type_b_fingers(netlist_text):
     """Instance names of the type-B devices of each combiner: one device on the schematic, one per finger when extracted."""
-    match = re.search(r"^\.subckt\s+upc_core\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError("upc_core not found in the netlist")
     fingers = {k: [] for k in COMBINERS}
-    for line in match.group(0).lower().split("\n"):
-        words = line.split()
-        if len(words) < 6 or not words[0].startswith("x") or "nfet_01v8_lvt" not in line:
-            continue
-        drain, gate, source = words[1:4]
-        outer = {drain, source}
+    for name, (drain, gate, source) in core_devices(netlist_text).items():
         gate_index = re.fullmatch(r"z([1-8])", gate)
-        if gate_index and outer in ({"outp", "vss"}, {"outn", "vss"}):
-            fingers[int(gate_index.group(1))].append(words[0])
+        if gate_index and {drain, source} in ({"outp", "vss"}, {"outn", "vss"}):
+            fingers[int(gate_index.group(1))].append(name)
     empty = [k for k, names in fingers.items() if not names]
     if empty:
         raise BenchError(f"no type-B device found for combiners {empty}")

@@ -17,6 +17,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_input import InputError, number  # noqa: E402
+
 # the typical corner's own supply and temperature, which a sweep of the other keeps
 NOMINAL = {"vdd": 1.8, "temp": 27.0}
 SUPPLY_V = [1.62, 1.8, 1.98]
@@ -29,20 +32,6 @@ ROWS = {"usb_power": "usb_dbm", "image": "image_dbc"}
 MODEL_FIGURES = ["model_usb_dbm", "model_image_dbc"]
 SETTING = re.compile(r"^(vdd|temp)=(\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-class InputError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where}: {text} is not a finite number")
-    return value
 
 
 def conditions(where, source):

@@ -6,7 +6,6 @@ from the runs of
 (make datasheet). Usage: plot_tuning.py build/datasheet/tuning doc/img/qvco_tuning.png
 """
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -15,6 +14,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_input import InputError, number  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BANDS = range(8)
@@ -26,20 +28,6 @@ FREQUENCY = re.compile(r"^f_b(\d)_v(\d)_mhz$")
 VTUNE = re.compile(r"^vtune_v(\d)_v$")
 RUN = re.compile(r"^(?P<corner>.+?)(_band_(?P<band>\d+)(\.0)?)?$")
 CONDITIONS = re.compile(r"^\* run at \w+, ([0-9.]+ V, -?[0-9.]+ C)")
-
-
-class InputError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where}: {text} is not a finite number")
-    return value
 
 
 def read_run(folder):
