@@ -48,7 +48,7 @@ junction areas and estimated wire loads. That run ended SIGNOFF FAIL only becaus
 list still held the rows of the model (model_image, model_lo_leak, model_agreement and the
 spread goal), which it then measured; they are removed now. The planted faults were both
 caught. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V, 100 ohm load.
-The datasheet (doc/datasheet.rst) holds the same figures with pins, current budget, device
+The datasheet page in doc/ holds the same figures with pins, current budget, device
 voltages and plots.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -203,7 +203,7 @@ The layout picture is drawn by layout/plot_layout.py from the GDS that `make lay
 The circuit is the second cut at transistor level. The combiner core is drawn in Magic from
 the kit's generators (signoff/upc_core.toml: zero DRC errors, LVS match, Z-node wiring within
 0.013 fF between I and Q, SIGNOFF PASS) and every bench simulates its extracted netlist; the
-other blocks are schematics. The real-number model (model/upc_model.sv, doc/model.rst) takes
+other blocks are schematics. The real-number model (model/upc_model.sv, described on the Behavioural model page) takes
 its parameters from block benches at each corner and agrees with the transistors on USB power
 within 0.77 dB, and its mismatch run meets the image and LO leakage rows. Under mismatch the
 QVCO quadrature, the LO-to-Z spread, the type-A headroom and the Z-node bias rows miss, and the
