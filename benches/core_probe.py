@@ -10,10 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-from stimulus import SimulationError, run_ngspice
+from stimulus import SimulationError, run_ngspice, with_signoff_cells
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("upc_core", "upc_bbin", "upc_bias", "upc_lodrv", "upc_qvco", "upc_rfamp", "upc_buf")
 BASEBAND = {1: "bip", 2: "bin", 3: "bip", 4: "bin", 5: "bqp", 6: "bqn", 7: "bqp", 8: "bqn"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -49,18 +47,9 @@ def finger(devices, role, index):
     return found[0]
 
 
-def adapted(deck_text, devices, header, netlist):
+def adapted(deck, devices, header, netlist):
     """The deck with the kit and cells from signoff and every type-A probe on a finger of its device."""
-    lines = deck_text.split("\n")
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        include = re.match(r"\s*\.include\s+\S*spice/(\w+)\.spice", line, re.I)
-        if include and include.group(1) in CELLS:
-            continue
-        if include:
-            line = f".include {ROOT}/spice/{include.group(1)}.spice"
-        out.append(line)
-    text = "\n".join(out)
+    text = with_signoff_cells(deck, header, netlist)
     for role in ("ab", "al"):
         for index in range(1, 9):
             pattern = re.compile(rf"@m\.xcore\.x{role}{index}\.m", re.I)
@@ -74,7 +63,7 @@ def main():
     deck = Path(sys.argv[1])
     netlist = os.environ["SIGNOFF_NETLIST"]
     devices = core_devices(Path(netlist).read_text())
-    text = adapted(deck.read_text(), devices, os.environ["SIGNOFF_HEADER"], netlist)
+    text = adapted(deck, devices, os.environ["SIGNOFF_HEADER"], netlist)
     folder = run_ngspice(os.environ["SIGNOFF_DIR"], deck.stem, text)
     printed = 0
     for line in (folder / f"{deck.stem}.log").read_text().split("\n"):

@@ -8,7 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.spectrum import MeasurementError  # noqa: E402
-from model_params import BenchError, SimulationError, model_params, print_params, run_model  # noqa: E402
+from model_params import BenchError, model_params, print_params, run_model  # noqa: E402
+from stimulus import SimulationError  # noqa: E402
 
 BB_HZ = 10e6
 # The band that holds 1.89 GHz at tt, and VTUNE at mid-range as in the qvco bench; a few MHz

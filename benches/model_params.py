@@ -20,7 +20,7 @@ from core_probe import core_devices  # noqa: E402
 from meas import spectrum  # noqa: E402
 from meas.spectrum import MeasurementError  # noqa: E402
 from model import upc_model  # noqa: E402
-from stimulus import ROOT, SimulationError, ip_deck, run_ngspice, with_signoff_cells  # noqa: E402
+from stimulus import ROOT, ip_deck, run_ngspice, with_signoff_cells  # noqa: E402
 
 BB_AMP_V = 0.075
 KICK_V = 0.0005
@@ -255,5 +255,3 @@ def run_model(folder, params, f_lo, f_bb):
     except upc_model.ModelError as error:
         raise BenchError(f"model: {error}") from None
 
-
-__all__ = ["BenchError", "SimulationError", "model_params", "print_params", "run_model"]

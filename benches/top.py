@@ -15,7 +15,6 @@ from model_params import BenchError as ParameterError  # noqa: E402
 from model_params import model_params, print_params, run_model  # noqa: E402
 from stimulus import SimulationError, baseband_sources, ip_deck, run_ngspice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 1890.0
 BB_HZ = 10e6
 PERIODS = 2

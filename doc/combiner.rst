@@ -91,10 +91,13 @@ denominator, so L = 0.4 um keeps V_ov/(E_sat L) near 0.04 at 0.22 V of overdrive
 Comparison with the DC sweep
 ----------------------------
 
-The coredc bench holds the LO nodes at 130 uA with current sinks and the type-B drains at VDD,
-and fits each coefficient from operating points. Its Z nodes sit at 0.744 V, 15 mV above V_GB,
-as they do in the lotoz bench with the LO driver in place. The figures below are from
-``signoff sim signoff/upc.toml coredc --corner tt`` on the first cut.
+On the first cut the coredc bench held the LO nodes at 130 uA with current sinks and the
+type-B drains at VDD, and fitted each coefficient from operating points. Its Z nodes sat at
+0.744 V, 15 mV above V_GB, as they did in the lotoz bench with the LO driver in place. The
+figures below are from ``signoff sim signoff/upc.toml coredc --corner tt`` on the first cut.
+coredc now runs the real LO driver at rest, with the LO sweep as added currents, and also
+forces Z1 to fit the type-B curve that the behavioural model uses (g_m 3.76 mS and a
+curvature of 6.32 mA/V² on the second cut at tt, Behavioural model page).
 
 .. list-table::
    :header-rows: 1
@@ -380,9 +383,9 @@ drains, the R_X end and 10 fF of wire). That pole gives -67.7 degrees, and the L
 rest of the phase. The 28-unit pair tails carry 260 uA at tt, so a fully switched pair gives
 about 166 uA of fundamental LO current and b of at most about 90 mV at tt.
 
-The coredc bench holds the LO nodes at the tt current at every corner. At ss_cold, where the
-unit current is 7.5 uA, its Z nodes therefore sit 54 mV under V_GB, and its figures there are
-for comparison only.
+The first cut's coredc bench held the LO nodes at the tt current at every corner. At ss_cold,
+where the unit current is 7.5 uA, its Z nodes therefore sat 54 mV under V_GB, and its figures
+there are for comparison only.
 
 Interface values of the first cut
 ---------------------------------

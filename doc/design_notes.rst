@@ -330,9 +330,10 @@ Mismatch drawn in netlist order
 
 QVCO quadrature not settled in the rest window
    The model's image without mismatch read -53.7 dBc at tt against -74.1 dBc for the
-   transistors. The rest run reads the tanks at 30 to 40 ns, where the I tank still leads
-   by 90.26 degrees. In the top bench's whole run the lead is 90.12 degrees at 50 to 90 ns
-   and within 0.02 of 90 after 110 ns, as the tank amplitude settles from 0.99 to 0.90 V.
+   transistors. The rest run reads the tanks at 30 to 40 ns, where the I tank is still
+   90.26 degrees ahead of the Q tank. In the top bench's whole run the tanks are 90.12
+   degrees apart at 50 to 90 ns and within 0.02 of 90 after 110 ns, as the tank amplitude
+   settles from 0.99 to 0.90 V.
    Moving the window later doubles the run, so it stays, and the model's image is about
    0.2 degrees pessimistic in quadrature.
 
