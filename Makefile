@@ -35,9 +35,10 @@ crossings: layout
 	signoff sim crossings/upc_crossings.toml qvco lotoz mismatch_headroom bias rftank buf stress_rf \
 		--corner $(CROSSINGS) --samples 0 -j $(shell nproc) --out build/crossings
 
-# the whole circuit at tt for 8 fixed mismatch seeds beside the model's figures for each, outside CI
+# the whole circuit at tt for 8 fixed mismatch seeds, untrimmed and trimmed, beside the model's
+# figures for each, outside CI
 mismatch-top: layout
-	signoff sim mismatch/upc_mismatch_top.toml top --corner tt -j $(shell nproc) --out build/mismatch_top \
+	signoff sim mismatch/upc_mismatch_top.toml top top_trimmed --corner tt -j $(shell nproc) --out build/mismatch_top \
 		|| echo "mismatch-top: a row above missed its aim"
 	$(PYTHON) mismatch/seed_table.py build/mismatch_top/spec/values.csv
 

@@ -14,6 +14,7 @@ from meas.spectrum import MeasurementError  # noqa: E402
 from model_params import BenchError as ParameterError  # noqa: E402
 from model_params import model_params, print_params, run_model  # noqa: E402
 from stimulus import SimulationError, baseband_sources, ip_deck, run_ngspice  # noqa: E402
+import trim_search  # noqa: E402
 
 TARGET_MHZ = 1890.0
 BB_HZ = 10e6
@@ -46,8 +47,8 @@ class BenchError(Exception):
     pass
 
 
-def deck(vdd, band, vtune, body):
-    return ip_deck(vdd, band, vtune, baseband_sources(BB_HZ), body)
+def deck(vdd, band, vtune, body, trim=(0, 0)):
+    return ip_deck(vdd, band, vtune, baseband_sources(BB_HZ), body, trim=trim)
 
 
 def kicked_frequency(vdd, band, vtune, count, name=None, stop_ns=SEARCH_NS, from_ns=SEARCH_FROM_NS):
@@ -145,7 +146,7 @@ def settle_lo(vdd, band, vtune, per_volt):
     return vtune, frequency
 
 
-def whole_run(vdd, band, vtune):
+def whole_run(vdd, band, vtune, trim=(0, 0)):
     stop = WINDOW_START_NS + PERIODS / BB_HZ * 1e9
     nodes = "v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(rfp) v(rfn) i(vdd)"
     # a 1 mV imbalance of the I tank is all that starts the QVCO
@@ -159,7 +160,7 @@ tran 2p {stop}n 0 2p
 wrdata whole.txt {nodes}
 .endc
 """
-    folder = run_ngspice(os.environ["SIGNOFF_DIR"], "whole", deck(vdd, band, vtune, body))
+    folder = run_ngspice(os.environ["SIGNOFF_DIR"], "whole", deck(vdd, band, vtune, body, trim))
     return spectrum.read_table(folder / "whole.txt", ["time", *nodes.split()])
 
 
@@ -201,7 +202,7 @@ def measure_whole(table, vdd):
     return figures
 
 
-def main():
+def main(trimmed=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         band, vtune, searched, per_volt = find_lo(vdd)
@@ -211,13 +212,21 @@ def main():
         vtune, settled = settle_lo(vdd, band, vtune, per_volt)
         print(f"vtune_v = {vtune:.4f}")
         print(f"settled_mhz = {settled:.2f}")
-        figures = measure_whole(whole_run(vdd, band, vtune), vdd)
+        codes = (0, 0)
+        if trimmed:
+            # the radio's calibration at the band and VTUNE found, then the whole run with its codes
+            calibration = trim_search.calibrate(vdd, band, vtune)
+            codes = calibration["codes"]
+            print(f"code_i = {codes[0]}")
+            print(f"code_q = {codes[1]}")
+            print(f"search_lo_leak_dbc = {calibration['lo_leak_dbc']:.4f}")
+        figures = measure_whole(whole_run(vdd, band, vtune, codes), vdd)
 
         # The model takes its parameters from block benches at this corner and the band and
         # VTUNE of the search, never from the whole run above.
         params, f_lo, notes = model_params(Path(os.environ["SIGNOFF_DIR"]) / "model", vdd, band, vtune)
         model = run_model(Path(os.environ["SIGNOFF_DIR"]) / "model", params, f_lo, BB_HZ)
-    except (BenchError, ParameterError, MeasurementError, SimulationError) as error:
+    except (BenchError, ParameterError, MeasurementError, SimulationError, trim_search.BenchError) as error:
         print(f"top bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
@@ -231,4 +240,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in ([], ["--trimmed"]):
+        sys.exit("usage: top.py [--trimmed]")
+    sys.exit(main(trimmed=sys.argv[1:] == ["--trimmed"]))

@@ -6,7 +6,8 @@ import re
 import sys
 
 ROWS = {"image_mismatch_top": "image", "model_image_mismatch_top": "model_image",
-        "lo_leak_mismatch_top": "lo_leak", "model_lo_leak_mismatch_top": "model_lo_leak"}
+        "lo_leak_mismatch_top": "lo_leak", "model_lo_leak_mismatch_top": "model_lo_leak",
+        "lo_leak_trimmed_top": "lo_leak_trimmed"}
 APART_DB = 3.0
 
 
@@ -33,12 +34,14 @@ def read(path):
 
 def main(path):
     seeds = read(path)
-    print("| Seed | Image, transistors (dBc) | Image, model (dBc) | LO leakage, transistors (dBc) | LO leakage, model (dBc) |")
-    print("|---|---|---|---|---|")
+    print("| Seed | Image, transistors (dBc) | Image, model (dBc) | LO leakage, transistors (dBc) "
+          "| LO leakage, model (dBc) | LO leakage trimmed, transistors (dBc) |")
+    print("|---|---|---|---|---|---|")
     apart = []
     for seed in sorted(seeds):
         values = seeds[seed]
-        print(f"| {seed} | {values['image']:.1f} | {values['model_image']:.1f} | {values['lo_leak']:.1f} | {values['model_lo_leak']:.1f} |")
+        print(f"| {seed} | {values['image']:.1f} | {values['model_image']:.1f} | {values['lo_leak']:.1f} "
+              f"| {values['model_lo_leak']:.1f} | {values['lo_leak_trimmed']:.1f} |")
         for name in ("image", "lo_leak"):
             if abs(values[name] - values[f"model_{name}"]) > APART_DB:
                 apart.append(f"seed {seed} {name.replace('_', ' ')}: {values[name]:.1f} against {values[f'model_{name}']:.1f} dBc")
