@@ -195,6 +195,13 @@ def main():
     for name in ("untrimmed_lo_leak_dbc", "lo_leak_dbc", "step_i_mv", "step_q_mv", "offset_i_mv", "offset_q_mv",
                  "rest_drift_pct"):
         print(f"{name} = {found[name]:.4f}")
+    # range on the side each channel needs, over the offset found there
+    margins = []
+    for channel in ("i", "q"):
+        offset, step = found[f"offset_{channel}_mv"], found[f"step_{channel}_mv"]
+        reach = step * (CODE_HIGH if offset < 0 else -CODE_LOW)
+        margins.append(min(reach / max(abs(offset), 1e-3), 99.0))
+    print(f"range_over_offset = {min(margins):.3f}")
     for temperature, leak in held.items():
         print(f"held_lo_leak_dbc_{'cold' if temperature < 0 else 'hot'} = {leak:.4f}")
     print(f"held_lo_leak_dbc = {max(held.values()):.4f}")
