@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stimulus import SimulationError, run_ngspice
+from stimulus import TRIM_PINS, SimulationError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,6 +58,10 @@ def cut_bias(netlist_text):
     return body
 
 
+# trim codes at 0 through 1 kohm
+TRIM_GROUNDS = "\n".join(f"r{pin} 0 {pin} 1k" for pin in TRIM_PINS)
+
+
 def sources(supply, ibias):
     return f"""vsup vsup 0 {supply}
 vbip sbip 0 0.35
@@ -75,6 +79,7 @@ rband2 0 band2 1k
 ren 0 en_qvco 1k
 ibias 0 ibias {ibias}
 rbias ibias 0 1meg
+{TRIM_GROUNDS}
 """
 
 
@@ -94,6 +99,7 @@ xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vsup 0 upc_core
 xlodrv vsup vsup vsup vsup la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 xtank outp outn vsup 0 upc_ind_rf
+xtrim ibias {' '.join(TRIM_PINS)} bip bin bqp bqn vsup 0 upc_trim
 .save v(xbias.zr) v(xbias.zrg)
 .control
 ac dec 40 1k 1g
@@ -136,7 +142,7 @@ def ramp_case(name, ibias, extra=""):
 .include {ROOT}/spice/upc_ind.spice
 .include {ROOT}/spice/upc_top.spice
 {sources(supply, ibias)}
-xdut vsup 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
+xdut vsup 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn {' '.join(TRIM_PINS)} upc_top
 rload rfp rfn 100
 {extra}
 .save i(vsup) v(xdut.vsnk) v(xdut.vb1) v(xdut.xbias.zr) v(xdut.xbias.vgb)
@@ -162,7 +168,7 @@ def slow_ramp(name, ibias):
 .include {ROOT}/spice/upc_ind.spice
 .include {ROOT}/spice/upc_top.spice
 {sources(vdd, ibias)}
-xdut vsup 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
+xdut vsup 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn {' '.join(TRIM_PINS)} upc_top
 rload rfp rfn 100
 .save i(vsup)
 .control

@@ -6,6 +6,7 @@ Output buffer gain into 100 ohm and input capacitance at 1.89 GHz
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 
 * supplies, the buffer on its own so its current can be read

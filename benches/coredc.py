@@ -89,6 +89,8 @@ ila5 la5 0 0
 ila6 la6 0 0
 ila7 la7 0 0
 ila8 la8 0 0
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 * type-B drains held at VDD through ammeters
 voutp vdd outp 0
 voutn vdd outn 0

@@ -8,6 +8,7 @@ Supply current of each block with the QVCO running, read where each block return
 .include ../spice/upc_core.spice
 .include ../spice/upc_rfamp.spice
 .include ../spice/upc_buf.spice
+.include ../spice/upc_trim.spice
 
 * supply, bias current and enable
 vdd vdd 0 {vdd}
@@ -41,6 +42,7 @@ xrfamp outp outn band0 band1 band2 vq gnd_rfamp upc_rfamp
 xtank_rf outp outn vdd 0 upc_ind_rf
 xbuf outp outn rfp rfn vbuf vdd gnd_buf upc_buf
 rload rfp rfn 100
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd gnd_trim upc_trim
 vg_bias gnd_bias 0 0
 vg_qvco gnd_qvco 0 0
 vg_lodrv gnd_lodrv 0 0
@@ -48,6 +50,7 @@ vg_bbin gnd_bbin 0 0
 vg_core gnd_core 0 0
 vg_rfamp gnd_rfamp 0 0
 vg_buf gnd_buf 0 0
+vg_trim gnd_trim 0 0
 
 * wire loads between blocks, as in upc_top
 c_wire_tip tip 0 8f
@@ -72,7 +75,7 @@ c_wire_outn outn 0 12f
 * a 1 mV imbalance of the I tank starts the QVCO
 .ic v(tip)={vdd+0.0005} v(tin)={vdd-0.0005}
 
-.save i(vcm) i(vdd) i(vg_bias) i(vg_qvco) i(vg_lodrv) i(vg_bbin) i(vg_core) i(vg_rfamp) i(vg_buf) v(tip) v(tin)
+.save i(vcm) i(vdd) i(vg_bias) i(vg_qvco) i(vg_lodrv) i(vg_bbin) i(vg_core) i(vg_rfamp) i(vg_buf) i(vg_trim) v(tip) v(tin)
 .control
 set num_threads=1
 tran 5p 40n 0 5p
@@ -105,6 +108,10 @@ meas tran i_buf avg i(vg_buf) from=30n to=40n
 let buf_ma = i_buf * 1e3
 let total = total + i_buf
 echo i_buf_ma = $&buf_ma
+meas tran i_trim avg i(vg_trim) from=30n to=40n
+let trim_ma = i_trim * 1e3
+let total = total + i_trim
+echo i_trim_ma = $&trim_ma
 meas tran supply avg i(vdd) from=30n to=40n
 let supply_ma = -supply * 1e3
 let total_ma = total * 1e3

@@ -3,6 +3,7 @@ Combiner gain and offset of bbin, core and bias with the LO running, for the mis
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 
 .param lo_amp = 0.6
@@ -46,6 +47,9 @@ xbias ibias en_qvco bbip bbin bbqp bbqn vb1 vsnk vlob vtl vtq vq vbuf vdd 0 upc_
 xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_core
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
+
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 
 * Type-B drains held at VDD through ammeters, so that the output current at the LO is read
 * with no tank to ring between segments

@@ -3,6 +3,7 @@ LO node to Z node transimpedance at 1.89 GHz, all eight combiners
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 .include ../spice/upc_ind.spice
 .include ../spice/upc_rfamp.spice
@@ -33,6 +34,9 @@ xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_co
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 xtank outp outn vdd 0 upc_ind_rf
 xrf outp outn band0 band1 band2 vq 0 upc_rfamp
+
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 
 * band code 3, which holds 1.89 GHz at tt
 rband0 vdd band0 1k

@@ -3,6 +3,7 @@ Type-A headroom and Z-node bias over one baseband period at CM 0.40 V, for the m
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 .include ../spice/upc_ind.spice
 
@@ -46,6 +47,9 @@ xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 
 * RF tank load
 xtank outp outn vdd 0 upc_ind_rf
+
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 
 .save v(xcore.z1) v(xcore.z2) v(xcore.z3) v(xcore.z4) v(xcore.z5) v(xcore.z6) v(xcore.z7) v(xcore.z8)
 .save v(bip) v(bin) v(bqp) v(bqn) v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8)

@@ -5,6 +5,7 @@ QVCO start-up from rest and quadrature phase in the whole IP
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_rfamp.spice
 .include ../spice/upc_buf.spice
 

@@ -28,6 +28,9 @@ xtank_rf outp outn vdd 0 upc_ind_rf
 xbuf outp outn rfp rfn vbuf vdd 0 upc_buf
 rload rfp rfn 100
 
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
+
 * wire loads between blocks, as in upc_top
 c_wire_tip tip 0 8f
 c_wire_tin tin 0 8f

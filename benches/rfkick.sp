@@ -6,6 +6,7 @@ RF tank ring-down from a differential kick with the QVCO off
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 
 * supply and RF inductor

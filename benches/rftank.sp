@@ -6,6 +6,7 @@ RF tank admittance with the QVCO off, all band codes
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 
 * supply and RF inductor

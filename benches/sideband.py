@@ -65,6 +65,9 @@ xtank outp outn vdd 0 upc_ind_rf
 xbuf outp outn rfp rfn vbuf vdd 0 upc_buf
 rload rfp rfn 100
 
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("upc_core", "upc_bbin", "upc_lodrv", "upc_qvco", "upc_rfamp", "upc_buf", "upc_bias")
+CELLS = ("upc_core", "upc_bbin", "upc_lodrv", "upc_qvco", "upc_rfamp", "upc_buf", "upc_bias", "upc_trim")
+TRIM_PINS = tuple(f"trim{channel}{bit}" for channel in "iq" for bit in range(6))
 
 
 class SimulationError(Exception):
@@ -35,9 +36,23 @@ def run_ngspice(folder, name, text):
     return folder
 
 
-def ip_deck(vdd, band, vtune, baseband, body):
+def trim_levels(vdd, trim):
+    """Pin levels of the I and Q trim codes, each a signed integer sent in 6-bit two's complement."""
+    if len(trim) != 2:
+        raise ValueError(f"trim needs an I and a Q code, not {trim!r}")
+    levels = []
+    for code in trim:
+        if not -32 <= code <= 31:
+            raise ValueError(f"trim code {code} is outside -32 to 31")
+        levels += [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
+    return levels
+
+
+def ip_deck(vdd, band, vtune, baseband, body, trim=(0, 0)):
     """The whole IP as the top bench wires it: supply, controls through 1 kohm, IBIAS, 100 ohm load."""
     bits = [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
+    trim_lines = [f"v{pin} s{pin} 0 {level}\nr{pin} s{pin} {pin} 1k" for pin, level in zip(TRIM_PINS, trim_levels(vdd, trim))]
+    trim_sources = "\n".join(trim_lines)
     return f"""* upconverter in its bench
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -62,11 +77,14 @@ rband2 sband2 band2 1k
 ven sen 0 {vdd}
 ren sen en_qvco 1k
 
+* offset trim codes through 1 kohm
+{trim_sources}
+
 * bias current from a source with 1 Mohm in parallel
 ibias 0 ibias 20u
 rbias ibias 0 1meg
 
-xdut vdd 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn upc_top
+xdut vdd 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn {' '.join(TRIM_PINS)} upc_top
 rload rfp rfn 100
 {body}
 .end

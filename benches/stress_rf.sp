@@ -6,6 +6,7 @@ RF band switch stress at full tank swing, every band code
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_lodrv.spice
 
 * supply and RF inductor

@@ -20,3 +20,6 @@ xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 OUTP OUTN vdd 0 upc_co
 
 * LO driver with its inputs at the idle QVCO tank voltage
 xlo vdd vdd vdd vdd la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
+
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim

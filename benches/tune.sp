@@ -5,6 +5,7 @@ QVCO tuning range and band switch stress per band in the whole IP, kicked start
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_rfamp.spice
 .include ../spice/upc_buf.spice
 

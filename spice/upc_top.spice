@@ -1,6 +1,7 @@
 * upc_top: the whole quadrature upconverter, blocks and inductors
 
 .subckt upc_top VDD VSS BBIP BBIN BBQP BBQN VTUNE IBIAS BAND0 BAND1 BAND2 EN_QVCO RFP RFN
++ TRIMI0 TRIMI1 TRIMI2 TRIMI3 TRIMI4 TRIMI5 TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 TRIMQ4 TRIMQ5
 
 * bias and references
 xbias IBIAS EN_QVCO BBIP BBIN BBQP BBQN VB1 VSNK VLOB VTL VTQ VQ VBUF VDD VSS upc_bias
@@ -19,6 +20,9 @@ xcore BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS upc_
 xrfamp OUTP OUTN BAND0 BAND1 BAND2 VQ VSS upc_rfamp
 xtank_rf OUTP OUTN VDD VSS upc_ind_rf
 xbuf OUTP OUTN RFP RFN VBUF VDD VSS upc_buf
+
+* baseband offset trim
+xtrim IBIAS TRIMI0 TRIMI1 TRIMI2 TRIMI3 TRIMI4 TRIMI5 TRIMQ0 TRIMQ1 TRIMQ2 TRIMQ3 TRIMQ4 TRIMQ5 BIP BIN BQP BQN VDD VSS upc_trim
 
 * wire loads between blocks
 * QVCO to LO driver, about 100 um of met3 each
