@@ -48,11 +48,34 @@ def trim_levels(vdd, trim):
     return levels
 
 
+def trim_sources(vdd, trim, edge_ns=0.1):
+    """Sources of the 12 trim pins: static for one (I, Q) pair, or PWL for a list of
+    (time in ns, (I, Q)) changes starting at 0, with edges of edge_ns."""
+    if trim and isinstance(trim[0], tuple):
+        changes = list(trim)
+        if changes[0][0] != 0 or any(b[0] <= a[0] + edge_ns for a, b in zip(changes, changes[1:])):
+            raise ValueError(f"trim changes must start at 0 and lie more than an edge apart: {trim!r}")
+    else:
+        changes = [(0.0, tuple(trim))]
+    levels = [trim_levels(vdd, codes) for _, codes in changes]
+    lines = []
+    for index, pin in enumerate(TRIM_PINS):
+        points = [(0.0, levels[0][index])]
+        for (time, _), level in zip(changes[1:], levels[1:]):
+            if level[index] != points[-1][1]:
+                points += [(time, points[-1][1]), (time + edge_ns, level[index])]
+        if len(points) == 1:
+            lines.append(f"v{pin} s{pin} 0 {points[0][1]}")
+        else:
+            lines.append(f"v{pin} s{pin} 0 pwl(" + " ".join(f"{t:.3f}n {v}" for t, v in points) + ")")
+        lines.append(f"r{pin} s{pin} {pin} 1k")
+    return "\n".join(lines)
+
+
 def ip_deck(vdd, band, vtune, baseband, body, trim=(0, 0)):
-    """The whole IP as the top bench wires it: supply, controls through 1 kohm, IBIAS, 100 ohm load."""
+    """The whole IP as the top bench wires it: supply, controls through 1 kohm, IBIAS, 100 ohm load.
+    trim is an (I, Q) code pair or a list of changes for trim_sources."""
     bits = [vdd if band >> bit & 1 else 0.0 for bit in range(3)]
-    trim_lines = [f"v{pin} s{pin} 0 {level}\nr{pin} s{pin} {pin} 1k" for pin, level in zip(TRIM_PINS, trim_levels(vdd, trim))]
-    trim_sources = "\n".join(trim_lines)
     return f"""* upconverter in its bench
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -78,7 +101,7 @@ ven sen 0 {vdd}
 ren sen en_qvco 1k
 
 * offset trim codes through 1 kohm
-{trim_sources}
+{trim_sources(vdd, trim)}
 
 * bias current from a source with 1 Mohm in parallel
 ibias 0 ibias 20u

@@ -34,3 +34,25 @@ def test_code_out_of_range_or_missing_fails(trim):
 
 def test_pins_follow_the_port_order():
     assert stimulus.TRIM_PINS == tuple([f"trimi{bit}" for bit in range(6)] + [f"trimq{bit}" for bit in range(6)])
+
+
+def test_static_codes_give_static_sources():
+    text = stimulus.trim_sources(1.8, (5, 0))
+    assert "vtrimi0 strimi0 0 1.8" in text and "vtrimi1 strimi1 0 0.0" in text
+    assert "pwl" not in text
+
+
+def test_code_changes_give_edges_on_the_pins_that_change():
+    text = stimulus.trim_sources(1.8, [(0.0, (0, 0)), (38.0, (8, 0)), (46.0, (0, 8))])
+    lines = dict(line.split(" ", 1) for line in text.split("\n"))
+    # I bit 3 rises at 38 ns and falls at 46 ns; Q bit 3 rises at 46 ns; bit 0 never moves
+    assert lines["vtrimi3"] == "strimi3 0 pwl(0.000n 0.0 38.000n 0.0 38.100n 1.8 46.000n 1.8 46.100n 0.0)"
+    assert lines["vtrimq3"] == "strimq3 0 pwl(0.000n 0.0 46.000n 0.0 46.100n 1.8)"
+    assert lines["vtrimi0"] == "strimi0 0 0.0"
+
+
+def test_code_changes_out_of_order_fail():
+    with pytest.raises(ValueError):
+        stimulus.trim_sources(1.8, [(0.0, (0, 0)), (46.0, (8, 0)), (38.0, (0, 8))])
+    with pytest.raises(ValueError):
+        stimulus.trim_sources(1.8, [(5.0, (0, 0))])
