@@ -4,10 +4,12 @@
 # The type-A drains get metal 1 only on the top 30% of each stripe and the
 # sources on the bottom 40%, under their own straps, so drain and source metal
 # never face each other across a gate. This took about 1.5 fF off each Z node.
+# The generator's drain stripes of the type-B device are our sources, which carry
+# the core's whole current to VSS, so their contacts run the full stripe.
 array set device {
     bb {sky130_fd_pr__nfet_01v8     40 0.25 8 {viadrn +30 viasrc -40}}
     lo {sky130_fd_pr__nfet_01v8     28 0.15 4 {viadrn +30 viasrc -40}}
-    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4 {botc 0 viadrn -50 viasrc -50}}
+    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4 {botc 0 viadrn 100 viasrc -50}}
 }
 
 # Load R_X: generator, leg width (um), leg length (um), legs drawn per column.
@@ -58,6 +60,24 @@ proc stack {x y from to} {
     }
 }
 
+# Via arrays at (x, y) from metal level "from" to level "to" for paths that carry DC:
+# each cut layer is painted over w by h um, which Magic fills with as many cuts as fit,
+# and each metal reaches 0.1 um beyond
+proc vias {x y from to w h} {
+    set metal {{} met1 met2 met3 met4}
+    set cut {{} via1 via2 via3}
+    set x1 [expr {$x - $w / 2.0}]
+    set y1 [expr {$y - $h / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
+    set y2 [expr {$y + $h / 2.0}]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metal $level] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $cut $level] $x1 $y1 $x2 $y2
+    }
+}
+
 proc label_on {name layer x1 y1 x2 y2} {
     box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
         [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
@@ -91,7 +111,8 @@ proc bounds {rects} {
 }
 
 # Transistor cell and its terminals: stripe x centres (sources at even
-# indices), stripe y span, gate contacts, guard ring and well outline
+# indices), the y span of the source (0) and drain (1) stripes' contacts, gate
+# contacts, guard ring and well outline
 proc make_mos {key generator w l nf extra} {
     set cell [magic::gencell_makecell sky130::$generator \
         w [expr {double($w) / $nf}] l $l nf $nf guard 1 viagb 100 {*}$extra]
@@ -101,22 +122,31 @@ proc make_mos {key generator w l nf extra} {
     lassign [bounds [magrects $cell locali]] rx1 ry1 rx2 ry2
     set stripes {}
     set gates {}
-    set sy1 1e9
-    set sy2 -1e9
     foreach r [magrects $cell viali] {
         lassign $r a b c d
         if {$b < $ry1 + 0.3} { continue }
         if {$d - $b > 0.5} {
-            lappend stripes [expr {($a + $c) / 2.0}]
-            set sy1 [expr {min($sy1, $b)}]
-            set sy2 [expr {max($sy2, $d)}]
+            lappend stripes [list [expr {($a + $c) / 2.0}] $b $d]
         } else {
             lappend gates [list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]]
         }
     }
+    set stripes [lsort -real -index 0 $stripes]
+    foreach parity {0 1} {
+        set sy1 1e9
+        set sy2 -1e9
+        set index 0
+        foreach stripe $stripes {
+            if {$index % 2 == $parity} {
+                set sy1 [expr {min($sy1, [lindex $stripe 1])}]
+                set sy2 [expr {max($sy2, [lindex $stripe 2])}]
+            }
+            incr index
+        }
+        set ::span($key,$parity) [list $sy1 $sy2]
+    }
     set ::cell($key) $cell
-    set ::stripes($key) [lsort -real $stripes]
-    set ::span($key) [list $sy1 $sy2]
+    set ::stripes($key) [lmap stripe $stripes {lindex $stripe 0}]
     set ::gates($key) $gates
     set ::ring($key) [list $rx1 $ry1 $rx2 $ry2]
     set ::well($key) [list $wx1 $wy1 $wx2 $wy2]
@@ -151,7 +181,7 @@ proc gate_strips {key x y {xleft ""}} {
 # upper (1) or lower (-1) half, and the metal-2 strap that joins them. The
 # straps stop 0.9 um short of the device centre to keep Z off the source strap.
 proc strap {key x y parity half} {
-    lassign $::span($key) sy1 sy2
+    lassign $::span($key,$parity) sy1 sy2
     if {$half > 0} {
         set v1 0.9; set v2 [expr {$sy2 - 0.3}]
     } else {
@@ -239,11 +269,20 @@ set bus_y {}
 foreach k {0 1 2 3} { lappend bus_y [expr {-$half_a - 1.0 - 1.4 * $k}] }
 array set bus_of {BIP 0 BIN 1 BQP 2 BQN 3}
 set y_b [expr {-$half_a - 1.0 - 1.4 * 3 - 1.4 - $by2}]
-set y_outp [expr {$y_b + $by1 - 1.0}]
-set y_outn [expr {$y_b + $by1 - 2.4}]
+set rail_b [expr {$y_b + [lindex $ring(b) 1]}]
+set y_source [expr {$rail_b - 5.0}]
+set y_outp [expr {$y_source - 1.4}]
+set y_outn [expr {$y_outp - 1.9}]
 array set out_y [list OUTP $y_outp OUTN $y_outn]
 set xl [expr {[column_x 0] - $pitch / 2.0}]
 set xr [expr {[column_x 9] + $pitch / 2.0}]
+
+# Every net that carries DC to more than one combiner is labelled on the mirror
+# axis of its own taps, so each P-side combiner sees the same wire back to its pin
+# as its N-side mirror image (1 and 2, 3 and 4, 5 and 6, 7 and 8). The taps repeat
+# from column to column, so the axis of a net sits at its tap's offset in a column.
+set axis_bus $x_bb
+set axis_b $zx
 
 # Resistor array: in each column the leg under the Z line is R_X and the
 # other is grounded, as are the end legs
@@ -266,16 +305,24 @@ foreach c {1 2 3 4 5 6 7 8} {
 for {set leg 0} {$leg < $nlegs} {incr leg} {
     set lx [lindex $legx $leg]
     if {$leg in $zlegs} {
-        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.2}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.2}]
+        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.45}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.45}]
     } else {
         rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
         rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
     }
 }
+
+# VDD strap over the R_X tops: metal 2 on the pads, metals 3 and 4 5 um wide above,
+# joined by via strips along the whole strap
 set vx1 [expr {[lindex $legx [lindex $zlegs 0]] - $padhalf}]
 set vx2 [expr {[lindex $legx [lindex $zlegs end]] + $padhalf}]
-rect met2 $vx1 [expr {$ypad_top - 0.5}] $vx2 [expr {$ypad_top + 0.5}]
-label_on VDD met2 $vx1 [expr {$ypad_top - 0.5}] $vx1 [expr {$ypad_top + 0.5}]
+set axis_vdd [expr {($vx1 + $vx2) / 2.0}]
+rect met2 $vx1 [expr {$ypad_top - 0.9}] $vx2 [expr {$ypad_top + 0.9}]
+rect met3 $vx1 [expr {$ypad_top - 0.9}] $vx2 [expr {$ypad_top + 4.1}]
+rect met4 $vx1 [expr {$ypad_top - 0.9}] $vx2 [expr {$ypad_top + 4.1}]
+rect via2 [expr {$vx1 + 0.2}] [expr {$ypad_top - 0.7}] [expr {$vx2 - 0.2}] [expr {$ypad_top + 0.7}]
+rect via3 [expr {$vx1 + 0.2}] [expr {$ypad_top - 0.7}] [expr {$vx2 - 0.2}] [expr {$ypad_top + 3.4}]
+label_on VDD met3 $axis_vdd [expr {$ypad_top + 3.6}] $axis_vdd [expr {$ypad_top + 4.1}]
 
 # Horizontal buses
 rect met3 $xl [expr {$y_vb1 - 0.4}] $xr [expr {$y_vb1 + 0.4}]
@@ -283,19 +330,23 @@ label_on VB1 met3 $xl [expr {$y_vb1 - 0.4}] $xl [expr {$y_vb1 + 0.4}]
 foreach name {BIP BIN BQP BQN} {
     set y [lindex $bus_y $bus_of($name)]
     rect met3 $xl [expr {$y - 0.4}] $xr [expr {$y + 0.4}]
-    label_on $name met3 $xl [expr {$y - 0.4}] $xl [expr {$y + 0.4}]
+    label_on $name met3 $axis_bus [expr {$y - 0.4}] $axis_bus [expr {$y + 0.4}]
 }
 foreach name {OUTP OUTN} {
     set y $out_y($name)
-    rect met3 $xl [expr {$y - 0.4}] $xr [expr {$y + 0.4}]
-    label_on $name met3 $xl [expr {$y - 0.4}] $xl [expr {$y + 0.4}]
+    rect met4 $xl [expr {$y - 0.6}] $xr [expr {$y + 0.6}]
+    label_on $name met4 $axis_b [expr {$y - 0.6}] $axis_b [expr {$y + 0.6}]
 }
 
-# Ground rails along the ring bottoms of rows A and B
+# Ground rail along the ring bottoms of row A, which carries no DC, and the
+# type-B source strap under row B: metals 1 and 2 over the full width, joined by
+# one via strip, with the VSS pin on its axis
 set rail_a [expr {min([lindex $ring(bb) 1], [lindex $ring(lo) 1])}]
 rect met1 $xl $rail_a $xr [expr {$rail_a + 0.17}]
-set rail_b [expr {$y_b + [lindex $ring(b) 1]}]
-rect met1 $xl $rail_b $xr [expr {$rail_b + 0.17}]
+rect met1 $xl $y_source $xr [expr {$rail_b + 0.17}]
+rect met2 $xl $y_source $xr $rail_b
+rect via1 [expr {$xl + 0.2}] [expr {$y_source + 0.2}] [expr {$xr - 0.2}] [expr {$rail_b - 0.2}]
+label_on VSS met2 $axis_b $y_source $axis_b [expr {$y_source + 0.15}]
 foreach key {bb lo} x [list $x_bb $x_lo] {
     lassign $ring($key) rx1 ry1 rx2 ry2
     if {$ry1 > $rail_a} {
@@ -338,24 +389,25 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
     if {$zy2 - $zy1 < 0.6} { error "type-A drain straps do not overlap" }
     rect met2 [lindex $zbb 0] $zy1 [lindex $zlo 2] $zy2
     set y_za [expr {($zy1 + $zy2) / 2.0}]
-    stack [expr {$cx + $zx}] $y_za 2 4
+    vias [expr {$cx + $zx}] $y_za 2 4 0.92 0.92
 
     set sbb [strap bb [expr {$cx + $x_bb}] 0 0 -1]
     set ybus [lindex $bus_y $bus_of($bbnet($k))]
     rect met2 [expr {$cx + $x_bb - 0.3}] [lindex $sbb 3] [expr {$cx + $x_bb + 0.3}] [expr {$ybus - 0.3}]
-    stack [expr {$cx + $x_bb}] $ybus 2 3
+    vias [expr {$cx + $x_bb}] $ybus 2 3 1.6 0.6
 
     set slo [strap lo [expr {$cx + $x_lo}] 0 0 -1]
     label_on LA$k met2 {*}$slo
 
-    # Type-B: gate strip to the Z line, drains to the output, sources to the rail
+    # Type-B: gate strip to the Z line, drains down to the output bus in metal 3
+    # across the source strap, sources to the strap
     set bx [expr {$cx + $zx}]
     set ends [gate_strips b $bx $y_b]
     set yg [lindex $ends 0]
     rect met1 [expr {$bx - 0.3}] [expr {$yg - 0.115}] [expr {$bx + 0.3}] [expr {$yg + 0.485}]
     stack $bx [expr {$yg + 0.185}] 1 4
     set index 0
-    lassign $span(b) sy1 sy2
+    lassign $span(b,0) sy1 sy2
     foreach sx $stripes(b) {
         if {$index % 2 == 0} {
             rect met1 [expr {$bx + $sx - 0.115}] $rail_b [expr {$bx + $sx + 0.115}] [expr {$y_b + $sy1}]
@@ -363,14 +415,16 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
         incr index
     }
     set db [strap b $bx $y_b 1 -1]
+    set yd [expr {([lindex $db 1] + [lindex $db 3]) / 2.0}]
     set yo $out_y($outnet($k))
-    rect met2 [expr {$bx - 0.3}] [lindex $db 3] [expr {$bx + 0.3}] [expr {$yo + 0.3}]
-    stack $bx $yo 2 3
+    vias $bx $yd 2 3 1.6 0.6
+    rect met3 [expr {$bx - 0.9}] $yd [expr {$bx + 0.9}] $yo
+    vias $bx $yo 3 4 1.6 0.8
 
     # Z line
     set zline_x $bx
     rect met4 [expr {$zline_x - 0.15}] [expr {$yg + 0.185}] [expr {$zline_x + 0.15}] $ypad_bot
-    stack $zline_x $ypad_bot 1 4
+    vias [expr {$zline_x + 0.2}] $ypad_bot 1 4 1.0 0.92
 }
 
 # Grounded metal-4 lines beside the outer Z lines, which also tie the rails
@@ -381,7 +435,6 @@ foreach c {0 9} {
     stack $gx [expr {$rail_b + 0.085}] 1 4
     stack $gx $ring_bot 1 4
 }
-label_on VSS met4 [expr {[column_x 0] + $zx - 0.3}] $rail_b [expr {[column_x 0] + $zx + 0.3}] $rail_b
 
 select top cell
 puts "upc_core: [box values] internal units, column pitch $pitch um"

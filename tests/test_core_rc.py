@@ -121,6 +121,7 @@ def test_dc_figures_sources():
     figures = core_rc.dc_figures(dc_values({}, {3: 0.004, 5: 0.001}), 1)
     assert figures["b_source_max_mv"] == pytest.approx(4.0)
     assert figures["b_source_spread_mv"] == pytest.approx(4.0)
+    assert figures["b_finger_spread_mv"] == pytest.approx(4.0)
     assert figures["pn_offset_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["z_offset_i_mv"] == pytest.approx(1.0)
     assert figures["z_vs_vgb_mv"] == pytest.approx(10.0 + 5.0 / 8)
@@ -160,7 +161,9 @@ def test_headroom_worst_of_levels(order):
     figures = core_rc.headroom_figures(headroom_values(fingers, margin, spread, sink), fingers)
     assert figures["vds_margin_mv"] == pytest.approx(60.0)
     assert figures[f"vds_margin_mv_cm{low}"] == pytest.approx(60.0)
-    assert figures["b_source_spread_mv"] == pytest.approx(3.0)
+    # one finger of combiner 4 up by 3 mV moves that device's mean by 1.5 mV
+    assert figures["b_source_spread_mv"] == pytest.approx(1.5)
+    assert figures["b_finger_spread_mv"] == pytest.approx(3.0)
     assert figures["b_source_max_mv"] == pytest.approx(3.0)
     assert figures["sink_vds_min_v"] == pytest.approx(0.17)
     assert figures["tail_vds_min_v"] == pytest.approx(0.3)
