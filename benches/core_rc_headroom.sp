@@ -1,4 +1,4 @@
-Core from its R+C extraction with bbin, bias, the LO driver and the RF inductor, LO running, at CM 0.30, 0.35 and 0.40 V
+Core from its R+C extraction with bbin, bias, the LO driver and the RF inductor, LO running, CM 0.30 to 0.40 V
 
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice

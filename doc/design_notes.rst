@@ -311,6 +311,29 @@ LO leakage under mismatch not closed
    with the type-B devices, which does not account for the 10 mV sample; its cause is not
    found yet.
 
+Drawn core fed from its left end
+   The column order 1 5 3 7 8 4 6 2 puts every P-side combiner left of the centre and every
+   N-side one right of it, and VDD, VSS and the buses were labelled at the left end, with the
+   type-B sources on a 0.17 um metal-1 rail tied to VSS at the dummy columns through single
+   cuts. A capacitance-only extraction cannot see either. On the R+C extraction
+   (``signoff sim signoff/upc_core_rc.toml rc_dc rc_headroom --corner tt,ff_cold``) the
+   P-against-N difference of the type-B gate-to-source voltages gave a systematic
+   input-referred offset of 22.7 mV on I and 13.1 mV on Q at tt (23.8 mV at ff_cold), the
+   type-B sources sat up to 49 mV above VSS with 21 mV between devices, and the least type-A
+   margin at ff_cold was 31 mV. Each shared net is now labelled on the mirror axis of its own
+   taps, so a P-side combiner and its N-side mirror image see the same wire to the pin. VDD
+   has a 5 um metal-3 and metal-4 strap, the type-B sources a 5 um metal-1 and metal-2 strap
+   under the whole row with full-stripe contacts, and every DC path has via arrays of four
+   cuts or more. The same run reads 0.05 mV at tt and 0.11 mV at ff_cold, sources within
+   5.7 mV of VSS and 1.1 mV of each other, and 60 mV of type-A margin at ff_cold. The via
+   arrays on the Z path add 0.24 fF a Z node (15.52 fF).
+
+R+C headroom run past 30 minutes
+   With the default sparse solver the headroom run on the R+C core (about 11,000 wire
+   resistors) took over 30 minutes a temperature and was stopped. KLU gives the same figures
+   about four times faster, so the R+C benches set it, and they run one baseband period at
+   each corner's own temperature.
+
 Behavioural model
 -----------------
 
