@@ -4,6 +4,7 @@ Core from its R+C extraction with bbin, bias and the LO driver at rest, for the 
 .include ../spice/upc_bbin.spice
 .include ../spice/upc_bias.spice
 .include ../spice/upc_lodrv.spice
+.include ../spice/upc_trim.spice
 .include ../spice/upc_ind.spice
 
 * supply, bias current and QVCO enable
@@ -32,6 +33,8 @@ rtqn vdd tqn 1
 * blocks under test, type-B drains on the RF inductor
 xbias ibias en_qvco bbip bbin bbqp bbqn vb1 vsnk vlob vtl vtq vq vbuf vdd 0 upc_bias
 xbbin bbip bbin bbqp bbqn bip bin bqp bqn vsnk 0 upc_bbin
+* offset trim at code 0
+xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 xcore bip bin bqp bqn la1 la2 la3 la4 la5 la6 la7 la8 vb1 outp outn vdd 0 upc_core
 xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 xtank outp outn vdd 0 upc_ind_rf
