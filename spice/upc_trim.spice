@@ -11,7 +11,7 @@
 
 * Unit reference
 xref pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the 20 uA IBIAS input diode of upc_bias
-xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=8 nf=35 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 35 units, about 0.56 uA a unit for a 0.73 mV step through R_in plus 50 ohm at tt; low VT leaves xref 0.6 V of VDS at ss_cold
+xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 units, about 0.39 uA a unit: the least range (ff_cold) near 13.5 mV, as a larger full scale costs type-A headroom at -40 C; low VT leaves xref 0.6 V of VDS at ss_cold
 
 * Companion sink bias
 xcsrc cs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, a quarter of the 32 units each node gets
