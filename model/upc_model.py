@@ -16,6 +16,9 @@ LEAD_IN_S = 40e-9
 SAMPLES_PER_CYCLE = 32
 COMBINERS = range(1, 9)
 
+# parameters that a bench may leave out: the baseband offset trim of each channel
+DEFAULT_ZERO = ("trim_offset_i_v", "trim_offset_q_v")
+
 
 class ModelError(Exception):
     """The model could not be built, run or measured."""
@@ -27,12 +30,13 @@ def parameter_names():
     for k in COMBINERS:
         names += [f"h3_{k}", f"offset_v_{k}", f"b_v_{k}", f"theta_deg_{k}"]
     names += ["quad_error_deg", "g_lin_a_per_v", "g1_a_per_v2", "g3_a_per_v3",
-              "tank_g_s", "tank_c_f", "tank_l_h", "buf_gain"]
+              "tank_g_s", "tank_c_f", "tank_l_h", "buf_gain"] + list(DEFAULT_ZERO)
     return names
 
 
 def write_params(params, path):
-    """The parameter file, a 'name value' line each; every parameter must be there and finite."""
+    """The parameter file, a 'name value' line each; every parameter but the trims must be there and finite."""
+    params = {name: 0.0 for name in DEFAULT_ZERO} | dict(params)
     missing = [name for name in parameter_names() if name not in params]
     if missing:
         raise ModelError(f"the model lacks the parameters {', '.join(missing)}")
@@ -124,3 +128,66 @@ def fit_tank(frequencies_hz, impedances):
     fitted = 1.0 / (conductance + 1j * (omega * capacitance - inverse_l / omega))
     error_db = float(np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(impedances)))))
     return conductance, float(capacitance), float(1.0 / inverse_l), error_db
+
+
+def lo_phasor(params, folder):
+    """The model's figures and the complex LO bin at the output, against the model's own LOI."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    param_file = folder / "model_params.txt"
+    write_params(params, param_file)
+    table = run_model(param_file, folder)
+    try:
+        figures, found = measure(table, params["f_bb_hz"], params["lead_in_s"])
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
+    return figures, complex(found[0])
+
+
+def trim_step(step_v):
+    """The trim's input-referred volts per code, refused unless a positive finite number."""
+    try:
+        step = float(step_v)
+    except (TypeError, ValueError):
+        raise ModelError(f"the trim step '{step_v}' is not a number") from None
+    if not math.isfinite(step) or step <= 0:
+        raise ModelError(f"the trim step {step_v} is not a positive finite number of volts")
+    return step
+
+
+def calibrate_trim(params, step_v, code_range, folder, probe_code=8):
+    """Trim codes for the least LO leakage, found from the output as a radio would find them.
+
+    The model runs untrimmed and with each channel alone at probe_code. The LO phasor at the
+    output is linear in the trim, so the two probes give a 2x2 real system whose solution is
+    rounded to codes within code_range and confirmed by one more run.
+    """
+    step = trim_step(step_v)
+    try:
+        low, high = (int(code) for code in code_range)
+    except (TypeError, ValueError):
+        raise ModelError(f"the trim code range {code_range} is not two integers") from None
+    if not low < 0 < high or not low <= probe_code <= high or probe_code == 0:
+        raise ModelError(f"probe code {probe_code} and code range {low} to {high} do not fit a signed trim")
+    folder = Path(folder)
+
+    def run(code_i, code_q):
+        trimmed = {**params, "trim_offset_i_v": code_i * step, "trim_offset_q_v": code_q * step}
+        return lo_phasor(trimmed, folder / f"trim_{code_i}_{code_q}")
+
+    untrimmed, lo_zero = run(0, 0)
+    _, lo_i = run(probe_code, 0)
+    _, lo_q = run(0, probe_code)
+    per_code_i = (lo_i - lo_zero) / probe_code
+    per_code_q = (lo_q - lo_zero) / probe_code
+    system = np.array([[per_code_i.real, per_code_q.real], [per_code_i.imag, per_code_q.imag]])
+    # The I and Q trims move the LO phasor about 90 degrees apart; a small determinant means they don't.
+    if abs(np.linalg.det(system)) < 1e-3 * abs(per_code_i) * abs(per_code_q):
+        raise ModelError("the I and Q trims move the LO at the output along one line, so no codes can be solved for")
+    exact = np.linalg.solve(system, [-lo_zero.real, -lo_zero.imag])
+    code_i, code_q = (int(min(max(round(float(code)), low), high)) for code in exact)
+
+    trimmed, lo_trimmed = run(code_i, code_q)
+    return {"code_i": code_i, "code_q": code_q, "exact_i": float(exact[0]), "exact_q": float(exact[1]),
+            "lo_leak_dbc": trimmed["lo_leak_dbc"], "untrimmed_lo_leak_dbc": untrimmed["lo_leak_dbc"],
+            "figures": trimmed}

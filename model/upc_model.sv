@@ -29,6 +29,7 @@ module upc_model;
   real g_lin, g1, g3;
   real tank_g, tank_c, tank_l;
   real buf_gain;
+  real trim_i, trim_q;
 
   // state
   real t, dt, h, w_lo, w_bb, eps;
@@ -91,6 +92,8 @@ module upc_model;
       read_param("tank_c_f", tank_c);
       read_param("tank_l_h", tank_l);
       read_param("buf_gain", buf_gain);
+      read_param("trim_offset_i_v", trim_i);
+      read_param("trim_offset_q_v", trim_q);
       if ($fscanf(fd_params, " %s %f", found_name, found_value) == 2)
         $fatal(1, "parameter file: line %0d holds %0s after the last parameter", line + 1, found_name);
       $fclose(fd_params);
@@ -126,11 +129,12 @@ module upc_model;
     for (n = 0; n < steps; n = n + 1) begin
       t = n * dt;
 
-      // LO with the quadrature error on the Q side, and quadrature baseband
+      // LO with the quadrature error on the Q side, and quadrature baseband. The trim is a
+      // differential input offset, so half of it lands on each pin of its channel.
       lo_i = $cos(w_lo * t);
       lo_q = $sin(w_lo * t - eps);
-      bb_i = bb_amp * $cos(w_bb * t);
-      bb_q = bb_amp * $sin(w_bb * t);
+      bb_i = bb_amp * $cos(w_bb * t) + trim_i / 2.0;
+      bb_q = bb_amp * $sin(w_bb * t) + trim_q / 2.0;
 
       // Z nodes and type-B sides
       i_b1 = 0.0;

@@ -1,4 +1,4 @@
-"""Known answers of the real-number model: matched image, gain error, offset, LO sequence, bad parameter files."""
+"""Known answers of the real-number model: matched image, gain error, offset, LO sequence, trim, bad parameter files."""
 
 import math
 
@@ -63,13 +63,17 @@ def test_quadrature_error(tmp_path):
     assert figures["image_dbc"] == pytest.approx(image_formula_dbc(1.0, 2.0), abs=0.5)
 
 
-@pytest.mark.parametrize("channel, offset_mv", [("i", 4.0), ("q", 2.5)])
-def test_offset_gives_lo_leakage(tmp_path, channel, offset_mv):
-    params = matched()
-    # a differential input offset: half on the P pin's combiners, minus half on the N pin's
+def plant_offset(params, channel, offset_v):
+    """A differential input offset: half on the P pin's combiners, minus half on the N pin's."""
     first = 1 if channel == "i" else 5
     for k in range(first, first + 4):
-        params[f"offset_v_{k}"] = (0.5 if k % 2 else -0.5) * offset_mv * 1e-3
+        params[f"offset_v_{k}"] = params[f"offset_v_{k}"] + (0.5 if k % 2 else -0.5) * offset_v
+    return params
+
+
+@pytest.mark.parametrize("channel, offset_mv", [("i", 4.0), ("q", 2.5)])
+def test_offset_gives_lo_leakage(tmp_path, channel, offset_mv):
+    params = plant_offset(matched(), channel, offset_mv * 1e-3)
     figures = upc_model.predict(params, tmp_path)
     expected = 20 * math.log10(offset_mv * 1e-3 / (2 * AMP))
     assert figures["lo_leak_dbc"] == pytest.approx(expected, abs=0.5)
@@ -123,3 +127,58 @@ def test_garbled_parameter_file_fails(tmp_path, damage, message):
     param_file.write_text("\n".join(damage(lines)) + "\n")
     with pytest.raises(ModelError, match=message):
         upc_model.run_model(param_file, tmp_path)
+
+
+STEP_V = 0.75e-3
+CODES = (-32, 31)
+
+
+@pytest.mark.parametrize("channel, offset_mv", [("i", 4.0), ("q", -2.5)])
+def test_opposite_trim_cancels_offset(tmp_path, channel, offset_mv):
+    params = plant_offset(matched(), channel, offset_mv * 1e-3)
+    untrimmed = upc_model.predict(params, tmp_path / "untrimmed")
+    same_sign = upc_model.predict(params | {f"trim_offset_{channel}_v": offset_mv * 1e-3}, tmp_path / "doubled")
+    trimmed = upc_model.predict(params | {f"trim_offset_{channel}_v": -offset_mv * 1e-3}, tmp_path / "trimmed")
+    assert same_sign["lo_leak_dbc"] - untrimmed["lo_leak_dbc"] == pytest.approx(6.02, abs=0.3)
+    assert trimmed["lo_leak_dbc"] < -60
+
+
+@pytest.mark.parametrize("channel", ["i", "q"])
+def test_positive_trim_acts_like_the_p_pin_raised(tmp_path, channel):
+    _, trim = upc_model.lo_phasor(matched() | {f"trim_offset_{channel}_v": 3e-3}, tmp_path / "trim")
+    _, planted = upc_model.lo_phasor(plant_offset(matched(), channel, 3e-3), tmp_path / "planted")
+    assert abs(trim - planted) < 0.01 * abs(planted)
+
+
+@pytest.mark.parametrize("offset_codes", [(6.6, -2.8), (-2.8, 6.6), (-9.3, 4.1), (4.1, -9.3)])
+def test_calibration_finds_the_codes(tmp_path, offset_codes):
+    params = matched()
+    for channel, codes in zip("iq", offset_codes):
+        plant_offset(params, channel, codes * STEP_V)
+    found = upc_model.calibrate_trim(params, STEP_V, CODES, tmp_path)
+    assert abs(found["code_i"] + offset_codes[0]) <= 1
+    assert abs(found["code_q"] + offset_codes[1]) <= 1
+    assert found["exact_i"] == pytest.approx(-offset_codes[0], abs=0.2)
+    assert found["exact_q"] == pytest.approx(-offset_codes[1], abs=0.2)
+    # at most half a code left on each channel
+    assert found["lo_leak_dbc"] < 20 * math.log10(math.hypot(0.5, 0.5) * STEP_V / (2 * AMP)) + 0.5
+    assert found["untrimmed_lo_leak_dbc"] > found["lo_leak_dbc"] + 10
+
+
+def test_calibration_stops_at_the_range(tmp_path):
+    params = plant_offset(matched(), "i", 40 * STEP_V)
+    found = upc_model.calibrate_trim(params, STEP_V, CODES, tmp_path)
+    assert found["code_i"] == CODES[0]
+    assert found["exact_i"] == pytest.approx(-40, abs=0.5)
+
+
+@pytest.mark.parametrize("step", [None, "", "0.75 mV", float("nan"), float("inf"), 0.0, -0.75e-3])
+def test_missing_or_garbled_trim_step_fails(tmp_path, step):
+    with pytest.raises(ModelError, match="trim step"):
+        upc_model.calibrate_trim(matched(), step, CODES, tmp_path)
+
+
+@pytest.mark.parametrize("code_range", [None, (0, 31), (-32, "top"), (31, -32)])
+def test_garbled_code_range_fails(tmp_path, code_range):
+    with pytest.raises(ModelError, match="range"):
+        upc_model.calibrate_trim(matched(), STEP_V, code_range, tmp_path)
