@@ -37,6 +37,8 @@ REST_WINDOW_NS = (30.0, 40.0)
 STEP_UP_NS = (40.0, 46.0)
 STEP_DOWN_NS = (46.0, 52.0)
 STEP_READ_NS = 3.0
+# baseband of the model's runs at rest, which sets only their length
+REST_BB_HZ = 10e6
 
 # RF tank read at the LO and 10, 20 and 30 MHz either side
 TANK_OFFSETS_HZ = np.arange(-30e6, 30.1e6, 10e6)
@@ -79,7 +81,8 @@ def rest_run(folder, vdd, band, vtune, fingers):
         terms = " + ".join(f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k])
         gm_lines.append(f"let gm{k} = {terms}")
         gm_lines.append(f'echo "operating {k} $&gm{k} $&v(xdut.xcore.z{k})"')
-    nodes = ["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"] + [f"v(xdut.xcore.z{k})" for k in COMBINERS]
+    nodes = (["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"] + [f"v(xdut.xcore.z{k})" for k in COMBINERS]
+             + ["v(xdut.outp)", "v(xdut.outn)", "v(rfp)", "v(rfn)"])
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
@@ -103,14 +106,14 @@ wrdata rest.txt {' '.join(nodes)}
     return operating, table
 
 
-def phasor(time, wave, frequency, start, stop):
-    """Complex amplitude of the wave at frequency, over the whole cycles between start and stop."""
+def phasor(time, wave, frequency, start, stop, harmonic=1):
+    """Complex amplitude of the wave at a harmonic of frequency, over the whole cycles between start and stop."""
     cycles = math.floor((stop - start) * frequency)
     if cycles < 5:
         raise BenchError(f"only {cycles} LO cycles between {start*1e9:.1f} and {stop*1e9:.1f} ns")
     grid = start + np.arange(cycles * 64) / (64 * frequency)
     uniform = np.interp(grid, time, wave)
-    return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * frequency * grid))
+    return 2.0 * np.mean(uniform * np.exp(-2j * math.pi * harmonic * frequency * grid))
 
 
 def mean_over(time, wave, frequency, start, stop):
@@ -142,9 +145,14 @@ def combiner_params(operating, table, g1, g3):
     linear = {}
     for k in COMBINERS:
         z = table[f"v(xdut.xcore.z{k})"]
-        lo_at_z = phasor(time, z, f_lo, *rest) / (LO_SIGN[k] * reference["i" if k <= 4 else "q"])
+        tank = reference["i" if k <= 4 else "q"]
+        lo_at_z = phasor(time, z, f_lo, *rest) / (LO_SIGN[k] * tank)
         params[f"b_v_{k}"] = abs(lo_at_z)
         params[f"theta_deg_{k}"] = math.degrees(np.angle(lo_at_z))
+        # second harmonic against twice the phase of the combiner's own tank
+        second = phasor(time, z, f_lo, *rest, harmonic=2) / tank**2
+        params[f"b2_v_{k}"] = abs(second)
+        params[f"theta2_deg_{k}"] = math.degrees(np.angle(second))
 
         up = mean_over(time, z, f_lo, STEP_UP_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_UP_NS[1] * 1e-9)
         down = mean_over(time, z, f_lo, STEP_DOWN_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_DOWN_NS[1] * 1e-9)
@@ -162,6 +170,64 @@ def combiner_params(operating, table, g1, g3):
     if not all(0.2 < params[f"h3_{k}"] < 5 for k in COMBINERS):
         raise BenchError("a combiner's baseband gain is out of range: " + ", ".join(f"{params[f'h3_{k}']:.3g}" for k in COMBINERS))
     return params, f_lo
+
+
+def rest_tank_lo(table, f_lo):
+    """The transistors' LO at the tank in the rest window against the I tank, for comparison only."""
+    time = table["time"]
+    rest = [t * 1e-9 for t in REST_WINDOW_NS]
+    reference = phasor(time, table["v(xdut.tip)"] - table["v(xdut.tin)"], f_lo, *rest)
+    return phasor(time, table["v(xdut.outp)"] - table["v(xdut.outn)"], f_lo, *rest) / (reference / abs(reference))
+
+
+def z_phasor(params, k):
+    """Combiner k's LO at its Z node against the I tank, from b_k, theta_k and its tank's phase."""
+    tank = 1.0 if k <= 4 else np.exp(-1j * (math.pi / 2 + math.radians(params["quad_error_deg"])))
+    return LO_SIGN[k] * params[f"b_v_{k}"] * np.exp(1j * math.radians(params[f"theta_deg_{k}"])) * tank
+
+
+def with_z_phasors(params, phasors):
+    """The parameters with each combiner's b_k and theta_k set from its LO phasor at Z."""
+    changed = dict(params)
+    for k, value in phasors.items():
+        own = value / z_phasor({**params, f"b_v_{k}": 1.0, f"theta_deg_{k}": 0.0}, k)
+        changed[f"b_v_{k}"] = abs(own)
+        changed[f"theta_deg_{k}"] = math.degrees(np.angle(own))
+    return changed
+
+
+def without_output_feedback(params, feedback, folder):
+    """b_k and theta_k less the LO that the tank's own LO leakage puts back on each Z node.
+
+    The rest run reads each Z node with the tank's LO leakage present, and feedback[k] of the
+    tank voltage reaches Z node k through the type-B gate-drain capacitance. The tank fit
+    holds that path already, so the model would count it twice. The tank's LO at rest is
+    taken from the model itself: V solves V = model(b - feedback V), which is linear in the
+    real and imaginary parts of V and is solved from three runs and confirmed by a fourth.
+    Returns the parameters and the model's tank LO at rest.
+    """
+    folder = Path(folder)
+    measured = {k: z_phasor(params, k) for k in COMBINERS}
+
+    def residual(tank_lo, name):
+        opened = with_z_phasors(params, {k: measured[k] - feedback[k] * tank_lo for k in COMBINERS})
+        return upc_model.rest_tank_phasor(opened, folder / name) - tank_lo, opened
+
+    try:
+        closed, _ = residual(0.0, "feedback_0")
+        scale = max(abs(closed), 1e-4)
+        along_real, _ = residual(scale, "feedback_re")
+        along_imag, _ = residual(1j * scale, "feedback_im")
+        columns = [(along_real - closed) / scale, (along_imag - closed) / scale]
+        system = np.array([[columns[0].real, columns[1].real], [columns[0].imag, columns[1].imag]])
+        real, imag = np.linalg.solve(system, [-closed.real, -closed.imag])
+        tank_lo = complex(real, imag)
+        left, opened = residual(tank_lo, "feedback_solved")
+    except (upc_model.ModelError, np.linalg.LinAlgError) as error:
+        raise BenchError(f"output feedback: {error}") from None
+    if abs(left) > 0.01 * abs(tank_lo) + 1e-6:
+        raise BenchError(f"output feedback: the model's LO at rest is {abs(left)*1e3:.3g} mV off the solution")
+    return opened, tank_lo
 
 
 def tank_deck(vdd, band, f_lo):
@@ -194,9 +260,38 @@ while index < count
   echo "tank $&f $&re $&im"
   let index = index + 1
 end
+{feedback_lines()}
 .endc
 .end
 """
+
+
+def feedback_lines():
+    """Control lines that print each Z node's voltage against the tank's at the LO, the middle frequency."""
+    middle = len(TANK_OFFSETS_HZ) // 2
+    lines = []
+    for k in COMBINERS:
+        lines += [f"let ratio = v(xcore.z{k})[{middle}] / z[{middle}]",
+                  "let re = real(ratio)",
+                  "let im = imag(ratio)",
+                  f'echo "feedback {k} $&re $&im"']
+    return "\n".join(lines)
+
+
+def read_feedback(log):
+    """Each Z node's voltage against the tank's at the LO, from the tank run's log."""
+    feedback = {}
+    for m in re.finditer(r"^feedback (\d) (\S+) (\S+)\s*$", log, re.M):
+        try:
+            value = complex(float(m.group(2)), float(m.group(3)))
+        except ValueError:
+            value = complex(math.nan)
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise BenchError(f"the tank run printed a feedback line that is not finite numbers: {m.group(0)}")
+        feedback[int(m.group(1))] = value
+    if sorted(feedback) != list(COMBINERS):
+        raise BenchError(f"the tank run printed the feedback to {len(feedback)} of 8 Z nodes")
+    return feedback
 
 
 def tank_params(folder, vdd, band, f_lo):
@@ -211,7 +306,9 @@ def tank_params(folder, vdd, band, f_lo):
     except upc_model.ModelError as error:
         raise BenchError(str(error)) from None
     peak_mhz = 1e-6 / (2 * math.pi * math.sqrt(inductance * capacitance))
-    return {"tank_g_s": conductance, "tank_c_f": capacitance, "tank_l_h": inductance}, error_db, peak_mhz
+    feedback = read_feedback((folder / "tank.log").read_text())
+    tank = {"tank_g_s": conductance, "tank_c_f": capacitance, "tank_l_h": inductance}
+    return tank, feedback, error_db, peak_mhz
 
 
 def buffer_gain(folder):
@@ -231,11 +328,17 @@ def model_params(folder, vdd, band, vtune):
     curve = type_b_curve(folder)
     operating, table = rest_run(folder, vdd, band, vtune, type_b_fingers(netlist))
     params, f_lo = combiner_params(operating, table, curve["g1_a_per_v2"], curve["g3_a_per_v3"])
-    tank, error_db, peak_mhz = tank_params(folder, vdd, band, f_lo)
+    tank, feedback, error_db, peak_mhz = tank_params(folder, vdd, band, f_lo)
     params |= {"g1_a_per_v2": curve["g1_a_per_v2"], "g3_a_per_v3": curve["g3_a_per_v3"], "bb_amp_v": BB_AMP_V,
                "buf_gain": buffer_gain(folder)} | tank
+    opened, tank_lo = without_output_feedback(upc_model.with_timing(params, f_lo, REST_BB_HZ), feedback, folder / "feedback")
+    params |= {name: opened[name] for k in COMBINERS for name in (f"b_v_{k}", f"theta_deg_{k}")}
+    transistors = rest_tank_lo(table, f_lo)
     notes = {"rest_lo_mhz": f_lo / 1e6, "tank_fit_error_db": error_db, "tank_peak_mhz": peak_mhz,
-             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3}
+             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3,
+             "feedback_z1": abs(feedback[1]), "feedback_z3": abs(feedback[3]),
+             "rest_lo_tank_mv": abs(tank_lo) * 1e3, "rest_lo_tank_transistors_mv": abs(transistors) * 1e3,
+             "rest_lo_tank_gap_db": 20 * math.log10(abs(transistors) / max(abs(tank_lo), 1e-12))}
     return params, f_lo, notes
 
 

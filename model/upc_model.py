@@ -28,7 +28,7 @@ def parameter_names():
     """Names in the order in which upc_model.sv reads them."""
     names = ["f_lo_hz", "f_bb_hz", "bb_amp_v", "lead_in_s", "record_s", "samples_per_cycle"]
     for k in COMBINERS:
-        names += [f"h3_{k}", f"offset_v_{k}", f"b_v_{k}", f"theta_deg_{k}"]
+        names += [f"h3_{k}", f"offset_v_{k}", f"b_v_{k}", f"theta_deg_{k}", f"b2_v_{k}", f"theta2_deg_{k}"]
     names += ["quad_error_deg", "g_lin_a_per_v", "g1_a_per_v2", "g3_a_per_v3",
               "tank_g_s", "tank_c_f", "tank_l_h", "buf_gain"] + list(DEFAULT_ZERO)
     return names
@@ -87,6 +87,21 @@ def measure(table, f_bb_hz, lead_in_s=LEAD_IN_S):
                                           f_bb_hz, lead_in_s, PERIODS)
     lo_hz = spectrum.lo_frequency(time, table["lo_i"])
     return spectrum.figures(found, PERIODS, spectrum.band_bins(lo_hz, f_bb_hz, PERIODS)), found
+
+
+def rest_tank_phasor(params, folder):
+    """The model's LO at the tank with the baseband at rest, as a phasor against its own LOI."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    param_file = folder / "model_params.txt"
+    write_params({**params, "bb_amp_v": 0.0}, param_file)
+    table = run_model(param_file, folder)
+    cycles = len(table["time"]) // SAMPLES_PER_CYCLE
+    if cycles < 20:
+        raise ModelError(f"the model's record holds {cycles} LO cycles, too few for its LO at rest")
+    time = table["time"][-cycles * SAMPLES_PER_CYCLE:]
+    tank = table["v_out"][-cycles * SAMPLES_PER_CYCLE:] / params["buf_gain"]
+    return complex(2.0 * np.mean(tank * np.exp(-2j * math.pi * params["f_lo_hz"] * time)))
 
 
 def predict(params, folder):

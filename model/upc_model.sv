@@ -25,6 +25,8 @@ module upc_model;
   real offset [1:8];
   real b [1:8];
   real theta [1:8];
+  real b2 [1:8];
+  real theta2 [1:8];
   real quad_error;
   real g_lin, g1, g3;
   real tank_g, tank_c, tank_l;
@@ -33,7 +35,7 @@ module upc_model;
 
   // state
   real t, dt, h, w_lo, w_bb, eps;
-  real lo_i, lo_q, bb_i, bb_q, lo_k;
+  real lo_i, lo_q, bb_i, bb_q, lo_k, phase_k;
   real z, i_b1, i_b2, i_tank, i_tank_old;
   real v_tank, v_tank_old, i_l, v_out;
   integer k, n, steps, fd_out;
@@ -83,6 +85,10 @@ module upc_model;
         read_param(name, b[k]);
         $sformat(name, "theta_deg_%0d", k);
         read_param(name, theta[k]);
+        $sformat(name, "b2_v_%0d", k);
+        read_param(name, b2[k]);
+        $sformat(name, "theta2_deg_%0d", k);
+        read_param(name, theta2[k]);
       end
       read_param("quad_error_deg", quad_error);
       read_param("g_lin_a_per_v", g_lin);
@@ -140,11 +146,11 @@ module upc_model;
       i_b1 = 0.0;
       i_b2 = 0.0;
       for (k = 1; k <= 8; k = k + 1) begin
-        if (k <= 4)
-          lo_k = lo_sign[k] * $cos(w_lo * t + theta[k] * PI / 180.0);
-        else
-          lo_k = lo_sign[k] * $sin(w_lo * t - eps + theta[k] * PI / 180.0);
-        z = h3[k] * (pin_sign[k] * (k <= 4 ? bb_i : bb_q) + offset[k]) + b[k] * lo_k;
+        // phase of the combiner's own tank, which its second harmonic follows too
+        phase_k = (k <= 4) ? w_lo * t : w_lo * t - eps - PI / 2.0;
+        lo_k = lo_sign[k] * b[k] * $cos(phase_k + theta[k] * PI / 180.0)
+               + b2[k] * $cos(2.0 * phase_k + theta2[k] * PI / 180.0);
+        z = h3[k] * (pin_sign[k] * (k <= 4 ? bb_i : bb_q) + offset[k]) + lo_k;
         if (side_sign[k] > 0)
           i_b1 = i_b1 + g_lin * z + g1 * z * z + g3 * z * z * z;
         else

@@ -20,7 +20,8 @@ def matched():
               "g3_a_per_v3": -5.1e-3, "tank_g_s": 1.16e-3, "tank_l_h": 10e-9, "buf_gain": 0.51}
     params["tank_c_f"] = 1.0 / ((2 * math.pi * F_LO) ** 2 * params["tank_l_h"])
     for k in range(1, 9):
-        params |= {f"h3_{k}": 1.26, f"offset_v_{k}": 0.0, f"b_v_{k}": 0.11, f"theta_deg_{k}": 93.0}
+        params |= {f"h3_{k}": 1.26, f"offset_v_{k}": 0.0, f"b_v_{k}": 0.11, f"theta_deg_{k}": 93.0,
+                   f"b2_v_{k}": 0.0, f"theta2_deg_{k}": 0.0}
     return upc_model.with_timing(params, F_LO, F_BB)
 
 
@@ -77,6 +78,23 @@ def test_offset_gives_lo_leakage(tmp_path, channel, offset_mv):
     figures = upc_model.predict(params, tmp_path)
     expected = 20 * math.log10(offset_mv * 1e-3 / (2 * AMP))
     assert figures["lo_leak_dbc"] == pytest.approx(expected, abs=0.5)
+
+
+def test_second_harmonic_mixes_into_the_lo(tmp_path):
+    # On one combiner the square of b and b2 leaves g1 b b2 at the LO, against 8 g1 h3 A b at the USB
+    params = matched() | {"b2_v_1": 0.005}
+    figures = upc_model.predict(params, tmp_path / "one")
+    omega_lo, omega_usb = 2 * math.pi * F_LO, 2 * math.pi * (F_LO + F_BB)
+
+    def tank(omega):
+        return abs(1 / (params["tank_g_s"] + 1j * (omega * params["tank_c_f"] - 1 / (omega * params["tank_l_h"]))))
+
+    expected = 20 * math.log10(0.005 * tank(omega_lo) / (8 * 1.26 * AMP * tank(omega_usb)))
+    assert figures["lo_leak_dbc"] == pytest.approx(expected, abs=0.3)
+
+    # the same harmonic on combiners 1 and 2, whose LO is opposite on one side, cancels
+    cancelled = upc_model.predict(params | {"b2_v_2": 0.005}, tmp_path / "two")
+    assert cancelled["lo_leak_dbc"] < -80
 
 
 def test_reversed_lo_gives_lower_sideband(tmp_path):
