@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.spectrum import MeasurementError  # noqa: E402
+from model import upc_model  # noqa: E402
 from model_params import BenchError, model_params, print_params, run_model  # noqa: E402
 from stimulus import SimulationError  # noqa: E402
 
@@ -16,20 +17,45 @@ BB_HZ = 10e6
 # of LO offset move the image and LO leakage by far less than mismatch does.
 BAND = 3
 
+# baseband offset trim, a signed 6-bit code a channel
+TRIM_CODES = (-32, 31)
+TRIM_STEP_VARIABLE = "SIGNOFF_TRIM_STEP_MV"
+
+
+def trim_step_v(environment):
+    """The trim's input-referred volts per code from the environment, or None when it is not set."""
+    text = environment.get(TRIM_STEP_VARIABLE)
+    if text is None:
+        return None
+    try:
+        return upc_model.trim_step(text) * 1e-3
+    except upc_model.ModelError as error:
+        raise BenchError(f"{TRIM_STEP_VARIABLE}: {error}") from None
+
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        step = trim_step_v(os.environ)
         params, f_lo, notes = model_params(folder, vdd, BAND, vdd / 2)
         figures = run_model(folder / "model", params, f_lo, BB_HZ)
-    except (BenchError, MeasurementError, SimulationError) as error:
+        trim = None
+        if step is not None:
+            trim = upc_model.calibrate_trim(upc_model.with_timing(params, f_lo, BB_HZ), step, TRIM_CODES, folder / "trim")
+    except (BenchError, MeasurementError, SimulationError, upc_model.ModelError) as error:
         print(f"model_mc bench failed: {error}", file=sys.stderr)
         return 1
     print_params(params, notes)
     print(f"usb_dbm = {figures['usb_dbm']:.4f}")
     print(f"image_dbc = {figures['image_dbc']:.4f}")
     print(f"lo_leak_dbc = {figures['lo_leak_dbc']:.4f}")
+    if trim is None:
+        print(f"model_mc: {TRIM_STEP_VARIABLE} is not set, so the trimmed LO leakage is not printed", file=sys.stderr)
+    else:
+        print(f"trim_code_i = {trim['code_i']}")
+        print(f"trim_code_q = {trim['code_q']}")
+        print(f"trimmed_lo_leak_dbc = {trim['lo_leak_dbc']:.4f}")
     return 0
 
 

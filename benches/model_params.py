@@ -37,6 +37,7 @@ REST_WINDOW_NS = (30.0, 40.0)
 STEP_UP_NS = (40.0, 46.0)
 STEP_DOWN_NS = (46.0, 52.0)
 STEP_READ_NS = 3.0
+EDGE_GUARD_S = 0.1e-9
 # baseband of the model's runs at rest, which sets only their length
 REST_BB_HZ = 10e6
 
@@ -75,35 +76,31 @@ def rest_baseband():
 
 
 def rest_run(folder, vdd, band, vtune, fingers):
-    """Type-B transconductance at the operating point, then the IP at rest with its LO running."""
-    gm_lines = []
-    for k in COMBINERS:
-        terms = " + ".join(f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k])
-        gm_lines.append(f"let gm{k} = {terms}")
-        gm_lines.append(f'echo "operating {k} $&gm{k} $&v(xdut.xcore.z{k})"')
+    """The IP at rest with its LO running, with each type-B device's g_m (its fingers summed) over time."""
     nodes = (["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"] + [f"v(xdut.xcore.z{k})" for k in COMBINERS]
              + ["v(xdut.outp)", "v(xdut.outn)", "v(rfp)", "v(rfn)"])
+    device = {k: [f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k]] for k in COMBINERS}
+    every = [vector for k in COMBINERS for vector in device[k]]
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-{chr(10).join(gm_lines)}
-save {' '.join(nodes)}
+save {' '.join(nodes)} {' '.join(every)}
 tran 5p {STEP_DOWN_NS[1]}n 0 5p
 wrdata rest.txt {' '.join(nodes)}
+wrdata rest_gm.txt {' '.join(every)}
 .endc
 """
     folder = run_ngspice(folder, "rest", ip_deck(vdd, band, vtune, rest_baseband(), body))
-    log = (folder / "rest.log").read_text()
-    operating = {int(m.group(1)): (float(m.group(2)), float(m.group(3)))
-                 for m in re.finditer(r"^operating (\d) (\S+) (\S+)\s*$", log, re.M)}
-    if sorted(operating) != list(COMBINERS):
-        raise BenchError(f"the rest run printed {len(operating)} of 8 operating points")
     table = spectrum.read_table(folder / "rest.txt", ["time", *nodes])
-    return operating, table
+    devices = spectrum.read_table(folder / "rest_gm.txt", ["time", *every])
+    if not np.array_equal(devices["time"], table["time"]):
+        raise BenchError("the rest run wrote its g_m on other time points than its nodes")
+    for k in COMBINERS:
+        table[f"gm{k}"] = sum(devices[vector] for vector in device[k])
+    return table
 
 
 def phasor(time, wave, frequency, start, stop, harmonic=1):
@@ -124,8 +121,35 @@ def mean_over(time, wave, frequency, start, stop):
     return float(np.mean(np.interp(grid, time, wave)))
 
 
-def combiner_params(operating, table, g1, g3):
-    """Each combiner's gain, offset, LO at Z and phase, the QVCO's quadrature error and frequency."""
+def lo_gain(time, gm, z, frequency, start, stop):
+    """A device's LO current at its fundamental against its gate's, from its g_m and gate voltage over time.
+
+    The fundamental of i = F(z) over whole cycles is the integral of g_m dz e^(-jwt) / (jwT)
+    (by parts), which holds for any periodic z and needs no model of the device's curve.
+    """
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 5:
+        raise BenchError(f"only {cycles} LO cycles between {start*1e9:.1f} and {stop*1e9:.1f} ns")
+    grid = start + np.arange(cycles * 512 + 1) / (512 * frequency)
+    gate = np.interp(grid, time, z)
+    middle = (grid[1:] + grid[:-1]) / 2
+    current = np.sum(np.interp(middle, time, gm) * np.diff(gate) * np.exp(-2j * math.pi * frequency * middle))
+    fundamental = 2 * current / (2j * math.pi * cycles)
+    return fundamental / phasor(time, z, frequency, start, stop)
+
+
+def model_lo_gain(params, k):
+    """LO current against LO gate voltage of the model's device k beyond g_lin, with no offset:
+    the cubic's share of a large b and the square's mixing of b with b2."""
+    phase = np.arange(512) * 2 * math.pi / 512
+    first = LO_SIGN[k] * params[f"b_v_{k}"] * np.exp(1j * math.radians(params[f"theta_deg_{k}"]))
+    z = (first * np.exp(1j * phase)).real + params[f"b2_v_{k}"] * np.cos(2 * phase + math.radians(params[f"theta2_deg_{k}"]))
+    current = params["g1_a_per_v2"] * z**2 + params["g3_a_per_v3"] * z**3
+    return float((2 * np.mean(current * np.exp(-1j * phase)) / first).real)
+
+
+def combiner_params(table, g3):
+    """Each combiner's gain, offset, LO at Z and phase, the type-B curvature, the QVCO's quadrature error and frequency."""
     time = table["time"]
     rest = [t * 1e-9 for t in REST_WINDOW_NS]
     inside = (time >= rest[0]) & (time <= rest[1])
@@ -141,8 +165,14 @@ def combiner_params(operating, table, g1, g3):
     # I leads Q: the Q tank's phasor lags the I tank's by 90 degrees plus the error
     quad_error = -math.degrees(np.angle(tank_q / tank_i)) - 90.0
 
-    params = {"quad_error_deg": quad_error}
-    linear = {}
+    # Each step's Z mean is read over its last STEP_READ_NS, and its LO gain over the whole LO
+    # cycles that end a little before the next edge
+    steps = [(end * 1e-9 - STEP_READ_NS * 1e-9, end * 1e-9) for end in (STEP_UP_NS[1], STEP_DOWN_NS[1])]
+    gain_windows = [(stop - EDGE_GUARD_S - (math.floor((STEP_READ_NS * 1e-9 - EDGE_GUARD_S) * f_lo) + 1e-6) / f_lo, stop - EDGE_GUARD_S)
+                    for _, stop in steps]
+
+    params = {"quad_error_deg": quad_error, "g3_a_per_v3": g3}
+    gain, curvature = {}, {}
     for k in COMBINERS:
         z = table[f"v(xdut.xcore.z{k})"]
         tank = reference["i" if k <= 4 else "q"]
@@ -154,22 +184,30 @@ def combiner_params(operating, table, g1, g3):
         params[f"b2_v_{k}"] = abs(second)
         params[f"theta2_deg_{k}"] = math.degrees(np.angle(second))
 
-        up = mean_over(time, z, f_lo, STEP_UP_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_UP_NS[1] * 1e-9)
-        down = mean_over(time, z, f_lo, STEP_DOWN_NS[1] * 1e-9 - STEP_READ_NS * 1e-9, STEP_DOWN_NS[1] * 1e-9)
+        up, down = (mean_over(time, z, f_lo, *window) for window in steps)
         params[f"h3_{k}"] = PIN_SIGN[k] * (up - down) / (2 * STEP_V)
 
-        # The LO shifts each Z node's mean a little, which moves its type-B device along its curve
-        gm, z_operating = operating[k]
-        shift = mean_over(time, z, f_lo, *rest) - z_operating
-        linear[k] = gm + 2 * g1 * shift + 3 * g3 * shift**2
+        # The type-B device's own LO gain at rest, and its change between the steps, which is
+        # the curvature that makes the USB
+        gm = table[f"gm{k}"]
+        gain[k] = lo_gain(time, gm, z, f_lo, *rest).real
+        gain_up, gain_down = (lo_gain(time, gm, z, f_lo, *window).real for window in gain_windows)
+        curvature[k] = (gain_up - gain_down) / (2 * (up - down))
 
+    g1 = float(np.mean(list(curvature.values())))
+    params["g1_a_per_v2"] = g1
+    if not g1 > 0:
+        raise BenchError(f"the type-B devices' LO gain does not rise with their gate (g1 {g1:.3g})")
+    # Each device's LO gain less the model's own cubic and b2 share is its linear term, and its
+    # distance from the mean is referred to the input through 2 g1 h3_k
+    linear = {k: gain[k] - model_lo_gain(params, k) for k in COMBINERS}
     g_lin = float(np.mean(list(linear.values())))
     params["g_lin_a_per_v"] = g_lin
     for k in COMBINERS:
         params[f"offset_v_{k}"] = (linear[k] - g_lin) / (2 * g1 * params[f"h3_{k}"])
     if not all(0.2 < params[f"h3_{k}"] < 5 for k in COMBINERS):
         raise BenchError("a combiner's baseband gain is out of range: " + ", ".join(f"{params[f'h3_{k}']:.3g}" for k in COMBINERS))
-    return params, f_lo
+    return params, f_lo, curvature
 
 
 def rest_tank_lo(table, f_lo):
@@ -326,16 +364,16 @@ def model_params(folder, vdd, band, vtune):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     curve = type_b_curve(folder)
-    operating, table = rest_run(folder, vdd, band, vtune, type_b_fingers(netlist))
-    params, f_lo = combiner_params(operating, table, curve["g1_a_per_v2"], curve["g3_a_per_v3"])
+    table = rest_run(folder, vdd, band, vtune, type_b_fingers(netlist))
+    params, f_lo, curvature = combiner_params(table, curve["g3_a_per_v3"])
     tank, feedback, error_db, peak_mhz = tank_params(folder, vdd, band, f_lo)
-    params |= {"g1_a_per_v2": curve["g1_a_per_v2"], "g3_a_per_v3": curve["g3_a_per_v3"], "bb_amp_v": BB_AMP_V,
-               "buf_gain": buffer_gain(folder)} | tank
+    params |= {"bb_amp_v": BB_AMP_V, "buf_gain": buffer_gain(folder)} | tank
     opened, tank_lo = without_output_feedback(upc_model.with_timing(params, f_lo, REST_BB_HZ), feedback, folder / "feedback")
     params |= {name: opened[name] for k in COMBINERS for name in (f"b_v_{k}", f"theta_deg_{k}")}
     transistors = rest_tank_lo(table, f_lo)
     notes = {"rest_lo_mhz": f_lo / 1e6, "tank_fit_error_db": error_db, "tank_peak_mhz": peak_mhz,
-             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3,
+             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3, "coredc_g1_a_per_v2": curve["g1_a_per_v2"],
+             "g1_spread": float(np.std(list(curvature.values())) / params["g1_a_per_v2"]),
              "feedback_z1": abs(feedback[1]), "feedback_z3": abs(feedback[3]),
              "rest_lo_tank_mv": abs(tank_lo) * 1e3, "rest_lo_tank_transistors_mv": abs(transistors) * 1e3,
              "rest_lo_tank_gap_db": 20 * math.log10(abs(transistors) / max(abs(tank_lo), 1e-12))}

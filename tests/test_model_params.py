@@ -17,8 +17,10 @@ G1 = 6.3e-3
 G3 = -5.0e-3
 
 
-def synthetic_run(quad_error_deg, b, theta_deg, h3, gm, b2=None, theta2_deg=None):
-    """Tanks and Z nodes as the rest run writes them, with known LO, second harmonic, gains and steps."""
+def synthetic_run(quad_error_deg, b, theta_deg, h3, gm, b2=None, theta2_deg=None, g1=None):
+    """Tanks, Z nodes and type-B g_m as the rest run writes them, with known LO, second harmonic,
+    gains, steps and cubic devices (linear term gm[k], square term g1[k], cubic G3)."""
+    g1 = g1 or {k: G1 for k in range(1, 9)}
     time = np.arange(0, 52e-9, 2e-12)
     omega = 2 * math.pi * F_LO
     table = {"time": time,
@@ -26,15 +28,15 @@ def synthetic_run(quad_error_deg, b, theta_deg, h3, gm, b2=None, theta2_deg=None
              "v(xdut.tqp)": 1.8 + 0.5 * np.sin(omega * time - math.radians(quad_error_deg)),
              "v(xdut.tqn)": 1.8 - 0.5 * np.sin(omega * time - math.radians(quad_error_deg))}
     step = np.where(time < 40e-9, 0.0, np.where(time < 46e-9, 1.0, -1.0)) * model_params.STEP_V
-    operating = {}
     for k in range(1, 9):
         tank_phase = omega * time if k <= 4 else omega * time - math.pi / 2 - math.radians(quad_error_deg)
         lo = model_params.LO_SIGN[k] * b[k] * np.cos(tank_phase + math.radians(theta_deg[k]))
         if b2:
             lo = lo + b2[k] * np.cos(2 * tank_phase + math.radians(theta2_deg[k]))
-        table[f"v(xdut.xcore.z{k})"] = 0.74 + h3[k] * model_params.PIN_SIGN[k] * step + lo
-        operating[k] = (gm[k], 0.74)
-    return operating, table
+        swing = h3[k] * model_params.PIN_SIGN[k] * step + lo
+        table[f"v(xdut.xcore.z{k})"] = 0.74 + swing
+        table[f"gm{k}"] = gm[k] + 2 * g1[k] * swing + 3 * G3 * swing**2
+    return table
 
 
 def test_rest_run_parameters_come_back():
@@ -43,37 +45,52 @@ def test_rest_run_parameters_come_back():
     h3 = {k: 1.20 + 0.01 * k for k in range(1, 9)}
     gm = {k: 3.6e-3 for k in range(1, 9)}
     gm[3] = 3.7e-3
-    params, f_lo = model_params.combiner_params(*synthetic_run(0.8, b, theta, h3, gm), G1, G3)
+    g1 = {k: G1 * (1 + 0.01 * (k - 4)) for k in range(1, 9)}
+    params, f_lo, curvature = model_params.combiner_params(synthetic_run(0.8, b, theta, h3, gm, g1=g1), G3)
     assert f_lo == pytest.approx(F_LO, rel=1e-4)
     assert params["quad_error_deg"] == pytest.approx(0.8, abs=0.01)
     for k in range(1, 9):
         assert params[f"b_v_{k}"] == pytest.approx(b[k], rel=1e-3)
         assert params[f"theta_deg_{k}"] == pytest.approx(theta[k], abs=0.05)
         assert params[f"h3_{k}"] == pytest.approx(h3[k], rel=1e-3)
+        assert curvature[k] == pytest.approx(g1[k], rel=2e-3)
+    assert params["g1_a_per_v2"] == pytest.approx(np.mean(list(g1.values())), rel=2e-3)
+    assert params["g3_a_per_v3"] == G3
 
     # the one strong device reads as a positive offset, the others share the mean
     mean = np.mean(list(gm.values()))
-    assert params["g_lin_a_per_v"] == pytest.approx(mean, rel=1e-6)
-    assert params["offset_v_3"] == pytest.approx((3.7e-3 - mean) / (2 * G1 * h3[3]), rel=1e-3)
-    assert params["offset_v_1"] == pytest.approx((3.6e-3 - mean) / (2 * G1 * h3[1]), rel=1e-3)
+    g1_mean = params["g1_a_per_v2"]
+    assert params["g_lin_a_per_v"] == pytest.approx(mean, rel=1e-3)
+    assert params["offset_v_3"] == pytest.approx((3.7e-3 - mean) / (2 * g1_mean * h3[3]), rel=0.01)
+    assert params["offset_v_1"] == pytest.approx((3.6e-3 - mean) / (2 * g1_mean * h3[1]), rel=0.01)
+
+
+def test_lo_gain_of_a_square_law_device():
+    # i = gm z + g1 z^2 with z = b cos: the fundamental is gm b whatever g1 is
+    time = np.arange(0, 12e-9, 3e-12)
+    z = 0.7 + 0.12 * np.cos(2 * math.pi * F_LO * time + 0.3)
+    gm = 3.6e-3 + 2 * G1 * (z - 0.7)
+    gain = model_params.lo_gain(time, gm, z, F_LO, 1e-9, 11e-9)
+    assert gain.real == pytest.approx(3.6e-3, rel=1e-3)
+    assert abs(gain.imag) < 1e-3 * 3.6e-3
 
 
 def test_quadrature_error_sign():
     flat = {k: 0.1 for k in range(1, 9)}
-    params, _ = model_params.combiner_params(
-        *synthetic_run(-1.5, flat, {k: 90.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)}, {k: 3.6e-3 for k in range(1, 9)}),
-        G1, G3)
+    params, _, _ = model_params.combiner_params(
+        synthetic_run(-1.5, flat, {k: 90.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)}, {k: 3.6e-3 for k in range(1, 9)}),
+        G3)
     assert params["quad_error_deg"] == pytest.approx(-1.5, abs=0.01)
 
 
 def test_stopped_lo_fails():
     flat = {k: 0.1 for k in range(1, 9)}
-    operating, table = synthetic_run(0.0, flat, {k: 90.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)},
-                                     {k: 3.6e-3 for k in range(1, 9)})
+    table = synthetic_run(0.0, flat, {k: 90.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)},
+                          {k: 3.6e-3 for k in range(1, 9)})
     table["v(xdut.tip)"] = np.full_like(table["time"], 1.8)
     table["v(xdut.tin)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(model_params.BenchError, match="not running"):
-        model_params.combiner_params(operating, table, G1, G3)
+        model_params.combiner_params(table, G3)
 
 
 def test_type_b_fingers_of_the_extracted_core():
@@ -98,9 +115,9 @@ def test_second_harmonic_comes_back():
     flat = {k: 0.1 for k in range(1, 9)}
     b2 = {k: 0.002 + 0.0007 * k for k in range(1, 9)}
     theta2 = {k: -170.0 + 40.0 * k for k in range(1, 9)}
-    params, _ = model_params.combiner_params(
-        *synthetic_run(1.2, flat, {k: 95.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)},
-                       {k: 3.6e-3 for k in range(1, 9)}, b2, theta2), G1, G3)
+    params, _, _ = model_params.combiner_params(
+        synthetic_run(1.2, flat, {k: 95.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)},
+                      {k: 3.6e-3 for k in range(1, 9)}, b2, theta2), G3)
     for k in range(1, 9):
         assert params[f"b2_v_{k}"] == pytest.approx(b2[k], rel=1e-3)
         assert (params[f"theta2_deg_{k}"] - theta2[k] + 180) % 360 - 180 == pytest.approx(0, abs=0.1)
