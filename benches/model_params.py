@@ -148,8 +148,8 @@ def model_lo_gain(params, k):
     return float((2 * np.mean(current * np.exp(-1j * phase)) / first).real)
 
 
-def combiner_params(table, g3):
-    """Each combiner's gain, offset, LO at Z and phase, the type-B curvature, the QVCO's quadrature error and frequency."""
+def combiner_params(table, g1, g3):
+    """Each combiner's gain, offset, LO at Z and phase, each type-B device's LO gain slope, the QVCO's quadrature error and frequency."""
     time = table["time"]
     rest = [t * 1e-9 for t in REST_WINDOW_NS]
     inside = (time >= rest[0]) & (time <= rest[1])
@@ -171,8 +171,8 @@ def combiner_params(table, g3):
     gain_windows = [(stop - EDGE_GUARD_S - (math.floor((STEP_READ_NS * 1e-9 - EDGE_GUARD_S) * f_lo) + 1e-6) / f_lo, stop - EDGE_GUARD_S)
                     for _, stop in steps]
 
-    params = {"quad_error_deg": quad_error, "g3_a_per_v3": g3}
-    gain, curvature = {}, {}
+    params = {"quad_error_deg": quad_error, "g1_a_per_v2": g1, "g3_a_per_v3": g3}
+    gain, slope = {}, {}
     for k in COMBINERS:
         z = table[f"v(xdut.xcore.z{k})"]
         tank = reference["i" if k <= 4 else "q"]
@@ -187,17 +187,12 @@ def combiner_params(table, g3):
         up, down = (mean_over(time, z, f_lo, *window) for window in steps)
         params[f"h3_{k}"] = PIN_SIGN[k] * (up - down) / (2 * STEP_V)
 
-        # The type-B device's own LO gain at rest, and its change between the steps, which is
-        # the curvature that makes the USB
+        # The type-B device's own LO gain at rest, and its slope between the steps
         gm = table[f"gm{k}"]
         gain[k] = lo_gain(time, gm, z, f_lo, *rest).real
         gain_up, gain_down = (lo_gain(time, gm, z, f_lo, *window).real for window in gain_windows)
-        curvature[k] = (gain_up - gain_down) / (2 * (up - down))
+        slope[k] = (gain_up - gain_down) / (2 * (up - down))
 
-    g1 = float(np.mean(list(curvature.values())))
-    params["g1_a_per_v2"] = g1
-    if not g1 > 0:
-        raise BenchError(f"the type-B devices' LO gain does not rise with their gate (g1 {g1:.3g})")
     # Each device's LO gain less the model's own cubic and b2 share is its linear term, and its
     # distance from the mean is referred to the input through 2 g1 h3_k
     linear = {k: gain[k] - model_lo_gain(params, k) for k in COMBINERS}
@@ -207,7 +202,7 @@ def combiner_params(table, g3):
         params[f"offset_v_{k}"] = (linear[k] - g_lin) / (2 * g1 * params[f"h3_{k}"])
     if not all(0.2 < params[f"h3_{k}"] < 5 for k in COMBINERS):
         raise BenchError("a combiner's baseband gain is out of range: " + ", ".join(f"{params[f'h3_{k}']:.3g}" for k in COMBINERS))
-    return params, f_lo, curvature
+    return params, f_lo, slope
 
 
 def rest_tank_lo(table, f_lo):
@@ -365,15 +360,15 @@ def model_params(folder, vdd, band, vtune):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     curve = type_b_curve(folder)
     table = rest_run(folder, vdd, band, vtune, type_b_fingers(netlist))
-    params, f_lo, curvature = combiner_params(table, curve["g3_a_per_v3"])
+    params, f_lo, slope = combiner_params(table, curve["g1_a_per_v2"], curve["g3_a_per_v3"])
     tank, feedback, error_db, peak_mhz = tank_params(folder, vdd, band, f_lo)
     params |= {"bb_amp_v": BB_AMP_V, "buf_gain": buffer_gain(folder)} | tank
     opened, tank_lo = without_output_feedback(upc_model.with_timing(params, f_lo, REST_BB_HZ), feedback, folder / "feedback")
     params |= {name: opened[name] for k in COMBINERS for name in (f"b_v_{k}", f"theta_deg_{k}")}
     transistors = rest_tank_lo(table, f_lo)
     notes = {"rest_lo_mhz": f_lo / 1e6, "tank_fit_error_db": error_db, "tank_peak_mhz": peak_mhz,
-             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3, "coredc_g1_a_per_v2": curve["g1_a_per_v2"],
-             "g1_spread": float(np.std(list(curvature.values())) / params["g1_a_per_v2"]),
+             "type_b_gm_ma_per_v": curve["gm_a_per_v"] * 1e3,
+             "lo_gain_slope_a_per_v2": float(np.mean(list(slope.values()))),
              "feedback_z1": abs(feedback[1]), "feedback_z3": abs(feedback[3]),
              "rest_lo_tank_mv": abs(tank_lo) * 1e3, "rest_lo_tank_transistors_mv": abs(transistors) * 1e3,
              "rest_lo_tank_gap_db": 20 * math.log10(abs(transistors) / max(abs(tank_lo), 1e-12))}

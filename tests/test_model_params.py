@@ -46,20 +46,20 @@ def test_rest_run_parameters_come_back():
     gm = {k: 3.6e-3 for k in range(1, 9)}
     gm[3] = 3.7e-3
     g1 = {k: G1 * (1 + 0.01 * (k - 4)) for k in range(1, 9)}
-    params, f_lo, curvature = model_params.combiner_params(synthetic_run(0.8, b, theta, h3, gm, g1=g1), G3)
+    params, f_lo, slope = model_params.combiner_params(synthetic_run(0.8, b, theta, h3, gm, g1=g1), G1, G3)
     assert f_lo == pytest.approx(F_LO, rel=1e-4)
     assert params["quad_error_deg"] == pytest.approx(0.8, abs=0.01)
     for k in range(1, 9):
         assert params[f"b_v_{k}"] == pytest.approx(b[k], rel=1e-3)
         assert params[f"theta_deg_{k}"] == pytest.approx(theta[k], abs=0.05)
         assert params[f"h3_{k}"] == pytest.approx(h3[k], rel=1e-3)
-        assert curvature[k] == pytest.approx(g1[k], rel=2e-3)
-    assert params["g1_a_per_v2"] == pytest.approx(np.mean(list(g1.values())), rel=2e-3)
+        assert slope[k] == pytest.approx(g1[k], rel=2e-3)
+    assert params["g1_a_per_v2"] == G1
     assert params["g3_a_per_v3"] == G3
 
     # the one strong device reads as a positive offset, the others share the mean
     mean = np.mean(list(gm.values()))
-    g1_mean = params["g1_a_per_v2"]
+    g1_mean = G1
     assert params["g_lin_a_per_v"] == pytest.approx(mean, rel=1e-3)
     assert params["offset_v_3"] == pytest.approx((3.7e-3 - mean) / (2 * g1_mean * h3[3]), rel=0.01)
     assert params["offset_v_1"] == pytest.approx((3.6e-3 - mean) / (2 * g1_mean * h3[1]), rel=0.01)
@@ -79,7 +79,7 @@ def test_quadrature_error_sign():
     flat = {k: 0.1 for k in range(1, 9)}
     params, _, _ = model_params.combiner_params(
         synthetic_run(-1.5, flat, {k: 90.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)}, {k: 3.6e-3 for k in range(1, 9)}),
-        G3)
+        G1, G3)
     assert params["quad_error_deg"] == pytest.approx(-1.5, abs=0.01)
 
 
@@ -90,7 +90,7 @@ def test_stopped_lo_fails():
     table["v(xdut.tip)"] = np.full_like(table["time"], 1.8)
     table["v(xdut.tin)"] = np.full_like(table["time"], 1.8)
     with pytest.raises(model_params.BenchError, match="not running"):
-        model_params.combiner_params(table, G3)
+        model_params.combiner_params(table, G1, G3)
 
 
 def test_type_b_fingers_of_the_extracted_core():
@@ -117,7 +117,7 @@ def test_second_harmonic_comes_back():
     theta2 = {k: -170.0 + 40.0 * k for k in range(1, 9)}
     params, _, _ = model_params.combiner_params(
         synthetic_run(1.2, flat, {k: 95.0 for k in range(1, 9)}, {k: 1.2 for k in range(1, 9)},
-                      {k: 3.6e-3 for k in range(1, 9)}, b2, theta2), G3)
+                      {k: 3.6e-3 for k in range(1, 9)}, b2, theta2), G1, G3)
     for k in range(1, 9):
         assert params[f"b2_v_{k}"] == pytest.approx(b2[k], rel=1e-3)
         assert (params[f"theta2_deg_{k}"] - theta2[k] + 180) % 360 - 180 == pytest.approx(0, abs=0.1)
