@@ -2,6 +2,7 @@
 """Model under mismatch: one sample's combiner, QVCO, tank and buffer parameters, then the model's image and LO leakage."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.spectrum import MeasurementError  # noqa: E402
 from model import upc_model  # noqa: E402
 from model_params import BenchError, model_params, print_params, run_model  # noqa: E402
-from stimulus import SimulationError  # noqa: E402
+from stimulus import ROOT, SimulationError, run_ngspice, with_signoff_cells  # noqa: E402
 
 BB_HZ = 10e6
 # The band that holds 1.89 GHz at tt, and VTUNE at mid-range as in the qvco bench; a few MHz
@@ -23,7 +24,8 @@ TRIM_STEP_VARIABLE = "SIGNOFF_TRIM_STEP_MV"
 
 
 def trim_step_v(environment):
-    """The trim's input-referred volts per code from the environment, or None when it is not set."""
+    """The trim's input-referred volts per code set in the environment for a run by hand, or None
+    when it is not set and the DAC bench gives it."""
     text = environment.get(TRIM_STEP_VARIABLE)
     if text is None:
         return None
@@ -33,16 +35,26 @@ def trim_step_v(environment):
         raise BenchError(f"{TRIM_STEP_VARIABLE}: {error}") from None
 
 
+def bench_step_v(folder):
+    """Volts per code of the trim, the mean of I and Q from the DAC's own DC bench at this corner and sample."""
+    text = with_signoff_cells(ROOT / "benches" / "trimdac.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    log = (run_ngspice(folder, "trimdac", text) / "trimdac.log").read_text()
+    steps = [re.search(rf"^step_{channel}_mv = (\S+)\s*$", log, re.M) for channel in "iq"]
+    if not all(steps):
+        raise BenchError("the trim DAC bench printed no step for I or Q")
+    return upc_model.trim_step(sum(float(found.group(1)) for found in steps) / 2) * 1e-3
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         step = trim_step_v(os.environ)
+        if step is None:
+            step = bench_step_v(folder)
         params, f_lo, notes = model_params(folder, vdd, BAND, vdd / 2)
         figures = run_model(folder / "model", params, f_lo, BB_HZ)
-        trim = None
-        if step is not None:
-            trim = upc_model.calibrate_trim(upc_model.with_timing(params, f_lo, BB_HZ), step, TRIM_CODES, folder / "trim")
+        trim = upc_model.calibrate_trim(upc_model.with_timing(params, f_lo, BB_HZ), step, TRIM_CODES, folder / "trim")
     except (BenchError, MeasurementError, SimulationError, upc_model.ModelError) as error:
         print(f"model_mc bench failed: {error}", file=sys.stderr)
         return 1
@@ -50,12 +62,9 @@ def main():
     print(f"usb_dbm = {figures['usb_dbm']:.4f}")
     print(f"image_dbc = {figures['image_dbc']:.4f}")
     print(f"lo_leak_dbc = {figures['lo_leak_dbc']:.4f}")
-    if trim is None:
-        print(f"model_mc: {TRIM_STEP_VARIABLE} is not set, so the trimmed LO leakage is not printed", file=sys.stderr)
-    else:
-        print(f"trim_code_i = {trim['code_i']}")
-        print(f"trim_code_q = {trim['code_q']}")
-        print(f"trimmed_lo_leak_dbc = {trim['lo_leak_dbc']:.4f}")
+    print(f"trim_code_i = {trim['code_i']}")
+    print(f"trim_code_q = {trim['code_q']}")
+    print(f"trimmed_lo_leak_dbc = {trim['lo_leak_dbc']:.4f}")
     return 0
 
 
