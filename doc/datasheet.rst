@@ -43,6 +43,10 @@ Pins
    * - EN_QVCO
      - static digital input
      - CMOS level; high runs the QVCO
+   * - TRIMI0 to TRIMI5, TRIMQ0 to TRIMQ5
+     - static digital input
+     - CMOS levels through 1 kohm; the I and Q offset trim codes in 6-bit two's complement,
+       bit 5 the sign (-32 to +31); all low adds no offset
    * - IBIAS
      - current input
      - 20 uA into the pin from a source with 1 Mohm in parallel; the IP starts and draws no
@@ -372,6 +376,71 @@ kept rest-run waveforms, also not in the project.
 The model therefore meets the LO leakage row by 1.0 dB, while the whole circuit reads
 -24.3 dBc at seed 6, 0.7 dB over the row's -25 dBc. The LO leakage aim of -30 dBc for the
 worst of 8 seeds is missed and stands in the pending list (lo_leak_offset_budget).
+
+Offset trim
+-----------
+
+Each channel has a signed 6-bit current-steering DAC (upc_trim) that adds a differential DC
+offset at the baseband source nodes, so that a radio's calibration can cancel the LO leakage
+that mismatch leaves. Every bit steers 2^k PMOS units into the P node when set and into the
+N node when clear, with bit 5 inverted and one fixed unit into N, so P and N carry 32 units
+each at code 0 and the common-mode current does not move with the code. NMOS companion sinks
+take those 32 units back out of each node, so the Z nodes stay where the bias loop puts them.
+The unit current is a mirror of IBIAS, and a unit into a baseband node acts like a voltage
+of the unit times R_in plus the 50 ohm source at its pin, so the step follows the input
+resistors over the corners. A positive code acts like BBIP raised against BBIN (BBQP against
+BBQN for Q).
+
+The trimdac bench sweeps every code of each channel at DC and reads the input-referred offset
+from the Z nodes, referred to the input by the channel's own gain
+(``signoff sim signoff/upc.toml trimdac --corner tt,ss_hot,ss_cold,ff_cold --samples 0``,
+extracted core, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Step (mV a code)
+     - at most 1.0
+     - 0.511
+     - 0.590
+     - 0.541
+     - 0.440
+   * - Range, least of the two ends (mV)
+     - at least 12
+     - 15.8
+     - 18.3
+     - 16.7
+     - 13.7
+   * - Worst DNL (LSB)
+     -
+     - 0.00
+     - 0.08
+     - 0.12
+     - 0.10
+   * - Worst INL (LSB)
+     -
+     - 0.00
+     - 0.05
+     - 0.07
+     - 0.06
+   * - Code steps that are not positive
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The range is set by type-A headroom at ff_cold and -40 C with both codes at full scale, which
+moves the Z nodes like a DC offset on the baseband pins; the design notes give the figures.
+The DAC draws about 75 uA from VDD.
+
+TRIM_SEARCH_TABLE
 
 Current budget
 --------------

@@ -316,6 +316,68 @@ leakage is not: four seeds are above -30 dBc, the worst at -24.3 dBc (-27.3 befo
 cut's LO leakage was read by its own bench, which mixed down with a fixed LO and has a floor
 near -47 dBc; every first-cut seed is above that floor.
 
+Review of the second cut
+------------------------
+
+The second cut was read against the specification with its drawn core, and its sign-off run
+was repeated on a clean clone. E2 to E4 (output level over the corners, the open mismatch
+rows, a control register and the lower sideband) stand in the pending list for the pieces of
+work after this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - LO leakage of the transistors under mismatch reads -24.3 dBc at the worst of 8 whole
+       runs, above the specification's -25 dBc, while the model met its row only because it
+       read 0.5 to 3.7 dB low for the same seed.
+     - A signed 6-bit baseband offset trim a channel (upc_trim), its codes found from the
+       output at rest as a radio's calibration finds them. The model's gap was the tank's own
+       LO fed back to the Z nodes through the type-B gate-drain capacitance and counted
+       twice, the LO's second harmonic at Z and the operating-point g_m of the type-B devices
+       (design notes, behavioural model).
+     - Rows trim_step, trim_range, trim_monotonic (every corner) and
+       trim_monotonic_mismatch on the trimdac bench; trim_lo_leak, trim_code_use,
+       trim_range_margin and trim_held_over_temperature on trim_search (30 samples);
+       ``make mismatch-top`` untrimmed and trimmed, with the model beside the transistors for
+       each seed; fault trim_i_bit_weights_swapped.
+   * - E5
+     - moderate
+     - Sign-off time was 2360 s on 8 cores with the trim search and more rows still to come.
+     - The trim search runs the IP at rest for 78 ns and 54 ns a run rather than whole
+       modulated runs; the trim fault is aimed at the DC trimdac bench; the R+C checks run
+       one baseband period with KLU.
+     - The run's time in the README, with the run that made it.
+   * - E6
+     - serious
+     - The drawn core fed VDD, VSS and the four baseband buses from the left end while every
+       P-side combiner sits left of the centre, so IR drop became a systematic P-against-N
+       offset that a capacitance-only extraction cannot see: 22.7 mV I and 13.1 mV Q
+       input-referred at tt on the R+C extraction.
+     - Each shared net has its pin on the mirror axis of its own taps, VDD runs on a 5 um
+       strap, every DC path has four cuts or more. 0.05 and 0.04 mV at tt, 0.11 mV at ff_cold.
+     - Own configuration signoff/upc_core_rc.toml (R+C extraction), row pn_offset (at most
+       0.5 mV) at every corner.
+   * - E7
+     - serious
+     - The type-B sources returned through a 0.17 um metal-1 rail and single cuts: up to
+       49.5 mV above VSS at the centre columns and 21.2 mV apart on the R+C extraction at tt,
+       Z-node bias 28.5 mV at tt and 37.4 mV at ff_cold with the LO running.
+     - A full-width metal-1 and metal-2 source strap with full-stripe contacts, tied to VSS
+       at every column. Sources within 5.0 mV of VSS and 0.9 mV of each other at tt; Z-node
+       bias 5.1 and 8.0 mV.
+     - Row type_b_source_spread (at most 2 mV) in signoff/upc_core_rc.toml at every corner.
+
+The E6 and E7 figures before and after are from ``signoff sim signoff/upc_core_rc.toml rc_dc
+rc_headroom --corner tt,ff_cold`` on the layout before and after the fix.
+
 Changes to the plan
 -------------------
 

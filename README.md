@@ -130,7 +130,8 @@ the top bench left in that run.
 | VTUNE | input | QVCO tuning, 0 V to VDD through 1 kohm |
 | BAND0, BAND1, BAND2 | input | static band code shared by the QVCO and the RF tank (code 0 is the highest frequency); a set bit draws about 4 uA into the RF bank's plate-bias divider |
 | EN_QVCO | input | QVCO enable, static CMOS level |
-| IBIAS | input | 20 uA into the pin |
+| TRIMI0 to TRIMI5, TRIMQ0 to TRIMQ5 | input | baseband offset trim codes of I and Q, static CMOS levels, 6-bit two's complement with bit 5 the sign (-32 to +31); all low adds no offset |
+| IBIAS | input | 20 uA into the pin; the bias and the offset trim mirror it |
 | RFP, RFN | output | RF output into 100 ohm differential |
 
 ## Benches
@@ -151,7 +152,10 @@ load each block with the real next stage; some of them stand ideal sources in fo
 | headroom, mismatch_headroom | bias, bbin, core, LO driver, RF inductor | stand-in LO sine sources through 100 ohm | type-A, sink and tail headroom, Z-node bias |
 | dcmm_lo, dcmm | bias, bbin, core, LO driver | stand-in LO sine sources (dcmm: LO at rest) | combiner gain and offset, input-referred offset |
 | sideband | bias, bbin, core, LO driver, RF tank, buffer | stand-in LO in both sequences | USB lead, image lead |
-| model_mc | the whole IP at rest with its QVCO running, coredc, RF tank, buffer | baseband steps of 10 mV; one run a mismatch sample | every model parameter, the model's image and LO leakage |
+| model_mc | the whole IP at rest with its QVCO running, coredc, RF tank, buffer, trimdac | baseband steps of 10 mV; one run a mismatch sample | every model parameter, the model's image and LO leakage, untrimmed and after the model's own trim calibration |
+| trimdac | bias, bbin, core, LO driver at rest, offset trim | every code of each channel, DC | trim step, range, DNL, INL, reversals |
+| trim_search | the whole IP at rest with its QVCO running | one code step on each channel and a baseband step, then the codes found, at 27 C and held at -40 and 105 C | trim codes, LO leakage untrimmed and trimmed, range over the offset found |
+| rc_dc, rc_headroom (signoff/upc_core_rc.toml) | bias, bbin, core from its R+C extraction, LO driver, offset trim at code 0 | LO at rest; stand-in LO | systematic P-against-N offset, type-B source potentials |
 | coredc | bias, bbin, core, LO driver at rest | DC sweeps, Z1 forced over 0.4 V | combiner coefficients and the type-B curve (also run inside top and model_mc) |
 | core_zcap (signoff/upc_core.toml) | extracted core | none | Z-node wiring capacitance, I against Q |
 
@@ -220,3 +224,4 @@ timing run and no logic fault.
 | tests/faults/qvco_q_coupling_reversed.patch | swaps the two coupling inputs of the Q core, as a mistyped netlist would | row qvco_quadrature, which leaves 85 to 95 degrees |
 | tests/faults/layout_z1_detour.patch | takes combiner 1's Z line the long way round in the layout script, which LVS cannot see | row z_cap_i_q of signoff/upc_core.toml |
 | tests/faults/bbin_rqp_length_slip.patch | drops a digit of the BQP input resistor's length (l=3.5 for 13.5), so two Q combiners gain too much | row model_image, through the short benches of model_mc |
+| tests/faults/trim_i_bit_weights_swapped.patch | gives the I trim's bit 3 the sources of bit 4 and bit 4 those of bit 3 | row trim_monotonic, through the trimdac bench |
