@@ -311,6 +311,48 @@ LO leakage under mismatch not closed
    with the type-B devices, which does not account for the 10 mV sample; its cause is not
    found yet.
 
+Baseband offset trim
+--------------------
+
+Reference mirror out of saturation at ss_cold
+   With regular-VT PMOS units (w 1, l 8) the unit diode took 1.42 V of VSG at ss_cold, which
+   left 0.2 V on the NMOS mirror device that copies IBIAS. The units and switches are now
+   pfet_01v8_lvt, which leaves the mirror 0.6 V and the unit sources 0.9 V of VSD there. The
+   lvt device matches about half as well for its area, so the unit grew to 8 um2.
+
+Full-scale trim against type-A headroom at -40 C
+   With 35 units in the reference diode (0.73 mV a code at tt, 19.4 mV of range at ff_cold)
+   both codes at +31 left 47.9 mV of type-A margin at ff_cold and -40 C, and both at -32
+   49.1 mV, against 50 mV (headroom at full scale). A full-scale trim moves the Z nodes like
+   a DC offset on the baseband pins, about 0.53 mV of margin for each mV of range, so the
+   margin only depends on the range at ff_cold, the corner with the least. The diode is now
+   50 units (0.51 mV a code at tt, 13.7 mV of range at ff_cold), which leaves 50.8 and
+   52.0 mV.
+
+Trim step read at half its size
+   The first trimdac read 0.363 mV a code at tt. Its gain points moved each pin by 5 mV, a
+   10 mV differential step either way, and the gain was divided by 10 mV instead of 20 mV.
+   The pins now move by 2.5 mV (plus and minus 5 mV differential), and the step read
+   0.726 mV at that unit current, which agrees with 2 I_u (R_in + 50 ohm) to within 6%.
+
+Bit devices in fingers and the kit's width term
+   Each bit is one device of 2^k unit-wide fingers. At tt every unit carries the same current
+   (0.391 uA), but at the ss and ff corners the kit's VT shift of the lvt PMOS carries a term
+   in the total width, so bits of different size differ slightly. It shows as up to 0.12 LSB
+   of DNL at ss_cold without mismatch and is left as it is.
+
+Companion sinks 4% short
+   Each companion sink runs at about 0.28 V of VDS against 0.62 V on its diode, so it draws
+   12.0 uA where the DAC puts 12.5 uA into each node at tt. The 0.5 uA left over moves the
+   Z nodes by under 1 mV (headroom at ss_hot and ff_cold reads z_spread_mv within 0.5 mV of
+   the figures without the DAC).
+
+Hand runs of a sign-off deck
+   A deck copied from a run folder and run by hand read bit currents up to 13% apart. The kit
+   needs ngspice's hsa compatibility mode, which signoff sets in its own start-up file, and
+   without it every w and l is read in metres. Hand runs now use a start-up file with
+   ``set ngbehavior=hsa``.
+
 Behavioural model
 -----------------
 

@@ -11,14 +11,14 @@
 
 * Unit reference
 xref pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the 20 uA IBIAS input diode of upc_bias
-xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=8 nf=35 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 35 units, about 0.56 uA a unit for a 0.73 mV step through R_in plus 50 ohm at tt; low VT leaves xref 0.6 V of VDS at ss_cold
+xpd pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08 $ 50 units, about 0.39 uA a unit: the least range (ff_cold) near 13.5 mV, as a larger full scale costs type-A headroom at -40 C; low VT leaves xref 0.6 V of VDS at ss_cold
 
 * Companion sink bias
 xcsrc cs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units, a quarter of the 32 units each node gets
 xcd cs cs VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of a companion sink
 
 * Companion sinks
-xkip BIP cs VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 fingers of xcd, 18 uA at about 0.09 V VDSAT, so it works at the 0.15 V the baseband sinks keep; 80 um2 for 0.4 mV VT matching
+xkip BIP cs VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 4 fingers of xcd, 12 uA at under 0.1 V VDSAT, so it works at the 0.15 V the baseband sinks keep; 80 um2 for 0.4 mV VT matching
 xkin BIN cs VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xkip
 xkqp BQP cs VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xkip
 xkqn BQN cs VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xkip
@@ -50,7 +50,7 @@ xnbi5 bi5 nbi5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.1
 xpbi5 bi5 nbi5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 
 * I channel unit sources
-xui0 ai0 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit, 8 um2 for about 1.7% current matching, so the 63-unit step at the sign change has about 0.13 LSB sigma; L 8 for output resistance
+xui0 ai0 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit, 8 um2 for about 2% current matching, so the 63-unit step at the sign change has about 0.17 LSB sigma; L 8 for output resistance
 xui1 ai1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ 2 units
 xui2 ai2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 units
 xui3 ai3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ 8 units

@@ -132,6 +132,7 @@ the top bench left in that run.
 | EN_QVCO | input | QVCO enable, static CMOS level |
 | IBIAS | input | 20 uA into the pin |
 | RFP, RFN | output | RF output into 100 ohm differential |
+| TRIMI0 to TRIMI5, TRIMQ0 to TRIMQ5 | input | static baseband offset trim codes of the I and Q channels, 6-bit two's complement (bit 5 the sign, -32 to +31), about 0.51 mV input-referred a code at tt; a positive code acts as BBIP (BBQP) raised against BBIN (BBQN); all low is no trim |
 
 ## Benches
 
@@ -153,6 +154,7 @@ load each block with the real next stage; some of them stand ideal sources in fo
 | sideband | bias, bbin, core, LO driver, RF tank, buffer | stand-in LO in both sequences | USB lead, image lead |
 | model_mc | the whole IP at rest with its QVCO running, coredc, RF tank, buffer | baseband steps of 10 mV; one run a mismatch sample | every model parameter, the model's image and LO leakage |
 | coredc | bias, bbin, core, LO driver at rest | DC sweeps, Z1 forced over 0.4 V | combiner coefficients and the type-B curve (also run inside top and model_mc) |
+| trimdac | bias, bbin, core, LO driver at rest, offset trim | every code of each channel by operating points, the other channel at 0 | trim step, range, DNL, INL and reversals, input-referred from the Z nodes |
 | core_zcap (signoff/upc_core.toml) | extracted core | none | Z-node wiring capacitance, I against Q |
 
 ## Use
@@ -210,7 +212,7 @@ QVCO quadrature, the LO-to-Z spread, the type-A headroom and the Z-node bias row
 offset a channel is above the 2.2 mV aimed for; each of these stands in signoff/pending with
 its figure and reason, which `signoff run` prints, as do the output power spread, the model's
 low LO leakage against the transistors and two misses outside the sign-off corners. The IP
-holds no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no
+holds no logic (the band bits, EN_QVCO and the trim codes are static pins), so it has no logic bench, no
 timing run and no logic fault.
 
 ## Planted faults
@@ -220,3 +222,4 @@ timing run and no logic fault.
 | tests/faults/qvco_q_coupling_reversed.patch | swaps the two coupling inputs of the Q core, as a mistyped netlist would | row qvco_quadrature, which leaves 85 to 95 degrees |
 | tests/faults/layout_z1_detour.patch | takes combiner 1's Z line the long way round in the layout script, which LVS cannot see | row z_cap_i_q of signoff/upc_core.toml |
 | tests/faults/bbin_rqp_length_slip.patch | drops a digit of the BQP input resistor's length (l=3.5 for 13.5), so two Q combiners gain too much | row model_image, through the short benches of model_mc |
+| tests/faults/trim_i_bit_weights_swapped.patch | swaps the sizes of the I trim DAC's bit 3 and bit 4 unit sources | row trim_monotonic, two reversed code steps |
