@@ -360,14 +360,14 @@ Trim step read at half its size
 
 Bit devices in fingers and the kit's width term
    Each bit is one device of 2^k unit-wide fingers. At tt every unit carries the same current
-   (0.556 uA), but at the ss and ff corners the kit's VT shift of the lvt PMOS carries a term
-   in the total width, so bits of different size differ slightly. It shows as up to 0.10 LSB
+   (0.391 uA), but at the ss and ff corners the kit's VT shift of the lvt PMOS carries a term
+   in the total width, so bits of different size differ slightly. It shows as up to 0.12 LSB
    of DNL at ss_cold without mismatch and is left as it is.
 
 Companion sinks 4% short
    Each companion sink runs at about 0.28 V of VDS against 0.62 V on its diode, so it draws
-   17.1 uA where the DAC puts 17.8 uA into each node at tt. The 0.7 uA left over moves the
-   Z nodes by under 1 mV (headroom at ss_hot and ff_cold reads z_spread_mv within 0.7 mV of
+   12.0 uA where the DAC puts 12.5 uA into each node at tt. The 0.5 uA left over moves the
+   Z nodes by under 1 mV (headroom at ss_hot and ff_cold reads z_spread_mv within 0.5 mV of
    the figures without the DAC).
 
 Hand runs of a sign-off deck
