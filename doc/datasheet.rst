@@ -440,7 +440,59 @@ The range is set by type-A headroom at ff_cold and -40 C with both codes at full
 moves the Z nodes like a DC offset on the baseband pins; the design notes give the figures.
 The DAC draws about 75 uA from VDD.
 
-TRIM_SEARCH_TABLE
+The trim search (``signoff sim signoff/upc.toml trim_search --corner tt --samples 30``,
+extracted core, the sign-off's 30 mismatch samples at tt) finds the codes as a radio's
+calibration would, from the output alone: one run of the IP at rest with its QVCO running
+reads the LO phasor at RFP and RFN against the LO's own phase, then with one channel's code
+at +8, then the other's, then with a baseband step on each channel for the USB that the
+channel gains make of a 150 mV-peak baseband. The LO phasor is linear in the two codes, so
+two probes give them; they are rounded, confirmed in one more run, and stepped once more if
+the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst of 30
+     - Range over the 30 samples
+   * - LO leakage at rest, untrimmed (dBc)
+     -
+     - -23.6
+     - -42.2 to -23.6
+   * - LO leakage at rest, trimmed (dBc)
+     - at most -45
+     - -53.5
+     - -72.5 to -53.5
+   * - Offset found, I / Q (mV)
+     -
+     -
+     - -4.9 to 9.8 / -9.4 to 5.8
+   * - Codes, I / Q
+     -
+     -
+     - -19 to 9 / -10 to 17
+   * - Largest code, share of its side (%)
+     - at most 75
+     - 59.4
+     -
+   * - Range over the offset found
+     - at least 1.5
+     - 1.60
+     -
+   * - LO leakage with the codes of 27 C, at -40 C (dBc)
+     -
+     - -38.6
+     - -56.9 to -38.6
+   * - The same at 105 C (dBc)
+     - at most -35 (both)
+     - -29.3
+     - -47.3 to -29.3
+
+The trim holds over temperature only in 22 of 30 samples: at 105 C the untrimmed offset has
+moved by as much as itself in some samples, while the trim's correction follows only the
+input resistors (+4%). A radio that transmits over temperature must trim again; the row is
+in the pending list.
 
 Current budget
 --------------

@@ -415,3 +415,47 @@ Mismatch table lost on a missed aim
    ``make mismatch-top`` stopped at signoff sim's exit code when the LO leakage aim of
    -30 dBc was missed, before printing the table of transistor against model figures. The
    target now reports the miss and prints the table.
+
+LO leakage read 0.5 to 3.7 dB low: the tank's own LO counted twice
+   Against the transistors for the same seed the model read LO leakage 0.5 to 3.7 dB low
+   (``make mismatch-top``, 8 seeds). A first comparison at rest, with no modulated run,
+   showed the same gap: the transistors' LO at the tank in the rest run was 1.5 to 4.4 dB
+   above the model's at rest for the same parameters, at much the same phase (model_mc's
+   benches, seeds 1 to 8). The type-B devices' channel currents summed to what the model
+   gave, and a LO-locked test current put on the tank showed the tank at 856 to 886 ohm
+   against 840 to 856 ohm fitted, so neither the devices nor the tank were wrong. The
+   cause is feedback: 2.4% of the tank's differential voltage reaches each Z node through
+   the type-B gate-drain capacitance, so the rest run's b_k holds that share of the tank's
+   own LO leakage, and the tank fit holds the same path again. The loop factor 1 + ZF is
+   about 0.75 at -11 degrees, or 2.4 dB. The tank bench now also prints each Z node's
+   voltage against the tank's at the LO (0.0240 at 21.6 degrees for B1, 0.0236 at -158.3
+   for B2, which the test-current run matched within 1.5%), and the model takes that share
+   out of b_k with its own LO at rest. The LO's second harmonic at the Z nodes went in at
+   the same time. With both, the whole circuit and the model read (dBc, transistors
+   against model, seeds 1 to 8): -29.8/-29.2, -27.6/-26.0, -35.0/-33.6, -35.3/-35.8,
+   -33.6/-32.9, -24.3/-23.3, -33.4/-32.4, -28.4/-26.8 (``make mismatch-top``'s
+   command with ``--out build/mtop6``). The model now reads high, by up to 1.6 dB.
+
+Operating-point g_m against the LO gain
+   The model took each type-B device's linear term from its g_m at the operating point,
+   moved along the shared cubic by the shift of its Z mean. Under 125 mV of LO each
+   device's fundamental depends on its own curvature, and the model's per-device LO
+   current came out about 1.7% high, unevenly, which moved the LO leakage at rest by -0.8
+   to +1.0 dB against the devices' own currents. Each device's LO gain is now taken from
+   its g_m and Z voltage over the rest window (the fundamental of F(z) is the integral of
+   g_m dz e^(-jwt) / jwT). At rest the model's tank LO is then within 0.43 dB of the
+   transistors' at every one of seeds 1 to 8 (it was -0.6 to +1.4 dB).
+
+g1 from another mismatch draw
+   g1 came from coredc's type-B device 1, which sits in a deck of another order and so
+   draws another mismatch; it read 5.90 to 6.66 mA/V² over seeds 1 to 8, while the change
+   of the eight devices' LO gain between the rest run's steps reads 6.32 to 6.95 mA/V² on
+   average. Taking g1 as that average moved the model's USB at seed 2 from 0.56 dB under the
+   transistors to 0.05 dB over, and with the LO gain above the same 8 seeds read
+   -29.8/-28.9, -27.6/-27.3, -35.0/-33.4, -35.3/-35.2, -33.6/-32.7, -24.3/-23.4,
+   -33.4/-32.4, -28.4/-27.6 dBc (``--out build/mtop7``): within 1.0 dB but at seed 3
+   (1.6 dB), and always high. At ff_cold that g1 put the model's USB 1.6 dB over the
+   transistors, against the 1.5 dB of model_agreement, so g1 comes from coredc again and the
+   slope is printed as a note. These three attempts (tank feedback with the second harmonic,
+   the LO gain of each device, g1 from the slope) were made on the layout before the fix of
+   its feeds; the gap stays in the pending list.
