@@ -204,18 +204,27 @@ The layout picture is drawn by layout/plot_layout.py from the GDS that `make lay
 
 ## Status
 
-The circuit is the second cut at transistor level. The combiner core is drawn in Magic from
-the kit's generators (signoff/upc_core.toml: zero DRC errors, LVS match, Z-node wiring within
-0.013 fF between I and Q, SIGNOFF PASS) and every bench simulates its extracted netlist; the
-other blocks are schematics. The real-number model (model/upc_model.sv, described on the Behavioural model page) takes
-its parameters from block benches at each corner and agrees with the transistors on USB power
-within 0.77 dB, and its mismatch run meets the image and LO leakage rows. Under mismatch the
-QVCO quadrature, the LO-to-Z spread, the type-A headroom and the Z-node bias rows miss, and the
-offset a channel is above the 2.2 mV aimed for; each of these stands in signoff/pending with
-its figure and reason, which `signoff run` prints, as do the output power spread, the model's
-low LO leakage against the transistors and two misses outside the sign-off corners. The IP
-holds no logic (the band bits and EN_QVCO are static pins), so it has no logic bench, no
-timing run and no logic fault.
+The circuit is the second cut at transistor level with a baseband offset trim. The combiner
+core is drawn in Magic from the kit's generators (signoff/upc_core.toml: zero DRC errors, LVS
+match, Z-node wiring within 0.014 fF between I and Q, SIGNOFF PASS), with every shared net fed
+on the mirror axis of its taps and a full-width type-B source strap; its R+C extraction
+(signoff/upc_core_rc.toml, SIGNOFF PASS) shows a systematic P-against-N offset of 0.05 mV and
+type-B sources within 0.9 mV of each other at tt, against 22.7 mV and 21.2 mV when the core
+was fed from its left end. Every bench simulates the core's capacitance-only extraction; the
+other blocks are schematics. The offset trim (upc_trim, 6 bits a channel, 0.44 to 0.59 mV a
+code over the corners, no reversed step in any corner or mismatch sample) is found from the
+output at rest, as a radio's calibration would: over the 30 mismatch samples at tt the LO
+leakage at rest goes from -23.6 dBc at worst to -53.5 dBc. Codes found at 27 C do not hold at
+105 C (worst -29.3 dBc), which stands in the pending list. The real-number model
+(model/upc_model.sv, described on the Behavioural model page) takes its parameters from block
+benches at each corner, and its mismatch run meets the image and LO leakage rows and calibrates
+its own trim. Under mismatch the QVCO quadrature, the LO-to-Z spread, the type-A headroom and
+the Z-node bias rows miss, and the untrimmed offset a channel is above the 2.2 mV aimed for;
+each of these stands in signoff/pending with its figure and reason, which `signoff run`
+prints, as do the output power spread, the model's LO leakage against the transistors, the
+trim over temperature and at full scale, and two misses outside the sign-off corners. The IP
+holds no logic (the band bits, trim codes and EN_QVCO are static pins), so it has no logic
+bench, no timing run and no logic fault; the serial control register is in the pending list.
 
 ## Planted faults
 
