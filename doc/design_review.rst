@@ -347,7 +347,9 @@ work after this one.
        trim_monotonic_mismatch on the trimdac bench; trim_lo_leak, trim_code_use,
        trim_range_margin and trim_held_over_temperature on trim_search (30 samples);
        ``make mismatch-top`` untrimmed and trimmed, with the model beside the transistors for
-       each seed; fault trim_i_bit_weights_swapped.
+       each seed; fault trim_i_bit_weights_swapped. Over 30 samples at tt the LO leakage
+       at rest goes from -23.6 dBc at worst to -53.5 dBc trimmed; held at 105 C it reads
+       -29.3 dBc at worst (pending).
    * - E5
      - moderate
      - Sign-off time was 2360 s on 8 cores with the trim search and more rows still to come.
