@@ -350,3 +350,67 @@ Mismatch table lost on a missed aim
    ``make mismatch-top`` stopped at signoff sim's exit code when the LO leakage aim of
    -30 dBc was missed, before printing the table of transistor against model figures. The
    target now reports the miss and prints the table.
+
+LO leakage read 0.5 to 3.7 dB low: the tank's own LO counted twice
+   Against the transistors for the same seed the model read LO leakage 0.5 to 3.7 dB low
+   (``make mismatch-top``, 8 seeds). A first comparison at rest, with no modulated run,
+   showed the same gap: the transistors' LO at the tank in the rest run was 1.5 to 4.4 dB
+   above the model's at rest for the same parameters, at much the same phase (``signoff sim
+   signoff/upc.toml model_mc --corner tt --samples 8 -j 3``, with the tank saved in the rest
+   run). In diagnostic runs of the rest run (not kept in the project) the type-B devices'
+   channel currents summed to what the model gave, and a LO-locked test current put on the
+   tank showed the tank at 856 to 886 ohm against 840 to 856 ohm fitted, so neither the
+   devices nor the tank were wrong. The
+   cause is feedback: 2.4% of the tank's differential voltage reaches each Z node through
+   the type-B gate-drain capacitance, so the rest run's b_k holds that share of the tank's
+   own LO leakage, and the tank fit holds the same path again. The loop factor 1 + ZF is
+   about 0.75 at -11 degrees, or 2.4 dB. The tank bench now also prints each Z node's
+   voltage against the tank's at the LO (0.0240 at 21.6 degrees for B1, 0.0236 at -158.3
+   for B2, which the test-current run matched within 1.5%), and the model takes that share
+   out of b_k with its own LO at rest. The LO's second harmonic at the Z nodes went in at
+   the same time. With both, the whole circuit and the model read (dBc, transistors
+   against model, seeds 1 to 8): -29.8/-29.2, -27.6/-26.0, -35.0/-33.6, -35.3/-35.8,
+   -33.6/-32.9, -24.3/-23.3, -33.4/-32.4, -28.4/-26.8 (``signoff sim
+   mismatch/upc_mismatch_top.toml top --corner tt -j 3 --out build/mtop6``). The model now
+   reads high, by up to 1.6 dB.
+
+Operating-point g_m against the LO gain
+   The model took each type-B device's linear term from its g_m at the operating point,
+   moved along the shared cubic by the shift of its Z mean. Under 125 mV of LO each
+   device's fundamental depends on its own curvature, and the model's per-device LO
+   current came out about 1.7% high, unevenly, which moved the LO leakage at rest by -0.8
+   to +1.0 dB against the devices' own currents (diagnostic runs, seeds 1 to 8). Each
+   device's LO gain is now taken from its g_m and Z voltage over the rest window (the
+   fundamental of F(z) is the integral of g_m dz e^(-jwt) / jwT). At rest the model's tank
+   LO is then within 0.44 dB of the transistors' at every one of seeds 1 to 8 (it was -0.6
+   to +1.4 dB), as printed by the top benches of the run below.
+
+g1 from another mismatch draw (reverted)
+   g1 comes from coredc's type-B device 1, which sits in a deck of another order and so
+   draws another mismatch; it read 5.90 to 6.66 mA/V² over seeds 1 to 8 (model_mc's
+   benches), while the slope of the eight devices' LO gain between the rest run's steps
+   read 6.32 to 6.95 mA/V² on average. Taken as g1, with the LO gain above, it brought the
+   8 seeds to -29.8/-28.9, -27.6/-27.3, -35.0/-33.4, -35.3/-35.2, -33.6/-32.7,
+   -24.3/-23.4, -33.4/-32.4, -28.4/-27.6 dBc (transistors/model, ``signoff sim
+   mismatch/upc_mismatch_top.toml top --corner tt -j 3 --out build/mtop7``), but the
+   model's USB rose 1.6 dB over the transistors at ff_cold and 1.0 dB at ss_cold
+   (``signoff sim signoff/upc.toml top --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3``),
+   against 0.77 and 0.30 dB before, which fails model_agreement. The slope is the
+   curvature at rest, not over the baseband swing. g1 is coredc's again, and the slope is
+   printed as a note. With coredc's g1 the model agrees with the transistors' USB within
+   0.53, 0.20, 0.27 and 0.82 dB at tt, ss_hot, ss_cold and ff_cold.
+
+Model LO leakage against the transistors, where it stands
+   With the feedback taken out, the second harmonic and each device's own LO gain (g1 from
+   coredc), the 8 seeds read -29.8/-28.8, -27.6/-26.7, -35.0/-32.8, -35.3/-34.7,
+   -33.6/-32.3, -24.3/-23.1, -33.4/-32.2, -28.4/-27.1 dBc (``--out build/mtop11``): the
+   model reads 0.7 to 2.2 dB high, where it read 0.6 to 3.7 dB low. 0.2 to 1.0 dB of that is
+   its USB, which is low by that much in seven seeds through coredc's g1; at rest its tank
+   LO is within 0.44 dB of the transistors' at every seed. Seed 3 stays 2.2 dB high: there
+   the model's LO at the output is 1.6 dB above the transistors' in the whole run while
+   the two agree within 0.17 dB at rest. A diagnostic run of the IP under one baseband
+   period (seeds 1 to 3, band 3, not kept in the project) showed each type-B device's LO
+   gain falling by 128 to 153 uS under the baseband swing, evenly enough to move the tank's
+   LO drive by only -0.3 to +0.5 dB, so the per-device swing is not the cause. Still to be
+   tried is a rest window at 120 to 130 ns, after the QVCO's amplitude has fallen from 0.99
+   to 0.90 V, since the Z means that set each device's offset follow the LO amplitude.
