@@ -125,8 +125,8 @@ and confirmed by a fourth. No output of the transistors enters.
 
 The rest run instances the whole IP exactly as the top bench does, so that in a mismatch
 run every device draws the same mismatch as in the top bench's run of that seed (ngspice
-draws a device's mismatch in the order in which it expands the netlist). Its output pins
-are never read. The top bench's output is used only for the comparison (model_err_db); a fit
+draws a device's mismatch in the order in which it expands the netlist). Its tank and
+output pins are read only for the check below. The top bench's output is used only for the comparison (model_err_db); a fit
 to it would absorb an error in h3 or in the tank gain and make the agreement automatic
 (case S2 of the design review).
 
@@ -199,11 +199,64 @@ of quadrature sigma), and a longer rest run would double the time of the mismatc
 Under mismatch
 --------------
 
-In the sign-off run the model's worst image over 30 samples is -36.4 dBc (row at most -30)
-and its worst LO leakage -26.0 dBc (row at most -25). The datasheet sets these beside the
-whole circuit for 8 of the same seeds. The planted fault tests/faults/bbin_rqp_length_slip.patch
-(the BQP input resistor at l 3.5 for 13.5) moves the model's image to -16 to -20 dBc in every
-sample and fails model_image.
+Over 30 samples (``SIGNOFF_TRIM_STEP_MV=0.75 signoff sim signoff/upc.toml model_mc --corner
+tt --samples 30 -j 3``) the model's worst image is -36.2 dBc (row at most -30) and its worst
+LO leakage -23.1 dBc at sample 6 and -24.0 dBc at sample 21, over the row's -25 dBc. The
+first model met that row at -26.0 dBc only because it read LO leakage 0.6 to 3.7 dB low. The
+trim takes it out: with 0.75 mV a code the codes run from -14 to +13 and the trimmed LO
+leakage is -50.0 dBc at worst. The planted fault tests/faults/bbin_rqp_length_slip.patch
+(the BQP input resistor at l 3.5 for 13.5) moves the model's image to -16.7 to -18.0 dBc in
+samples 1 to 3 and fails model_image.
+
+The whole circuit and the model for 8 of the same seeds (``signoff sim
+mismatch/upc_mismatch_top.toml top --corner tt -j 3``, the command of ``make mismatch-top``),
+LO leakage in dBc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Transistors
+     - Model
+     - First model
+   * - 1
+     - -29.8
+     - -28.8
+     - -32.3
+   * - 2
+     - -27.6
+     - -26.7
+     - -28.4
+   * - 3
+     - -35.0
+     - -32.8
+     - -36.4
+   * - 4
+     - -35.3
+     - -34.7
+     - -39.0
+   * - 5
+     - -33.6
+     - -32.3
+     - -36.0
+   * - 6
+     - -24.3
+     - -23.1
+     - -26.1
+   * - 7
+     - -33.4
+     - -32.2
+     - -35.2
+   * - 8
+     - -28.4
+     - -27.1
+     - -29.0
+
+The model now reads 0.7 to 2.2 dB high, within 1.5 dB at every seed but seed 3. Its USB is
+0.2 to 1.0 dB under the transistors' in seven seeds, which raises its dBc by as much; at
+rest its tank LO is within 0.44 dB of the transistors' at every seed. At seed 3 the model's
+LO at the output is 1.6 dB over the transistors' in the whole run, which the rest window
+does not show (design notes).
 
 Known limits
 ------------
