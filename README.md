@@ -41,6 +41,27 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
+With the offset trim and the core's feed fix, the whole circuit was run again in the sign-off
+run of `bash .ci/run` on a clean clone of commit 9532ef5 (top bench, extracted core, trim codes
+at 0); every binding row that the top bench carries is met at every corner:
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| USB power (dBm) | at least -22 | -11.4 | -19.9 | -9.7 | -5.3 |
+| USB power, model (dBm) | (stretch: -22 to 10) | -11.9 | -20.1 | -9.4 | -4.4 |
+| Model against transistors (dB) | at most 1.5 | 0.51 | 0.18 | 0.27 | 0.95 |
+| Image (dBc) | at most -35 | -73.6 | -75.5 | -76.4 | -79.7 |
+| LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.9 | -78.4 | -78.7 | -72.4 |
+| LO-3BB (dBc) | at most -38 | -47.4 | -59.2 | -40.2 | -45.0 |
+| Supply power (mW) | at most 36 at tt | 34.98 | 27.99 | 25.75 | 44.36 |
+| LO distance from 1.89 GHz over the window (MHz) | at most 1 | 0.89 | 0.51 | 0.55 | 0.41 |
+
+The offset trim's figures (step, range, DNL, the trim search over 30 samples and over
+temperature) are on the datasheet page, in its offset trim section. The tables below are
+from the sign-off run of the second cut, before the trim and the feed fix.
+
+### Second cut
+
 The figures below are from one sign-off run of the second cut with its behavioural model,
 `signoff run signoff/upc.toml` on 8 cores (2726 s), which simulated the combiner core from
 its extracted netlist (Magic, capacitance only) and every other block from its schematic with
@@ -218,8 +239,8 @@ leakage at rest goes from -23.6 dBc at worst to -53.5 dBc. Codes found at 27 C d
 105 C (worst -29.3 dBc), which stands in the pending list. The real-number model
 (model/upc_model.sv, described on the Behavioural model page) takes its parameters from block
 benches at each corner, and its mismatch run meets the image and LO leakage rows and calibrates
-its own trim. Under mismatch the QVCO quadrature, the LO-to-Z spread, the type-A headroom and
-the Z-node bias rows miss, and the untrimmed offset a channel is above the 2.2 mV aimed for;
+its own trim. Under mismatch the LO-to-Z spread, the type-A headroom and the Z-node bias rows
+miss (the QVCO quadrature now holds, 88.503 degrees at worst against 88.5), and the untrimmed offset a channel is above the 2.2 mV aimed for;
 each of these stands in signoff/pending with its figure and reason, which `signoff run`
 prints, as do the output power spread, the model's LO leakage against the transistors, the
 trim over temperature and at full scale, and two misses outside the sign-off corners. The IP
