@@ -374,7 +374,17 @@ not settled in the early window. The harmonic estimate above was made with a scr
 kept rest-run waveforms, also not in the project.
 
 The model therefore meets the LO leakage row by 1.0 dB, while the whole circuit reads
--24.3 dBc at seed 6, 0.7 dB over the row's -25 dBc. The LO leakage aim of -30 dBc for the
+-24.3 dBc at seed 6, 0.7 dB over the row's -25 dBc.
+
+The table and the paragraphs above are from the second cut. The rest of the gap has since
+been found: the tank's own LO leakage reaches each Z node through the type-B gate-drain
+capacitance, so the rest run's LO at Z held it and the tank fit held it again. With that
+share taken out, the LO's second harmonic at Z and each type-B device's LO gain over the rest
+window, the model reads 0.7 to 2.2 dB above the transistors for the same 8 seeds (seed 3 at
+2.2 dB, on the layout before the feed fix; design notes, behavioural model). It therefore no
+longer meets the untrimmed LO leakage row: in the clean-clone sign-off run of commit 9532ef5
+model_mc reads -23.0 dBc at worst of 30 samples, and -53.5 dBc after its own trim
+calibration. Both rows stand in the pending list. The LO leakage aim of -30 dBc for the
 worst of 8 seeds is missed and stands in the pending list (lo_leak_offset_budget).
 
 Offset trim
