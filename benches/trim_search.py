@@ -112,7 +112,10 @@ wrdata {name}.txt {NODES}
 """
     text = ip_deck(vdd, band, vtune, baseband(steps), body, trim=trim_schedule(steps))
     if header is not None:
-        text = text.replace(f".include {os.environ['SIGNOFF_HEADER']}\n", f".include {header}\n", 1)
+        line = f".include {os.environ['SIGNOFF_HEADER']}\n"
+        if text.count(line) != 1:
+            raise BenchError("the IP deck does not include the sign-off header exactly once")
+        text = text.replace(line, f".include {header}\n")
     folder = run_ngspice(os.environ["SIGNOFF_DIR"], name, text)
     table = spectrum.read_table(folder / f"{name}.txt", ["time", *NODES.split()])
     time = table["time"]
