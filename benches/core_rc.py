@@ -160,8 +160,10 @@ def headroom_control(fingers, ports, deck_nodes):
     saves += [f"v({name})" for name in deck_nodes]
     lines = [f".save {expression}" for expression in dict.fromkeys(saves)]
     lines += [SOLVER, ".control", "set num_threads=1"]
+    # 10 ps: against 5 ps at tt the source spread reads within 0.002 mV and the margin within
+    # 0.11 mV, in 56% of the time
     for level in LEVELS:
-        lines += ["", f"alterparam cm = {int(level) / 100}", "reset", "tran 5p 110n 10n"]
+        lines += ["", f"alterparam cm = {int(level) / 100}", "reset", "tran 10p 110n 10n"]
         for name, expression in finger_probes(fingers, ports) + [("vgb", "v(xbias.vgb)")]:
             lines.append(f"meas tran a{level}_{name} avg {expression} from=10n to=110n")
             lines.append(f"print a{level}_{name}")

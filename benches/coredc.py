@@ -15,9 +15,12 @@ LO_STEPS = np.linspace(-10e-6, 10e-6, 11)
 GRID_BB = np.linspace(-0.06, 0.06, 5)
 GRID_LO = np.linspace(-30e-6, 30e-6, 5)
 
-# Type-B curve: Z1 forced about its rest value over about the peak of a + b
+# Type-B curve: Z1 forced about its rest value over about the peak of a + b. The points are
+# taken from a slow ramp in a transient, because every point of a DC sweep of this circuit
+# falls back on gmin stepping. At 10 us a point the capacitive current is about 2 nA.
 CURVE_SPAN_V = 0.2
 CURVE_STEPS = 41
+CURVE_POINT_S = 10e-6
 
 # LO sign of each LA node for an I-channel drive (LA1 +, LA2 -, LA3 -, LA4 +)
 I_SIGNS = {1: 1, 2: -1, 3: -1, 4: 1}
@@ -45,11 +48,14 @@ def deck(points, curve_around=None):
         lines.append("destroy all")
     force = ""
     if curve_around is not None:
-        force = f"vforce xcore.z1 0 dc {curve_around}"
-        step = 2 * CURVE_SPAN_V / (CURVE_STEPS - 1)
-        lines = [f"dc vforce {curve_around - CURVE_SPAN_V:.6f} {curve_around + CURVE_SPAN_V + step / 2:.6f} {step:.6f}",
+        # held at the first point for one point's time, then one ramp through the rest
+        low, high = curve_around - CURVE_SPAN_V, curve_around + CURVE_SPAN_V
+        force = (f"vforce xcore.z1 0 pwl(0 {low:.6f} {CURVE_POINT_S:.9g} {low:.6f} "
+                 f"{CURVE_STEPS * CURVE_POINT_S:.9g} {high:.6f})")
+        lines = [f"tran {CURVE_POINT_S:.9g} {CURVE_STEPS * CURVE_POINT_S:.9g} 0 {CURVE_POINT_S / 4:.9g}",
+                 "linearize",
                  "let count = length(i(voutp))",
-                 "let index = 0",
+                 "let index = 1",
                  "while index < count",
                  "  let force_v = v(xcore.z1)[index]",
                  "  let drawn = i(voutp)[index]",
@@ -95,6 +101,8 @@ xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 voutp vdd outp 0
 voutn vdd outn 0
 {force}
+* a direct start never converges here, so go to gmin stepping at once
+.options noopiter
 .control
 set num_threads=1
 {control}

@@ -61,7 +61,10 @@ voutn vdd outn 0
 
 .control
 set num_threads=1
-tran 2p 68n 0 2p
+
+* 10 ps step: against 2 ps, on a mismatch sample, offset_mv and out_offset_mv read within
+* 0.01 mV and the gains within 0.1%. The LO phasors shift by about 0.5 degrees.
+tran 10p 68n 0 10p
 
 * output current against the I and Q LO of the sources
 let lo_i = (v(stip) - v(stin)) / (2 * 0.6)

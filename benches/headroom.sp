@@ -1,4 +1,4 @@
-Type-A headroom over two baseband periods at CM 0.30, 0.35 and 0.40 V
+Type-A headroom over one baseband period at CM 0.30, 0.35 and 0.40 V
 
 .include ../spice/upc_core.spice
 .include ../spice/upc_bbin.spice
@@ -76,19 +76,22 @@ foreach tag 030 035 040
   alterparam cm = $&cm_value
   reset
 
-  * two baseband periods after 10 ns of LO start-up
-  tran 5p 210n 10n
+  * One baseband period after 10 ns of LO start-up. The LO is exactly 189 baseband cycles,
+  * so a second period repeats the first, except that the first still carries the centring
+  * of the LO pair gates, which reads the margin about 1 mV lower. A 10 ps step reads the margin
+  * within 0.2 mV of a 5 ps step.
+  tran 10p 110n 10n
 
-  * Z nodes against V_GB, averaged over the two periods
-  meas tran gate_bias avg v(xbias.vgb) from=10n to=210n
-  meas tran zmean1 avg v(xcore.z1) from=10n to=210n
-  meas tran zmean2 avg v(xcore.z2) from=10n to=210n
-  meas tran zmean3 avg v(xcore.z3) from=10n to=210n
-  meas tran zmean4 avg v(xcore.z4) from=10n to=210n
-  meas tran zmean5 avg v(xcore.z5) from=10n to=210n
-  meas tran zmean6 avg v(xcore.z6) from=10n to=210n
-  meas tran zmean7 avg v(xcore.z7) from=10n to=210n
-  meas tran zmean8 avg v(xcore.z8) from=10n to=210n
+  * Z nodes against V_GB, averaged over the period
+  meas tran gate_bias avg v(xbias.vgb) from=10n to=110n
+  meas tran zmean1 avg v(xcore.z1) from=10n to=110n
+  meas tran zmean2 avg v(xcore.z2) from=10n to=110n
+  meas tran zmean3 avg v(xcore.z3) from=10n to=110n
+  meas tran zmean4 avg v(xcore.z4) from=10n to=110n
+  meas tran zmean5 avg v(xcore.z5) from=10n to=110n
+  meas tran zmean6 avg v(xcore.z6) from=10n to=110n
+  meas tran zmean7 avg v(xcore.z7) from=10n to=110n
+  meas tran zmean8 avg v(xcore.z8) from=10n to=110n
   let dz = vector(8)
   let dz[0] = abs(zmean1 - gate_bias)
   let dz[1] = abs(zmean2 - gate_bias)

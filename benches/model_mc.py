@@ -35,10 +35,94 @@ def trim_step_v(environment):
         raise BenchError(f"{TRIM_STEP_VARIABLE}: {error}") from None
 
 
+# The DAC bench's circuit with only the operating points that its step needs: the gain
+# steps, then codes -32 and +31 of each channel. The step is taken between the end codes as
+# in the bench, which sweeps every code for its own rows.
+STEP_CONTROL = """
+.control
+set num_threads=1
+let swing = 0.005
+let up = 0.35 + swing / 2
+let down = 0.35 - swing / 2
+let sums = vector(8)
+let runs = 0
+
+* I up, I down, Q up, Q down, then I at -32 and +31, then Q at -32 and +31
+let point = 0
+while point lt 8
+  alter vbip dc = 0.35
+  alter vbin dc = 0.35
+  alter vbqp dc = 0.35
+  alter vbqn dc = 0.35
+  if point eq 0
+    alter vbip dc = $&up
+    alter vbin dc = $&down
+  end
+  if point eq 1
+    alter vbip dc = $&down
+    alter vbin dc = $&up
+  end
+  if point eq 2
+    alter vbqp dc = $&up
+    alter vbqn dc = $&down
+  end
+  if point eq 3
+    alter vbqp dc = $&down
+    alter vbqn dc = $&up
+  end
+  let code = 0
+  if point eq 4 or point eq 6
+    let code = -32
+  end
+  if point eq 5 or point eq 7
+    let code = 31
+  end
+  if point lt 6
+    alter vcodei dc = $&code
+    alter vcodeq dc = 0
+  else
+    alter vcodei dc = 0
+    alter vcodeq dc = $&code
+  end
+  op
+  if point lt 2 or point eq 4 or point eq 5
+    let const.sums[point] = (v(xcore.z1) - v(xcore.z2)) + (v(xcore.z3) - v(xcore.z4))
+  else
+    let const.sums[point] = (v(xcore.z6) - v(xcore.z5)) + (v(xcore.z8) - v(xcore.z7))
+  end
+  setplot const
+  destroy all
+  let runs = runs + 1
+  let point = point + 1
+end
+
+* mean step of each channel between its end codes, referred to the input by its own gain
+let gain_i = (sums[0] - sums[1]) / (2 * swing)
+let gain_q = (sums[2] - sums[3]) / (2 * swing)
+let step_i_mv = 1000 * (sums[5] - sums[4]) / gain_i / 63
+let step_q_mv = 1000 * (sums[7] - sums[6]) / gain_q / 63
+if runs eq 8
+  echo "step_i_mv = $&step_i_mv"
+  echo "step_q_mv = $&step_q_mv"
+end
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist):
+    """The trim DAC bench with its control block replaced by STEP_CONTROL."""
+    text = with_signoff_cells(ROOT / "benches" / "trimdac.sp", header, netlist)
+    circuit = re.match(r"(.*?)^\.control\b", text, re.M | re.S)
+    if circuit is None:
+        raise BenchError("the trim DAC bench has no control block")
+    return circuit.group(1) + STEP_CONTROL.lstrip("\n")
+
+
 def bench_step_v(folder):
-    """Volts per code of the trim, the mean of I and Q from the DAC's own DC bench at this corner and sample."""
-    text = with_signoff_cells(ROOT / "benches" / "trimdac.sp", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    log = (run_ngspice(folder, "trimdac", text) / "trimdac.log").read_text()
+    """Volts per code of the trim, the mean of I and Q from the DAC's own circuit at this corner and sample."""
+    text = step_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    log = (run_ngspice(folder, "trimstep", text) / "trimstep.log").read_text()
     steps = [re.search(rf"^step_{channel}_mv = (\S+)\s*$", log, re.M) for channel in "iq"]
     if not all(steps):
         raise BenchError("the trim DAC bench printed no step for I or Q")

@@ -38,8 +38,11 @@ STEP_UP_NS = (40.0, 46.0)
 STEP_DOWN_NS = (46.0, 52.0)
 STEP_READ_NS = 3.0
 EDGE_GUARD_S = 0.1e-9
-# baseband of the model's runs at rest, which sets only their length
-REST_BB_HZ = 10e6
+# 6 ps: the 5 ps run gives the same image and LO leakage within 0.15 dB, trimmed or not, and
+# 7 ps moves the trimmed LO leakage, a rounding residual, by 0.45 dB
+REST_STEP_PS = 6
+# baseband of the model's runs at rest, which sets only their length: 40 ns, 75 LO cycles
+REST_BB_HZ = 50e6
 
 # RF tank read at the LO and 10, 20 and 30 MHz either side
 TANK_OFFSETS_HZ = np.arange(-30e6, 30.1e6, 10e6)
@@ -81,14 +84,16 @@ def rest_run(folder, vdd, band, vtune, fingers):
              + ["v(xdut.outp)", "v(xdut.outn)", "v(rfp)", "v(rfn)"])
     device = {k: [f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k]] for k in COMBINERS}
     every = [vector for k in COMBINERS for vector in device[k]]
+    # KLU gives the same solution as the default solver and factors this matrix about 15% sooner
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(nodes)} {' '.join(every)}
-tran 5p {STEP_DOWN_NS[1]}n 0 5p
+tran {REST_STEP_PS}p {STEP_DOWN_NS[1]}n 0 {REST_STEP_PS}p
 wrdata rest.txt {' '.join(nodes)}
 wrdata rest_gm.txt {' '.join(every)}
 .endc
@@ -280,6 +285,7 @@ vb0 band0 0 {bits[0]}
 vb1 band1 0 {bits[1]}
 vb2 band2 0 {bits[2]}
 iin outn outp dc 0 ac 1
+.options noopiter
 .control
 set num_threads=1
 ac lin {len(TANK_OFFSETS_HZ)} {low} {high}

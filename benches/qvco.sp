@@ -61,14 +61,17 @@ save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
 save v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8) v(outn) v(outp) v(rfn) v(rfp) v(tin) v(tip) v(tqn) v(tqp) v(vdd) v(xlodrv.gin) v(xlodrv.gip) v(xlodrv.gqn) v(xlodrv.gqp) v(xlodrv.s12) v(xlodrv.s34) v(xlodrv.s56) v(xlodrv.s78) v(xqvco.gin) v(xqvco.gip) v(xqvco.gqn) v(xqvco.gqp) v(xqvco.sci) v(xqvco.scq) v(xqvco.si) v(xqvco.sq)
 
 * Start from the bias-on operating point, noise seeded by the run
-tran 2p 60n
+* 5 ps and 40 ns: against 2 ps and 60 ns the phase reads the same within 0.003 degrees and
+* the start within 0.02 ns. The phase has settled by 25 ns, while the amplitude still falls
+* by about 3% in 10 ns, within the 5% that the settled check allows.
+tran 5p 40n
 
 let vi = v(tip) - v(tin)
 let vq = v(tqp) - v(tqn)
 let a_late = 0
 let a_final = 0
-meas tran a_late max vi from=40n to=50n
-meas tran a_final max vi from=50n to=60n
+meas tran a_late max vi from=20n to=30n
+meas tran a_final max vi from=30n to=40n
 let level = 0.9 * a_final
 let t_start = 0
 meas tran t_start when vi=level rise=1
@@ -76,8 +79,8 @@ meas tran t_start when vi=level rise=1
 * Phase of Q against I over five cycles after settling
 let t_i1 = 0
 let t_i6 = 0
-meas tran t_i1 when vi=0 rise=1 td=50n
-meas tran t_i6 when vi=0 rise=6 td=50n
+meas tran t_i1 when vi=0 rise=1 td=30n
+meas tran t_i6 when vi=0 rise=6 td=30n
 let period = (t_i6 - t_i1) / 5
 let lag = 0
 let phase_ok = 1
@@ -89,7 +92,7 @@ let cycle = 1
 while cycle <= 5
   let t_i = 0
   let t_q = 0
-  meas tran t_i when vi=0 rise=$&cycle td=50n
+  meas tran t_i when vi=0 rise=$&cycle td=30n
   meas tran t_q when vq=0 rise=1 td=$&t_i
   if t_q <= t_i
     let phase_ok = 0
@@ -102,18 +105,18 @@ end
 let vgate = v(xqvco.gqp) - v(xqvco.gqn)
 let t_qtank = 0
 let t_gate = 0
-meas tran t_qtank when vq=0 rise=1 td=50n
+meas tran t_qtank when vq=0 rise=1 td=30n
 meas tran t_gate when vgate=0 rise=1 td=$&t_qtank
 let coupling_lag = (t_gate - t_qtank) / period * 360
 
 let settled = abs(a_final - a_late) / a_final
 let supply_ma = 0
-meas tran supply_ma avg i(vsupply) from=50n to=60n
+meas tran supply_ma avg i(vsupply) from=30n to=40n
 let f_osc = 1 / period
 let tip_max = 0
 let tip_min = 0
-meas tran tip_max max v(tip) from=50n to=60n
-meas tran tip_min min v(tip) from=50n to=60n
+meas tran tip_max max v(tip) from=30n to=40n
+meas tran tip_min min v(tip) from=30n to=40n
 
 * LO current fundamental into LA1 over the five cycles
 let phase_t = 2 * pi * f_osc * time
@@ -129,7 +132,7 @@ meas tran la_mean avg i(vla1) from=$&t_i1 to=$&t_i6
 let lo_ratio = lo_ua / (4 / pi * abs(la_mean) * 1e6)
 
 * Terminal voltage peaks of the large-signal devices over the settled window
-let settled_window = time ge 50n
+let settled_window = time ge 30n
 let cross_vds = 0
 let cross_vgs = 0
 let cross_vgd = 0

@@ -30,16 +30,20 @@ SEARCH_NS = 30.0
 SEARCH_FROM_NS = 18.0
 KICK_V = 0.0005
 
+# Every whole-IP run takes one step: the trapezoidal rule pulls an LC oscillator down by about
+# (w h)^2/12 (0.56 MHz at 5 ps), so VTUNE found at one step is off by that at another.
+STEP_PS = 5
+
 # whole run from rest: the window starts once the QVCO has settled
 WINDOW_START_NS = 130.0
 SETTLED_RATIO = 0.97
 
-# The varactor bias keeps moving after the short search runs, so VTUNE is corrected once more
-# from runs as long as the whole run's lead-in, measured where the window starts.
-SETTLED_FROM_NS = 110.0
-SETTLED_TO_NS = 140.0
-MOST_SETTLED_RUNS = 3
-SETTLED_CLOSE_MHZ = 0.3
+# The varactor bias keeps moving after the short search runs, and the LO still falls by about
+# 1 MHz over the window, fastest at its start. VTUNE is corrected once more from one run that
+# lasts into the window and is measured where the LO sits midway between the window's first
+# and last slices; the whole run's slices then show how well it holds.
+SETTLED_FROM_NS = 200.0
+SETTLED_TO_NS = 230.0
 DRIFT_SLICE_NS = 40.0
 
 
@@ -60,7 +64,7 @@ def kicked_frequency(vdd, band, vtune, count, name=None, stop_ns=SEARCH_NS, from
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tip) v(xdut.tin)
-tran 5p {stop_ns}n {from_ns}n 5p
+tran {STEP_PS}p {stop_ns}n {from_ns}n {STEP_PS}p
 wrdata {name}.txt v(xdut.tip) v(xdut.tin)
 .endc
 """
@@ -136,14 +140,9 @@ def slope(known, band):
 
 
 def settle_lo(vdd, band, vtune, per_volt):
-    """VTUNE corrected by runs that last as long as the whole run's lead-in."""
-    for count in range(MOST_SETTLED_RUNS):
-        frequency = kicked_frequency(vdd, band, vtune, count, f"settled{count}", SETTLED_TO_NS, SETTLED_FROM_NS)
-        error = frequency - TARGET_MHZ
-        if abs(error) <= SETTLED_CLOSE_MHZ:
-            break
-        vtune = min(max(vtune - error / per_volt, 0.0), vdd)
-    return vtune, frequency
+    """VTUNE corrected by the search's slope from one run that lasts into the window."""
+    frequency = kicked_frequency(vdd, band, vtune, 0, "settled", SETTLED_TO_NS, SETTLED_FROM_NS)
+    return min(max(vtune - (frequency - TARGET_MHZ) / per_volt, 0.0), vdd), frequency
 
 
 def whole_run(vdd, band, vtune, trim=(0, 0)):
@@ -156,7 +155,7 @@ def whole_run(vdd, band, vtune, trim=(0, 0)):
 set wr_singlescale
 set wr_vecnames
 save {nodes}
-tran 2p {stop}n 0 2p
+tran {STEP_PS}p {stop}n 0 {STEP_PS}p
 wrdata whole.txt {nodes}
 .endc
 """

@@ -27,6 +27,9 @@ BAND = 3
 START_NS = 30.0
 SEGMENT_NS = 8.0
 SETTLE_NS = 3.0
+# 10 ps: the codes and phasors come from ratios within one run, and no figure here holds the LO
+# to a frequency, so the trapezoidal rule's pull on the QVCO does not matter
+STEP_PS = 10
 SEARCH_SEGMENTS = ("rest", "code_i", "code_q", "input_i", "input_q", "rest_again")
 
 # The radio's calibration rounds, confirms, and steps once more at most where the residual
@@ -106,7 +109,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {NODES}
-tran 5p {stop}n 0 5p
+tran {STEP_PS}p {stop}n 0 {STEP_PS}p
 wrdata {name}.txt {NODES}
 .endc
 """

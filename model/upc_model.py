@@ -12,8 +12,9 @@ from meas.spectrum import MeasurementError
 
 SOURCE = Path(__file__).resolve().parent / "upc_model.sv"
 PERIODS = 2
-LEAD_IN_S = 40e-9
-SAMPLES_PER_CYCLE = 32
+# The tank settles in about 1 ns, and the spectrum code needs 20 samples a cycle
+LEAD_IN_S = 20e-9
+SAMPLES_PER_CYCLE = 24
 COMBINERS = range(1, 9)
 
 # parameters that a bench may leave out: the baseband offset trim of each channel

@@ -24,3 +24,11 @@ def test_step_read_in_millivolts():
 def test_garbled_step_fails(text):
     with pytest.raises(BenchError, match="SIGNOFF_TRIM_STEP_MV"):
         model_mc.trim_step_v({"SIGNOFF_TRIM_STEP_MV": text})
+
+
+def test_step_deck_keeps_the_dac_circuit():
+    text = model_mc.step_deck("/kit/header.spice", "/run/cells.spice")
+    assert text.count(".control") == 1 and text.rstrip().endswith(".end")
+    assert ".include /kit/header.spice" in text and ".include /run/cells.spice" in text
+    assert "xtrim ibias trimi0" in text
+    assert "step_i_mv" in text and "step_q_mv" in text
