@@ -14,8 +14,9 @@ Where a figure comes from is marked in every table: *extracted* is the transisto
 with the combiner core simulated from its extracted netlist (capacitance only) and the other
 blocks from their schematics with junction areas and estimated wire loads; *model* is the
 real-number SystemVerilog model with parameters from block benches at the same corner (see the
-Behavioural model page). Unless a table says otherwise, the figures are from the sign-off run
-``signoff run signoff/upc.toml`` named in the README's results.
+Behavioural model page). Unless a table says otherwise, the figures are from the second cut's
+sign-off run (``signoff run signoff/upc.toml``, 2726 s on 8 cores, before the offset trim); the
+README's results hold the corner figures of the latest sign-off run.
 
 Pins
 ----

@@ -479,3 +479,83 @@ Model LO leakage against the transistors, where it stands
    LO drive by only -0.3 to +0.5 dB, so the per-device swing is not the cause. Still to be
    tried is a rest window at 120 to 130 ns, after the QVCO's amplitude has fallen from 0.99
    to 0.90 V, since the Z means that set each device's offset follow the LO amplitude.
+
+Sign-off time
+-------------
+
+Sign-off run past an hour
+   On a clean clone ``make test`` took 5890 s on 8 cores, most of it in whole-IP and block
+   transients run at a finer time step or for longer than their figures need: about 545
+   CPU-minutes of bench runs in signoff/upc.toml, led by the trim search (89), the top bench
+   (82), qvco (74), mismatch_headroom (68) and model_mc (59), and the bbin fault reran all
+   30 samples of model_mc. Each bench below was run once at both settings and its figures
+   compared before the new setting was kept (one sample or corner each, on a loaded
+   machine, so the CPU seconds are good to about 25%). signoff runs the planted faults side
+   by side on a third of the cores each, so the bbin fault's 30 samples of model_mc held two
+   cores for about a quarter of an hour; it is now aimed at an own row on the model's image
+   at tt without mismatch (model_image_typical, -52 dBc, -18.2 dBc with the fault), one run
+   of model_mc.
+
+LO held in the window only through a step offset
+   The top bench searched band and VTUNE with 5 ps runs and made its whole run at 2 ps.
+   The trapezoidal rule pulls an LC oscillator down by about (w h)^2/12, 0.56 MHz at 5 ps,
+   so the whole run's LO sat about 0.47 MHz above what the search aimed at. The LO still
+   falls by about 1 MHz over the spectrum window, and that offset happened to centre it:
+   lo_held read 0.89 MHz at tt against 1 MHz. With one step and the old aim at the
+   window's start the same record, moved down by 0.47 MHz, gives 1.1 to 1.4 MHz (estimated
+   from the 2 ps record, not run). Every whole-IP run of the top bench now takes 5 ps, and
+   VTUNE is corrected once from a 230 ns run read at 200 to 230 ns, where the LO sits midway
+   between the window's first and last 40 ns slices. At tt lo_held reads 0.67 MHz; USB,
+   image, LO-3BB and supply power move by at most 0.14 dB and 0.002 mW against the 2 ps
+   run, and the top bench takes about 15% less CPU time.
+
+Trim search at a finer step than it needs
+   The search's figures are phasor ratios within one run, so the LO's frequency does not
+   enter them. At 10 ps in place of 5 ps the codes of sample 2 are the same, the exact
+   codes move by 0.03, the step by 0.2% and the held LO leakage by 0.1 dB, and a sample takes
+   about 38% less CPU time. Its 8 ns segments stay: the output phasor settles with a time
+   constant of about 1.1 ns after each change.
+
+Type-B curve by gmin stepping
+   Every point of coredc's DC sweep of the forced Z1 fell back on gmin stepping, about 20 s
+   for the curve. The same 41 points are now read from a slow ramp in a transient (10 us a
+   point, about 2 nA of capacitive current), in 2.6 s, with g1 and g3 within 0.008% and
+   0.06%. The operating points of coredc and the tank bench skip the direct start, which
+   never converged there, with the same results.
+
+Model runs longer than their figures need
+   model_mc took about 4 CPU-minutes a sample on a loaded machine: the trimdac bench (132
+   operating points) for the trim step, the type-B curve, the rest run and nine Icarus runs.
+   The trim step now comes from a deck with the trimdac bench's circuit and only the gain
+   steps and the end codes (the same step to six digits), the rest run takes 6 ps and KLU,
+   and the model's lead-in is 20 ns at 24 samples an LO cycle (the tank settles in about
+   1 ns, and the spectrum code needs 20). For samples 1 and 2 and at tt the model's USB moves
+   by 0.03 dB, image and LO leakage by at most 0.15 dB and the trimmed LO leakage, a rounding
+   residual, by 0.27 dB at most; a sample takes about 94 CPU-s. A 7 ps rest run moved the
+   trimmed LO leakage by 0.45 dB, and ngspice's bypass option moved it by 4.5 dB, so
+   neither is used.
+
+QVCO and headroom read after more settling than they need
+   qvco ran 60 ns at 2 ps and read its figures at 40 to 60 ns. The phase settles within
+   0.02 degrees by 25 ns, so it now runs 40 ns at 5 ps (the 10 ps steps of its noise source
+   set most of the time points anyway) and reads at 20 to 40 ns: the phase moves by
+   0.013 degrees at most and the start-up by 0.01 ns (tt, ss_hot, sample 1). Sample 15, the
+   worst of the mismatch run, reads 88.536 degrees against 88.503 with the old setting (its
+   deck run by hand at both settings), against the row's 88.5. The headroom
+   bench read two baseband periods at 5 ps for each common mode. The LO is exactly 189
+   baseband cycles, so the second period repeats the first, and the least margin fell in
+   the first anyway, where the LO pair gates still centre (about 1.3 mV lower). It now reads
+   one period after 10 ns of start-up at 10 ps, within 0.2 mV of 5 ps, and the Z-node spread,
+   averaged over that period, reads 0.3 mV higher. mismatch_headroom takes 10 ps from 30 ns.
+   dcmm_lo took every step at its 2 ps maximum; at 10 ps its offsets move by under 0.01 mV.
+
+Whole-circuit mismatch runs past their time-out
+   ``make mismatch-top`` at ``-j 5`` beside other runs on the same 8 cores lost five of its
+   eight untrimmed seeds and six trimmed ones: the top bench, with its whole run at 2 ps,
+   took over its 40 minutes (50 for the trimmed bench) on the loaded machine and signoff
+   ended it, with nothing printed past the settled runs. With every whole-IP run at 5 ps a
+   seed takes about half as long, and the target runs with one job a core and nothing
+   beside it. In a clean-clone sign-off run with every core busy the top bench still took
+   about 32 minutes a corner, and tune at ff_cold passed 40 minutes after 11 or 12 of its
+   QVCO runs (its limit was signoff's default of 30, then 40), so top is now allowed 60
+   minutes, tune 90 and the trimmed bench 70.

@@ -355,8 +355,13 @@ work after this one.
      - Sign-off time was 2360 s on 8 cores with the trim search and more rows still to come.
      - The trim search runs the IP at rest for 78 ns and 54 ns a run rather than whole
        modulated runs; the trim fault is aimed at the DC trimdac bench; the R+C checks run
-       one baseband period with KLU.
-     - The run's time in the README, with the run that made it.
+       one baseband period with KLU. Later every whole-IP run of the top bench went to 5 ps
+       with one settled run, the trim search to 10 ps, qvco to 40 ns at 5 ps, the headroom
+       benches, dcmm_lo and the R+C headroom to 10 ps and one baseband period, model_mc's
+       block benches were shortened, and the model fault was aimed at one run of model_mc
+       (design notes, sign-off time). The run still takes over 45 minutes on 8 cores (pending list,
+       signoff_time).
+     - The run's time in the README, with the run that made it; pending row signoff_time.
    * - E6
      - serious
      - The drawn core fed VDD, VSS and the four baseband buses from the left end while every

@@ -41,106 +41,55 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-With the offset trim and the core's feed fix, the whole circuit was run again in the sign-off
-run of `bash .ci/run` on a clean clone of commit 9532ef5 (top bench, extracted core, trim codes
-at 0); every binding row that the top bench carries is met at every corner:
+The figures below are from the bench runs of `bash .ci/run` on a clean clone of commit 11aa78e
+(extracted core, trim codes at 0); every binding row that the transistors carry is met at
+every corner:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | USB power (dBm) | at least -22 | -11.4 | -19.9 | -9.7 | -5.3 |
 | USB power, model (dBm) | (stretch: -22 to 10) | -11.9 | -20.1 | -9.4 | -4.4 |
-| Model against transistors (dB) | at most 1.5 | 0.51 | 0.18 | 0.27 | 0.95 |
-| Image (dBc) | at most -35 | -73.6 | -75.5 | -76.4 | -79.7 |
-| LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.9 | -78.4 | -78.7 | -72.4 |
-| LO-3BB (dBc) | at most -38 | -47.4 | -59.2 | -40.2 | -45.0 |
+| Model against transistors (dB) | at most 1.5 | 0.52 | 0.20 | 0.25 | 0.93 |
+| Image (dBc) | at most -35 | -73.8 | -75.5 | -76.4 | -79.7 |
+| LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.8 | -78.3 | -78.6 | -72.4 |
+| LO-3BB (dBc) | at most -38 | -47.3 | -59.2 | -40.2 | -44.9 |
 | Supply power (mW) | at most 36 at tt | 34.98 | 27.99 | 25.75 | 44.36 |
-| LO distance from 1.89 GHz over the window (MHz) | at most 1 | 0.89 | 0.51 | 0.55 | 0.41 |
-
-The offset trim's figures (step, range, DNL, the trim search over 30 samples and over
-temperature) are on the datasheet page, in its offset trim section. The tables below are
-from the sign-off run of the second cut, before the trim and the feed fix.
-
-### Second cut
-
-The figures below are from one sign-off run of the second cut with its behavioural model,
-`signoff run signoff/upc.toml` on 8 cores (2726 s), which simulated the combiner core from
-its extracted netlist (Magic, capacitance only) and every other block from its schematic with
-junction areas and estimated wire loads. That run ended SIGNOFF FAIL only because the pending
-list still held the rows of the model (model_image, model_lo_leak, model_agreement and the
-spread goal), which it then measured; they are removed now. The planted faults were both
-caught. LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, CM 0.35 V, 100 ohm load.
-The datasheet page in doc/ holds the same figures with pins, current budget, device
-voltages and plots.
-
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| USB power (dBm) | at least -22 | -11.3 | -19.8 | -9.6 | -5.4 |
-| USB power, model (dBm) | (stretch: -22 to 10) | -11.8 | -20.0 | -9.3 | -4.6 |
-| Model against transistors (dB) | at most 1.5 | 0.46 | 0.16 | 0.30 | 0.77 |
-| Image (dBc) | at most -35 | -74.1 | -76.0 | -77.0 | -80.1 |
-| LO leakage, no mismatch (dBc) | (model row under mismatch) | -68.8 | -75.3 | -71.7 | -84.1 |
-| LO-3BB (dBc) | at most -38 | -47.6 | -59.6 | -40.8 | -43.9 |
-| USB lead, 1.7 to 2.1 GHz (dB) | at least 20 | 47.6 | 59.6 | 40.8 | 43.9 |
-| Supply power (mW) | at most 36 at tt | 34.8 | 27.9 | 25.6 | 44.2 |
-| LO distance from 1.89 GHz over the window (MHz) | at most 1 | 0.89 | 0.51 | 0.55 | 0.41 |
-| LO drift over the window (MHz) |  | -1.03 | -0.22 | -0.67 | 0.01 |
+| LO distance from 1.89 GHz over the window (MHz) | at most 1 | 0.67 | 0.15 | 0.66 | 0.08 |
 | Band code chosen |  | 3 | 1 | 1 | 4 |
-| VTUNE (V) |  | 0.92 | 0.93 | 0.84 | 0.69 |
-| Tuning margin, best band (MHz) | at least 0 | 33.1 | 41.9 | 43.6 | 20.2 |
-| Varactor peak abs V(c0,c1) (V) | at most 2.07 | 1.11 | 0.96 | 1.00 | 1.34 |
-| QVCO band switch peak (V) | at most 1.98 | 1.70 | 1.55 | 1.56 | 1.88 |
-| RF band switch peak (V) | at most 1.98 | 1.72 | 1.56 | 1.56 | 1.89 |
-| QVCO start-up (ns) | at most 100 | 7.5 | 8.9 | 7.8 | 5.7 |
-| QVCO phase (deg) | 85 to 95 | 90.00 | 89.99 | 89.99 | 90.01 |
-| RF tank least Re(Y), QVCO off (mS) | at least 0 | 0.807 | 0.986 | 0.762 | 0.688 |
-| RF tank ring-down ratio | at most 0.5 | 2.1e-07 | 9.9e-08 | 8.3e-07 | 4.0e-06 |
+| VTUNE (V) |  | 0.93 | 0.94 | 0.85 | 0.69 |
+| QVCO start-up (ns) | at most 100 | 6.8 | 8.3 | 7.6 | 5.5 |
+| QVCO phase (deg) | 85 to 95 | 90.02 | 90.01 | 89.99 | 90.02 |
+| RF tank least Re(Y), QVCO off (mS) | at least 0 | 0.810 | 0.989 | 0.766 | 0.693 |
 | Bias loop phase margin (deg) | at least 45 | 89.5 | 89.8 | 89.6 | 89.2 |
-| Bias settling after ramp (us) | at most 5 | 1.60 | 2.87 | 2.28 | 0.80 |
-| Peak supply current over normal, abnormal start-up cases | at most 1.0 | 0.9857 | 0.9854 | 0.9807 | 0.9847 |
-| Type-A VDS - VDSAT, -40 to 105 C (mV) | at least 50 | 78.9 | 99.8 | 99.8 | 57.6 |
-| Baseband sink VDS (V) | at least 0.15 | 0.196 | 0.233 | 0.233 | 0.164 |
-| LO tail VDS (V) | at least 0.15 | 0.167 | 0.169 | 0.169 | 0.158 |
-| Z node against V_GB (mV) | at most 15 | 9.6 | 8.2 | 8.2 | 10.5 |
-| LO-to-Z amplitude spread at 1.89 GHz (%) | at most 0.33 | 0.072 | 0.077 | 0.113 | 0.052 |
-| LO-to-Z phase spread (deg) | at most 0.062 | 0.036 | 0.014 | 0.027 | 0.043 |
-| Buffer gain into 100 ohm | at least 0.45 | 0.509 | 0.476 | 0.503 | 0.591 |
-| Sideband check, USB lead (dB) | at least 20 | 47.1 | 60.6 | 38.1 | 39.8 |
-| Same, LO reversed, image lead (dB) | at least 20 | 46.1 | 61.4 | 39.8 | 37.1 |
-
-The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, res and cap high), ss_cold
-(1.62 V, -40 C, res and cap high) and ff_cold (1.98 V, -40 C, res and cap low). The headroom
-rows take the worst of -40, 27 and 105 C at the corner's process and supply, so ss_hot and
-ss_cold show the same figures. Every binding row of the specification that the transistors
-carry is met at every corner on the extracted core; the least margins are USB power at ss_hot
-(2.2 dB) and LO-3BB at ss_cold (2.8 dB). Supply power is judged at tt only.
+| Bias settling after ramp (us) | at most 5 | 1.60 | 2.88 | 2.28 | 0.80 |
+| Peak supply current over normal, abnormal start-up cases | at most 1.0 | 0.9858 | 0.9855 | 0.9808 | 0.9848 |
 
 Mismatch at tt, 30 fixed seeds, same run (extracted core):
 
-| Figure | Limit | Worst | Sigma | Samples outside |
-|---|---|---|---|---|
-| Image ratio, model (dBc) | at most -30 | -36.4 | | 0 |
-| LO leakage, model (dBc) | at most -25 | -26.0 | | 0 |
-| QVCO quadrature (deg) | 88.5 to 91.5 | 88.495 | 0.64 | 1 |
-| Combined input-referred offset, Z nodes (mV) | at most 8.4 | 6.86 | | 0 |
-| Same, from the core's output current (mV) | at most 8.4 | 8.15 | | 0 |
-| Offset a channel, I and Q, Z nodes (mV) | (aim 2.2 sigma) | | 2.33, 2.82 | |
-| LO-to-Z amplitude spread (%) | at most 2.8 | 2.86 | 0.56 | 1 |
-| LO-to-Z phase spread (deg) | at most 1.6 | 1.89 | 0.44 | 4 |
-| Type-A VDS - VDSAT at -40 C (mV) | at least 50 | 43.4 | | 3 |
-| Z node against V_GB at 105 C (mV) | at most 15 | 37.3 | | 26 |
+| Figure | Limit | Worst | Samples outside |
+|---|---|---|---|
+| Image ratio, model (dBc) | at most -30 | -36.1 (sample 26) | 0 |
+| LO leakage, model (dBc) | at most -25 | -23.0 (sample 6) | 2 |
+| LO leakage, model, after its own trim (dBc) | (trim aim -45) | -53.5 (sample 6) | 0 |
 
-The output power spreads 14.4 dB over the corners on the transistors and 15.4 dB in the model,
-against the stretch target of 3 dB (pending). The whole circuit at tt under 8 mismatch seeds
-(`make mismatch-top`, extracted core) reads image of -39.5 dBc and LO leakage of -24.3 dBc at
-worst; the first cut read -32.4 and -27.3 dBc. For the same seeds the model reads -38.2 and
--26.1 dBc: it follows the transistors within 3 dB at every seed but one, and reads LO leakage
-0.5 to 3.7 dB low at every seed (datasheet, mismatch section). The model's LO leakage row is
-therefore met with less certainty than its 1.0 dB margin suggests.
+The other mismatch rows (QVCO quadrature, offsets, LO-to-Z spreads, headroom and Z-node bias
+under mismatch, the trim search) are on the datasheet page and, where they miss, in the
+pending list with their figures.
+
+The output power spreads 14.6 dB over the corners on the transistors and 15.7 dB in the model,
+against the stretch target of 3 dB (pending). The model's LO leakage before trim misses the
+specification's row (pending, upc:spec:model_lo_leak): by the sums of the review of the offset
+trim the offset budget is about 2.7 mV a channel against the 1.85 mV that the row needs with
+margin, and the core is to be resized for it. The offset trim takes it out at 27 C
+(trim_lo_leak) but not over temperature (pending). The whole circuit trimmed under 8 seeds (`make mismatch-top`) has no complete run
+on the present design yet (pending, mismatch_top_trimmed); its datasheet table is from the
+second cut. The datasheet's other tables are from the second cut's sign-off run unless they
+name another.
 
 ![Output spectrum at tt](doc/img/spectrum_tt.png)
 
 The spectrum (tt, extracted core) is drawn by meas/plot_spectrum.py from the spectrum.csv that
-the top bench left in that run.
+the top bench left in the second cut's sign-off run.
 
 ## Pins
 
@@ -194,10 +143,9 @@ load each block with the real next stage; some of them stand ideal sources in fo
   review.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`. The sign-off run behind the results took 45 minutes
-on 8 cores (2726 s for signoff/upc.toml), over the 30 minute aim; the mismatch rows with 30
-samples, the model's mismatch run and its fault, and the whole-circuit runs on the extracted
-core take most of it.
+machine lacks them) and calls `make test`. The sign-off run takes over 45 minutes on
+8 cores, which stands in the pending list (signoff_time); the four tune runs, the top bench and
+the benches with 30 mismatch samples take most of it.
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
@@ -234,18 +182,22 @@ type-B sources within 0.9 mV of each other at tt, against 22.7 mV and 21.2 mV wh
 was fed from its left end. Every bench simulates the core's capacitance-only extraction; the
 other blocks are schematics. The offset trim (upc_trim, 6 bits a channel, 0.44 to 0.59 mV a
 code over the corners, no reversed step in any corner or mismatch sample) is found from the
-output at rest, as a radio's calibration would: over the 30 mismatch samples at tt the LO
-leakage at rest goes from -23.6 dBc at worst to -53.5 dBc. Codes found at 27 C do not hold at
-105 C (worst -29.3 dBc), which stands in the pending list. The real-number model
+output at rest, as a radio's calibration would: over the 30 mismatch samples at tt the LO leakage at rest
+went from -23.6 dBc at worst to -53.5 dBc (clean-clone run of commit 9532ef5, with the search
+then at 5 ps). Codes found at 27 C do not hold at 105 C (worst -29.3 dBc), which stands in the
+pending list. The real-number model
 (model/upc_model.sv, described on the Behavioural model page) takes its parameters from block
-benches at each corner, and its mismatch run meets the image and LO leakage rows and calibrates
-its own trim. Under mismatch the LO-to-Z spread, the type-A headroom and the Z-node bias rows
-miss (the QVCO quadrature now holds, 88.503 degrees at worst against 88.5), and the untrimmed offset a channel is above the 2.2 mV aimed for;
-each of these stands in signoff/pending with its figure and reason, which `signoff run`
-prints, as do the output power spread, the model's LO leakage against the transistors, the
-trim over temperature and at full scale, and two misses outside the sign-off corners. The IP
-holds no logic (the band bits, trim codes and EN_QVCO are static pins), so it has no logic
-bench, no timing run and no logic fault; the serial control register is in the pending list.
+benches at each corner. Its mismatch run meets the image row and misses the LO leakage row
+before trim (-23.0 dBc at worst of 30 against -25 dBc), which stands in the pending list; with
+its own trim calibration it reads -53.5 dBc.
+Under mismatch the LO-to-Z spread, the type-A headroom and the Z-node bias rows miss, and the
+untrimmed offset a channel is above the 2.2 mV aimed for; each of these stands in
+signoff/pending with its figure and reason, which `signoff run` prints, as do the output power
+spread, the model's LO leakage against the transistors, the trim over temperature and at full
+scale, the whole circuit trimmed under 8 seeds, the sign-off time and two misses outside the
+sign-off corners. The IP holds no logic (the band bits, trim codes and EN_QVCO are static
+pins), so it has no logic bench, no timing run and no logic fault; the serial control register
+is in the pending list.
 
 ## Planted faults
 
@@ -253,5 +205,5 @@ bench, no timing run and no logic fault; the serial control register is in the p
 |---|---|---|
 | tests/faults/qvco_q_coupling_reversed.patch | swaps the two coupling inputs of the Q core, as a mistyped netlist would | row qvco_quadrature, which leaves 85 to 95 degrees |
 | tests/faults/layout_z1_detour.patch | takes combiner 1's Z line the long way round in the layout script, which LVS cannot see | row z_cap_i_q of signoff/upc_core.toml |
-| tests/faults/bbin_rqp_length_slip.patch | drops a digit of the BQP input resistor's length (l=3.5 for 13.5), so two Q combiners gain too much | row model_image, through the short benches of model_mc |
+| tests/faults/bbin_rqp_length_slip.patch | drops a digit of the BQP input resistor's length (l=3.5 for 13.5), so two Q combiners gain too much | row model_image_typical (the model at tt without mismatch), through the short benches of model_mc |
 | tests/faults/trim_i_bit_weights_swapped.patch | gives the I trim's bit 3 the sources of bit 4 and bit 4 those of bit 3 | row trim_monotonic, through the trimdac bench |
