@@ -24,7 +24,7 @@ BAND = 3
 # Search run: the IP at rest with its QVCO running, then one change a segment. Each
 # segment is read after it has settled; the rest point is read again at the end, and the
 # phasors in between are taken against the rest point drawn straight between the two.
-START_NS = 30.0
+START_NS = 20.0
 SEGMENT_NS = 8.0
 SETTLE_NS = 3.0
 # 10 ps: the codes and phasors come from ratios within one run, and no figure here holds the LO
@@ -33,9 +33,11 @@ STEP_PS = 10
 SEARCH_SEGMENTS = ("rest", "code_i", "code_q", "input_i", "input_q", "rest_again")
 
 # The radio's calibration rounds, confirms, and steps once more at most where the residual
-# still moves a code.
+# still moves a code. Its confirming runs are read against the channel gains of the search
+# run; the runs held at another temperature measure their own gains, which move with it.
 MOST_CONFIRM_RUNS = 2
-CONFIRM_SEGMENTS = ("rest", "input_i", "input_q")
+CONFIRM_SEGMENTS = ("rest",)
+HELD_SEGMENTS = ("rest", "input_i", "input_q")
 TEMPERATURES = (-40, 105)
 
 NODES = "v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(rfp) v(rfn)"
@@ -151,6 +153,7 @@ def search(vdd, band, vtune):
     return {
         "codes": codes,
         "per_code": (per_code_i, per_code_q),
+        "gains": (gain_i, gain_q),
         "untrimmed_lo_leak_dbc": trim.lo_leak_dbc(found["rest"], gain_i, gain_q, BB_AMP_V),
         "rest_drift_pct": 100 * abs(found["rest_again"] - found["rest"]) / max(abs(found["rest"]), 1e-12),
         "step_i_mv": 1e3 * abs(per_code_i / gain_i),
@@ -160,11 +163,17 @@ def search(vdd, band, vtune):
     }
 
 
-def confirm(name, vdd, band, vtune, codes, header=None):
-    """LO leakage with the codes held from the start, against the USB that this run's own gains make."""
-    found = dict(zip(CONFIRM_SEGMENTS, run(name, vdd, band, vtune, CONFIRM_SEGMENTS, codes, header)))
+def confirm(name, vdd, band, vtune, codes, gains):
+    """LO leakage with the codes held from the start, against the USB that the search's gains make."""
+    rest, = run(name, vdd, band, vtune, CONFIRM_SEGMENTS, codes)
+    return rest, trim.lo_leak_dbc(rest, *gains, BB_AMP_V)
+
+
+def held(name, vdd, band, vtune, codes, header):
+    """LO leakage with the codes held from the start at another temperature, against this run's own gains."""
+    found = dict(zip(HELD_SEGMENTS, run(name, vdd, band, vtune, HELD_SEGMENTS, codes, header)))
     gain_i, gain_q = channel_gains(found, lambda _: found["rest"])
-    return found["rest"], trim.lo_leak_dbc(found["rest"], gain_i, gain_q, BB_AMP_V)
+    return trim.lo_leak_dbc(found["rest"], gain_i, gain_q, BB_AMP_V)
 
 
 def calibrate(vdd, band, vtune):
@@ -172,7 +181,7 @@ def calibrate(vdd, band, vtune):
     found = search(vdd, band, vtune)
     codes = found["codes"]
     for count in range(MOST_CONFIRM_RUNS):
-        rest, leak = confirm(f"confirm{count}", vdd, band, vtune, codes)
+        rest, leak = confirm(f"confirm{count}", vdd, band, vtune, codes, found["gains"])
         _, delta = trim.trim_codes(rest, *found["per_code"], CODE_LOW - CODE_HIGH, CODE_HIGH - CODE_LOW)
         better = tuple(min(max(code + step, CODE_LOW), CODE_HIGH) for code, step in zip(codes, delta))
         print(f"confirm{count}: codes {codes}, LO leakage {leak:.2f} dBc, next {better}", file=sys.stderr)
@@ -188,9 +197,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         found = calibrate(vdd, BAND, vdd / 2)
-        held = {temperature: confirm(f"held{temperature}", vdd, BAND, vdd / 2, found["codes"],
-                                     header_at(temperature, folder))[1]
-                for temperature in TEMPERATURES}
+        held_dbc = {temperature: held(f"held{temperature}", vdd, BAND, vdd / 2, found["codes"],
+                                      header_at(temperature, folder))
+                    for temperature in TEMPERATURES}
     except (BenchError, MeasurementError, SimulationError) as error:
         print(f"trim_search bench failed: {error}", file=sys.stderr)
         return 1
@@ -208,9 +217,9 @@ def main():
         reach = step * (CODE_HIGH if offset < 0 else -CODE_LOW)
         margins.append(min(reach / max(abs(offset), 1e-3), 99.0))
     print(f"range_over_offset = {min(margins):.3f}")
-    for temperature, leak in held.items():
+    for temperature, leak in held_dbc.items():
         print(f"held_lo_leak_dbc_{'cold' if temperature < 0 else 'hot'} = {leak:.4f}")
-    print(f"held_lo_leak_dbc = {max(held.values()):.4f}")
+    print(f"held_lo_leak_dbc = {max(held_dbc.values()):.4f}")
     return 0
 
 

@@ -41,8 +41,15 @@ rband2 band2_src band2 1k
 * Band search
 * Runs start at code 3 and step toward the DECT band while the margin improves, then
 * codes 0 and 7 are run if the search has not reached them. Every step is a count.
-* The frequency is counted from 78 ns, once the tail bias and the amplitude have settled
-* after the kick (time constant near 25 ns); earlier counts read up to 6 MHz low.
+* After the kick the frequency creeps by up to 6 MHz as the tail bias, the amplitude and
+* the varactor gates' bias (40 kohm) settle, with a time constant near 25 ns. Three counts
+* of 15 periods from 22, 34 and 46 ns give the settled frequency by Aitken's extrapolation
+* of that exponential, f3 - d2^2 / (d2 - d1). On 88 ns runs of band 2 (both VTUNE ends at
+* tt, the upper end at ss_hot, ss_cold and ff_cold) it read -0.08 to +0.23 MHz from a count
+* from 78 ns, which still reads up to a few tenths low where the frequency rises; counts
+* from 10, 22 and 34 ns read up to 1.4 MHz high at ff_cold, where a second, slower term
+* shows. Where the three counts do not close in on one value, the end is run again for
+* 88 ns and counted from 78 ns.
 .control
 let vdd_v = @vsupply[dc]
 let vt_low = 0.1
@@ -82,8 +89,48 @@ while count < 8
       else
         alter vtune dc = vt_high
       end
-      tran 5p 88n
+      tran 5p 58n
       let vi = v(tip) - v(tin)
+      let f_count = vector(3) * 0
+      let slot = 0
+      foreach count_from 22n 34n 46n
+        let t_first = 0
+        let t_last = 0
+        meas tran t_first when vi=0 rise=1 td=$count_from
+        meas tran t_last when vi=0 rise=16 td=$count_from
+        if t_last > t_first
+          let f_count[slot] = 15 / (t_last - t_first) / 1e6
+        end
+        let slot = slot + 1
+      end
+      let d1 = f_count[1] - f_count[0]
+      let d2 = f_count[2] - f_count[1]
+      let f_run = 0
+      let closing = 0
+      if f_count[0] > 0 and f_count[1] > 0 and f_count[2] > 0
+        if abs(d1) < 0.1 and abs(d2) < 0.1
+          let f_run = f_count[2]
+          let closing = 1
+        end
+        if closing = 0 and d1 * d2 > 0 and abs(d2) < 0.8 * abs(d1)
+          let f_run = f_count[2] - d2 * d2 / (d2 - d1)
+          let closing = 1
+        end
+      end
+      if closing = 0
+        destroy all
+        tran 5p 88n
+        let vi = v(tip) - v(tin)
+        let t_first = 0
+        let t_last = 0
+        meas tran t_first when vi=0 rise=1 td=78n
+        meas tran t_last when vi=0 rise=16 td=78n
+        if t_last > t_first
+          let f_run = 15 / (t_last - t_first) / 1e6
+        else
+          let failed = 1
+        end
+      end
       let vcp = v(xqvco.vgip) - v(vtune)
       let vcn = v(xqvco.vgqn) - v(vtune)
       let peak_p = 0
@@ -94,16 +141,6 @@ while count < 8
       meas tran peak_n max vcn from=5n
       meas tran low_p min vcp from=5n
       meas tran low_n min vcn from=5n
-      let t_first = 0
-      let t_last = 0
-      meas tran t_first when vi=0 rise=1 td=78n
-      meas tran t_last when vi=0 rise=16 td=78n
-      let f_run = 0
-      if t_last > t_first
-        let f_run = 15 / (t_last - t_first) / 1e6
-      else
-        let failed = 1
-      end
       if peak_p > vpeak
         let vpeak = peak_p
       end
@@ -128,7 +165,7 @@ while count < 8
           let gate_mean = 0
           meas tran gate_high max vgate from=5n
           meas tran gate_low min vgate from=5n
-          meas tran gate_mean avg vgate from=78n
+          meas tran gate_mean avg vgate from=46n
           let peak_gate = max(abs(gate_high), abs(gate_low))
           if state = 1
             if peak_gate > stress_on[index]
@@ -151,7 +188,7 @@ while count < 8
       else
         let fmax_all[next] = f_run
       end
-      destroy tran1
+      destroy all
     end
 
     let done[next] = 1
