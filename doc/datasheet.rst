@@ -309,7 +309,10 @@ Mismatch at tt, 30 fixed seeds, in the sign-off run.
 
 The whole circuit was run at tt for 8 of the same seeds with ``make mismatch-top``, which
 prints the transistors' figures beside the model's for each seed (the model from the top
-bench's own block benches of that seed):
+bench's own block benches of that seed). For the trimmed column the top bench first runs the
+trim search at the band and VTUNE it found, then makes its whole run with those codes. The
+table is from one run of the target on commit 677e573 (extracted core, 8 jobs on 8 cores,
+31 minutes):
 
 .. list-table::
    :header-rows: 1
@@ -319,74 +322,81 @@ bench's own block benches of that seed):
      - Image, model (dBc)
      - LO leakage, extracted (dBc)
      - LO leakage, model (dBc)
+     - Trim codes found, I / Q
+     - LO leakage trimmed, extracted (dBc)
    * - 1
-     - -45.3
+     - -45.2
      - -42.8
-     - -29.8
-     - -32.3
+     - -29.7
+     - -28.7
+     - -7 / -7
+     - -61.0
    * - 2
-     - -51.9
-     - -50.1
-     - -27.6
-     - -28.4
+     - -52.3
+     - -51.5
+     - -27.7
+     - -26.8
+     - -1 / 12
+     - -59.4
    * - 3
      - -39.5
-     - -38.2
-     - -35.0
-     - -36.4
+     - -38.0
+     - -35.4
+     - -33.2
+     - -2 / -5
+     - -65.0
    * - 4
-     - -48.3
-     - -47.4
-     - -35.3
-     - -39.0
+     - -47.9
+     - -47.2
+     - -35.2
+     - -34.5
+     - 5 / 0
+     - -54.2
    * - 5
      - -43.1
-     - -44.2
-     - -33.6
-     - -36.0
-   * - 6
-     - -42.7
-     - -44.7
-     - -24.3
-     - -26.1
-   * - 7
-     - -42.2
-     - -40.3
+     - -44.4
      - -33.4
-     - -35.2
+     - -32.2
+     - 6 / 3
+     - -56.4
+   * - 6
+     - -42.5
+     - -44.2
+     - -24.3
+     - -23.0
+     - -19 / 0
+     - -53.5
+   * - 7
+     - -41.9
+     - -39.9
+     - -33.4
+     - -32.2
+     - 2 / -6
+     - -58.3
    * - 8
-     - -48.2
-     - -50.3
+     - -47.9
+     - -50.2
      - -28.4
-     - -29.0
+     - -27.1
+     - -4 / -10
+     - -51.2
 
-The two agree within 3 dB but once: at seed 4 the model reads LO leakage 3.7 dB below the
-transistors. The model reads LO leakage 0.5 to 3.7 dB low at every seed. Part of this was
-found: the model carries only the LO's fundamental at each Z node, while the LO pairs' duty
-offsets leave 5 to 8 mV of second harmonic there, which the type-B square mixes with the
-fundamental. Applying each type-B device's fitted curve to the whole Z-node waveforms of the
-rest run gives 0.3 to 0.7 dB more LO leakage than the fundamentals alone (seeds 1, 4 and 6).
-The rest of the gap has not been found. A run of model_mc's benches with the rest window
-moved from 30 to 40 ns to 120 to 130 ns (seeds 1 to 8, not kept in the project) moved the
-model's LO leakage by less than 0.5 dB. The same run brought the model's quadrature within
-0.17 degrees of the whole runs' and its image within 1.7 dB of the transistors' at seven
-seeds (3.8 dB at seed 2), so most of the image gap in the table is the quadrature that has
-not settled in the early window. The harmonic estimate above was made with a script on the
-kept rest-run waveforms, also not in the project.
+With the trim, the LO leakage of the whole circuit in its modulated run lies between -65.0
+and -51.2 dBc for the 8 seeds, against the trim's aim of -45 dBc. The trim moves the image by
+at most 0.1 dB. Before trim, seed 6 reads -24.3 dBc, over the specification's -25 dBc, and
+four seeds miss the aim of -30 dBc for the worst of 8 (pending, lo_leak_offset_budget and
+upc:spec:model_lo_leak).
 
-The model therefore meets the LO leakage row by 1.0 dB, while the whole circuit reads
--24.3 dBc at seed 6, 0.7 dB over the row's -25 dBc.
-
-The table and the paragraphs above are from the second cut. The rest of the gap has since
-been found: the tank's own LO leakage reaches each Z node through the type-B gate-drain
-capacitance, so the rest run's LO at Z held it and the tank fit held it again. With that
-share taken out, the LO's second harmonic at Z and each type-B device's LO gain over the rest
-window, the model reads 0.7 to 2.2 dB above the transistors for the same 8 seeds (seed 3 at
-2.2 dB, on the layout before the feed fix; design notes, behavioural model). It therefore no
-longer meets the untrimmed LO leakage row: in the clean-clone sign-off run of commit 9532ef5
-model_mc reads -23.0 dBc at worst of 30 samples, and -53.5 dBc after its own trim
-calibration. Both rows stand in the pending list. The LO leakage aim of -30 dBc for the
-worst of 8 seeds is missed and stands in the pending list (lo_leak_offset_budget).
+The model reads LO leakage 0.7 to 2.2 dB above the transistors for the same seed, within
+1.5 dB at seven of the eight and 2.2 dB at seed 3, and image within 2.5 dB. The gap that the
+second cut left, with the model 0.5 to 3.7 dB low, was the tank's own LO leakage reaching
+each Z node through the type-B gate-drain capacitance, which the rest run's LO at Z held and
+the tank fit held again. With that share taken out, and with the LO's second harmonic at Z
+and each type-B device's LO gain over the rest window in the model, the model reads high
+(design notes, behavioural model, where the three attempts are kept). The rest of seed 3's
+gap shows only under modulation, and stands in the pending list (model_lo_leak_gap). In the
+clean-clone sign-off run of commit f62ae92 model_mc reads -23.0 dBc at worst of 30 samples
+before trim (sample 6) and -53.5 dBc after its own trim calibration.
 
 Offset trim
 -----------
@@ -458,7 +468,11 @@ reads the LO phasor at RFP and RFN against the LO's own phase, then with one cha
 at +8, then the other's, then with a baseband step on each channel for the USB that the
 channel gains make of a 150 mV-peak baseband. The LO phasor is linear in the two codes, so
 two probes give them; they are rounded, confirmed in one more run, and stepped once more if
-the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C.
+the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C. The
+table is from the clean-clone sign-off run of commit f62ae92. The search's confirming runs
+have since been read against the search run's own gains and its lead-in cut to 20 ns, which
+moved the codes of samples 1 to 4 not at all and their trimmed LO leakage, a residual of
+rounding, by up to 7.2 dB (design notes, sign-off time).
 
 .. list-table::
    :header-rows: 1
@@ -473,8 +487,8 @@ the residual still moves a code. The codes found at 27 C are then held at -40 an
      - -42.2 to -23.6
    * - LO leakage at rest, trimmed (dBc)
      - at most -45
-     - -53.5
-     - -72.5 to -53.5
+     - -53.3
+     - -71.6 to -53.3
    * - Offset found, I / Q (mV)
      -
      -
@@ -493,12 +507,12 @@ the residual still moves a code. The codes found at 27 C are then held at -40 an
      -
    * - LO leakage with the codes of 27 C, at -40 C (dBc)
      -
-     - -38.6
-     - -56.9 to -38.6
+     - -38.8
+     - -57.4 to -38.8
    * - The same at 105 C (dBc)
      - at most -35 (both)
      - -29.3
-     - -47.3 to -29.3
+     - -47.4 to -29.3
 
 The trim holds over temperature only in 22 of 30 samples: at 105 C the untrimmed offset has
 moved by as much as itself in some samples, while the trim's correction follows only the

@@ -549,6 +549,44 @@ QVCO and headroom read after more settling than they need
    averaged over that period, reads 0.3 mV higher. mismatch_headroom takes 10 ps from 30 ns.
    dcmm_lo took every step at its 2 ps maximum; at 10 ps its offsets move by under 0.01 mV.
 
+Tune runs waiting for the varactor bias
+   tune ran two 88 ns runs for each band it visits and counted 15 periods from 78 ns, after
+   the frequency had crept by up to 5 MHz as the tail bias, the amplitude and the varactor
+   gates' bias (40 kohm) settle. A step of VTUNE within one run does not serve: the step
+   reaches the varactor gates through their capacitance and leaves with that 40 kohm, so the
+   frequency was still 76 MHz short of a separate run's 72 ns after the step (band 2, tt,
+   VTUNE from 0.1 to 1.7 V at 88 ns; the run was not kept). Each end now
+   runs 58 ns and takes Aitken's extrapolation of three counts from 22, 34 and 46 ns, and an
+   end whose counts do not close in on one value is run again for 88 ns and counted from
+   78 ns. Against the 88 ns runs of the clean-clone sign-off run of commit f62ae92 the band
+   ends move by -0.07 to +0.76 MHz (the most at ff_cold, where the 78 ns count still rises),
+   cover_mhz by +0.12, 0.00, +0.06 and -0.27 MHz at tt, ss_hot, ss_cold and ff_cold, the
+   switch and varactor peaks, read from 5 ns where the swing is largest, not at all, and the
+   least on-switch gate voltage by at most 0.3 mV; one end at ss_hot and one at ss_cold ran
+   again for 88 ns. Counts from 10, 22 and 34 ns read up to 1.4 MHz high at ff_cold, where a
+   second, slower term shows, so the counts start at 22 ns.
+
+Trim search's confirming runs
+   The trim search's segments start at 20 ns in place of 30, and its confirming runs read
+   only the rest point against the channel gains of the search run; the runs held at -40 and
+   105 C keep their own gains, which move with temperature. Against the clean-clone sign-off
+   run of commit f62ae92, samples 1 to 4 find the same codes; the untrimmed LO leakage moves
+   by at most 0.09 dB, the offsets found by at most 0.054 mV, the range over the offset by at
+   most 0.05 and the held LO leakage by at most 0.5 dB. The trimmed LO leakage, the residual
+   of rounding near a null, moves by 0.4, 7.2, 1.8 and 0.2 dB (sample 2 from -66.7 to
+   -59.5 dBc). A sample runs 184 to 212 ns of the IP in place of 240 to 294.
+
+Sign-off run within the hour
+   On a clean clone of commit f62ae92 (empty HOME, CI=true, nothing else running) ``make
+   test`` took 3212 s: the rows of signoff/upc.toml 2788 s, with all 8 cores busy until their
+   last two minutes, its three faults 101 s and the R+C core 272 s. Read from each run
+   folder's file times, its bench runs held a core for about 365 minutes: the trim search 88,
+   tune 57 (10 to 18.5 minutes a corner), the top bench 52 (11 to 13.5 minutes a corner),
+   qvco 38, mismatch_headroom 37,
+   model_mc 24, sideband 18, headroom 17, dcmm_lo 11 and trimdac 10. With the run full to its
+   end, each 8 core-minutes saved is a minute of the run; the two entries above take about a
+   third off tune and the trim search.
+
 Whole-circuit mismatch runs past their time-out
    ``make mismatch-top`` at ``-j 5`` beside other runs on the same 8 cores lost five of its
    eight untrimmed seeds and six trimmed ones: the top bench, with its whole run at 2 ps,
@@ -558,4 +596,5 @@ Whole-circuit mismatch runs past their time-out
    beside it. In a clean-clone sign-off run with every core busy the top bench still took
    about 32 minutes a corner, and tune at ff_cold passed 40 minutes after 11 or 12 of its
    QVCO runs (its limit was signoff's default of 30, then 40), so top is now allowed 60
-   minutes, tune 90 and the trimmed bench 70.
+   minutes, tune 90 and the trimmed bench 70. On commit 677e573, with nothing beside it, the
+   target ran its 17 jobs in 31 minutes, about 8 minutes a seed untrimmed and 10 trimmed.

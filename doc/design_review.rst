@@ -348,8 +348,11 @@ work after this one.
        trim_range_margin and trim_held_over_temperature on trim_search (30 samples);
        ``make mismatch-top`` untrimmed and trimmed, with the model beside the transistors for
        each seed; fault trim_i_bit_weights_swapped. Over 30 samples at tt the LO leakage
-       at rest goes from -23.6 dBc at worst to -53.5 dBc trimmed; held at 105 C it reads
-       -29.3 dBc at worst (pending).
+       at rest goes from -23.6 dBc at worst to -53.3 dBc trimmed; held at 105 C it reads
+       -29.3 dBc at worst (pending; clean-clone sign-off run of commit f62ae92). The whole
+       circuit under 8 seeds goes from -24.3 dBc to -51.2 dBc at worst, and the model reads
+       within 1.5 dB of it at 7 seeds and 2.2 dB high at seed 3 (``make mismatch-top`` on
+       commit 677e573; pending, model_lo_leak_gap).
    * - E5
      - moderate
      - Sign-off time was 2360 s on 8 cores with the trim search and more rows still to come.
@@ -359,8 +362,10 @@ work after this one.
        with one settled run, the trim search to 10 ps, qvco to 40 ns at 5 ps, the headroom
        benches, dcmm_lo and the R+C headroom to 10 ps and one baseband period, model_mc's
        block benches were shortened, and the model fault was aimed at one run of model_mc
-       (design notes, sign-off time). The run still takes over 45 minutes on 8 cores (pending list,
-       signoff_time).
+       (design notes, sign-off time). On a clean clone of commit f62ae92 ``make test`` took
+       3212 s on 8 cores, within the hour and over 45 minutes (pending list, signoff_time);
+       tune then went to 58 ns runs read by extrapolation, and the trim search to a 20 ns
+       lead-in with confirming runs of the rest point alone.
      - The run's time in the README, with the run that made it; pending row signoff_time.
    * - E6
      - serious

@@ -41,7 +41,7 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-The figures below are from the bench runs of `bash .ci/run` on a clean clone of commit 11aa78e
+The figures below are from the bench runs of `bash .ci/run` on a clean clone of commit f62ae92
 (extracted core, trim codes at 0); every binding row that the transistors carry is met at
 every corner:
 
@@ -81,9 +81,10 @@ against the stretch target of 3 dB (pending). The model's LO leakage before trim
 specification's row (pending, upc:spec:model_lo_leak): by the sums of the review of the offset
 trim the offset budget is about 2.7 mV a channel against the 1.85 mV that the row needs with
 margin, and the core is to be resized for it. The offset trim takes it out at 27 C
-(trim_lo_leak) but not over temperature (pending). The whole circuit trimmed under 8 seeds (`make mismatch-top`) has no complete run
-on the present design yet (pending, mismatch_top_trimmed); its datasheet table is from the
-second cut. The datasheet's other tables are from the second cut's sign-off run unless they
+(trim_lo_leak) but not over temperature (pending). The whole circuit under 8 seeds
+(`make mismatch-top` on commit 677e573) reads LO leakage of -24.3 dBc at worst before trim and
+-51.2 dBc at worst with the codes that the trim search finds; the datasheet's mismatch section
+has each seed. The datasheet's other tables are from the second cut's sign-off run unless they
 name another.
 
 ![Output spectrum at tt](doc/img/spectrum_tt.png)
@@ -143,9 +144,10 @@ load each block with the real next stage; some of them stand ideal sources in fo
   review.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`. The sign-off run takes over 45 minutes on
-8 cores, which stands in the pending list (signoff_time); the four tune runs, the top bench and
-the benches with 30 mismatch samples take most of it.
+machine lacks them) and calls `make test`. On a clean clone of commit f62ae92 `make test`
+took 3212 s on 8 cores, within the hour and over the 45 minutes that stand in the pending list
+(signoff_time); the trim search, tune, the top bench and the benches with 30 mismatch samples
+take most of it (design notes, sign-off time).
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
