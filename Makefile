@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/upc.sim.top/spec/top/tt
 
-.PHONY: sim test pytest signoff layout crossings mismatch-top datasheet clean
+.PHONY: sim test pytest signoff layout crossings mismatch-top offset-budget datasheet clean
 
 # whole circuit at tt, with the output spectrum as a picture
 sim:
@@ -41,6 +41,14 @@ mismatch-top: layout
 	signoff sim mismatch/upc_mismatch_top.toml top top_trimmed --corner tt -j $(shell nproc) --out build/mismatch_top \
 		|| echo "mismatch-top: a row above missed its aim"
 	$(PYTHON) mismatch/seed_table.py build/mismatch_top/spec/values.csv
+
+# offset of each channel with one device shifted by 1 mV of threshold (a resistor by 0.1% of its
+# length) at tt, 27 and 105 C, and each device kind's kit sigma over 300 samples, on the
+# schematic and outside CI; the table goes in the combiner page
+offset-budget:
+	signoff sim budget/upc_offset_budget.toml offset_sensitivity device_sigma --corner tt --schematic \
+		-j $(shell nproc) --out build/offset_budget
+	$(PYTHON) budget/budget_table.py build/offset_budget/spec/values.csv
 
 # datasheet pictures, outside CI: QVCO tuning curves at the sign-off corners, the whole circuit
 # over supply and temperature at tt, its spectrum and the core layout. The spectrum is drawn

@@ -199,6 +199,85 @@ difference between them splits the node's current and moves their Z nodes apart 
 R_X g_m dVT / 2. That split cancels in both sums above, but not in the Z-node bias, which is
 why z_node_bias holds on the schematic and not under mismatch.
 
+Offset budget by contributor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-budget`` runs the dcmm_lo circuit at tt on the schematic once as drawn and once
+for each of the 52 devices of the core, bbin and the LO driver with that device alone shifted,
+a transistor by 1 mV of threshold (its gate moved 1 mV against it) and a resistor by 0.1% of
+its length, at 27 and 105 C. The change of out_offset_i_mv and out_offset_q_mv is each
+device's sensitivity. The kit sigma of each device kind comes from the same target: each kind
+alone, a transistor diode-connected at its rest current and a resistor at a fixed current,
+over 300 samples of the kit's mismatch, so a transistor's sigma is its gate-referred VGS
+spread at that current. A contributor's share of a channel is the root-sum-square of kit sigma
+times sensitivity over its devices. The table below is printed by budget/budget_table.py from
+one run of the target on the circuit of commit 8cfa608 (2.5 minutes on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Kit sigma
+     - Largest sensitivity a device at 27 C, I / Q
+     - Share a channel at 27 C, I / Q (mV)
+     - Share a channel at 105 C, I / Q (mV)
+   * - type-B
+     - 1.81 mV
+     - 0.361 / 0.361 mV/mV
+     - 1.31 / 1.31
+     - 1.54 / 1.54
+   * - baseband type-A
+     - 1.36 mV
+     - 0.472 / 0.471 mV/mV
+     - 1.26 / 1.27
+     - 2.26 / 2.27
+   * - R_X
+     - 0.161 %
+     - 0.360 / 0.361 mV/0.1%
+     - 1.17 / 1.17
+     - 1.35 / 1.35
+   * - LO-side type-A
+     - 2.08 mV
+     - 0.255 / 0.255 mV/mV
+     - 1.12 / 1.13
+     - 1.86 / 1.86
+   * - LO pair
+     - 3.14 mV
+     - 0.146 / 0.146 mV/mV
+     - 0.91 / 0.92
+     - 1.25 / 1.25
+   * - baseband sink
+     - 0.124 mV
+     - 4.399 / 4.405 mV/mV
+     - 0.77 / 0.77
+     - 0.56 / 0.56
+   * - R_in
+     - 0.25 %
+     - 0.063 / 0.063 mV/0.1%
+     - 0.22 / 0.22
+     - 0.43 / 0.43
+   * - LO pair tail
+     - 0.578 mV
+     - 0.006 / 0.003 mV/mV
+     - 0.01 / 0.00
+     - 0.01 / 0.00
+   * - All
+     -
+     -
+     - 2.72 / 2.72
+     - 3.85 / 3.85
+
+For a resistor the sensitivity is taken per 0.1% of its length, which moves its value a
+little less than 0.1% because the contact heads stay. The LO-side type-A devices (xal1 to
+xal8) reach the output through the LA node and the LO pair, and are as large a term as the
+baseband ones. At 27 C the budget gives 2.72 mV a channel, against 2.69 mV (I) and 3.39 mV
+(Q) of sample sigma of dcmm_lo's out_offset over its 30 samples in the clean-clone sign-off run
+of the same commit. The I channel agrees. The Q channel's measured sigma lies 25% above, about
+twice the 13% uncertainty of a sigma from 30 samples, and the difference has not been
+analysed. The specification's -25 dBc at the worst of 30 with 1.5 dB of margin needs about
+1.85 mV a channel. At 105 C the budget grows to 3.85 mV, mostly through the type-A terms,
+because the baseband sinks leave saturation there and the channel gain falls.
+
 Bias generator
 --------------
 

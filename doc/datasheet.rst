@@ -469,10 +469,8 @@ at +8, then the other's, then with a baseband step on each channel for the USB t
 channel gains make of a 150 mV-peak baseband. The LO phasor is linear in the two codes, so
 two probes give them; they are rounded, confirmed in one more run, and stepped once more if
 the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C. The
-table is from the clean-clone sign-off run of commit f62ae92. The search's confirming runs
-have since been read against the search run's own gains and its lead-in cut to 20 ns, which
-moved the codes of samples 1 to 4 not at all and their trimmed LO leakage, a residual of
-rounding, by up to 7.2 dB (design notes, sign-off time).
+table is from the clean-clone sign-off run of commit 8cfa608. Its confirming runs read the
+rest point alone against the search run's gains (design notes, sign-off time).
 
 .. list-table::
    :header-rows: 1
@@ -484,15 +482,15 @@ rounding, by up to 7.2 dB (design notes, sign-off time).
    * - LO leakage at rest, untrimmed (dBc)
      -
      - -23.6
-     - -42.2 to -23.6
+     - -42.3 to -23.6
    * - LO leakage at rest, trimmed (dBc)
      - at most -45
-     - -53.3
-     - -71.6 to -53.3
+     - -52.5
+     - -74.2 to -52.5
    * - Offset found, I / Q (mV)
      -
      -
-     - -4.9 to 9.8 / -9.4 to 5.8
+     - -4.9 to 9.9 / -9.3 to 5.8
    * - Codes, I / Q
      -
      -
@@ -503,18 +501,18 @@ rounding, by up to 7.2 dB (design notes, sign-off time).
      -
    * - Range over the offset found
      - at least 1.5
-     - 1.60
+     - 1.59
      -
    * - LO leakage with the codes of 27 C, at -40 C (dBc)
      -
-     - -38.8
-     - -57.4 to -38.8
+     - -38.6
+     - -56.5 to -38.6
    * - The same at 105 C (dBc)
      - at most -35 (both)
-     - -29.3
-     - -47.4 to -29.3
+     - -29.5
+     - -47.2 to -29.5
 
-The trim holds over temperature only in 22 of 30 samples: at 105 C the untrimmed offset has
+The trim holds over temperature only in 23 of 30 samples: at 105 C the untrimmed offset has
 moved by as much as itself in some samples, while the trim's correction follows only the
 input resistors (+4%). A radio that transmits over temperature must trim again; the row is
 in the pending list.

@@ -584,8 +584,12 @@ Sign-off run within the hour
    tune 57 (10 to 18.5 minutes a corner), the top bench 52 (11 to 13.5 minutes a corner),
    qvco 38, mismatch_headroom 37,
    model_mc 24, sideband 18, headroom 17, dcmm_lo 11 and trimdac 10. With the run full to its
-   end, each 8 core-minutes saved is a minute of the run; the two entries above take about a
-   third off tune and the trim search.
+   end, each 8 core-minutes saved is a minute of the run. With the two entries above, a clean
+   clone of commit 8cfa608 took 2800 s: the rows 2302 s, the faults 136 s and the R+C core
+   272 s, with about 293 core-minutes of bench runs, led by mismatch_headroom (48), the trim
+   search (41), the top bench (37), qvco (37), sideband (27) and tune (27, 4.9 to 8.1 minutes
+   a corner). The sums come from file times on a loaded machine, so a bench's share moves by
+   a quarter or more between runs.
 
 Whole-circuit mismatch runs past their time-out
    ``make mismatch-top`` at ``-j 5`` beside other runs on the same 8 cores lost five of its

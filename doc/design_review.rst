@@ -365,7 +365,8 @@ work after this one.
        (design notes, sign-off time). On a clean clone of commit f62ae92 ``make test`` took
        3212 s on 8 cores, within the hour and over 45 minutes (pending list, signoff_time);
        tune then went to 58 ns runs read by extrapolation, and the trim search to a 20 ns
-       lead-in with confirming runs of the rest point alone.
+       lead-in with confirming runs of the rest point alone, and a clean clone of commit
+       8cfa608 took 2800 s.
      - The run's time in the README, with the run that made it; pending row signoff_time.
    * - E6
      - serious
@@ -403,3 +404,56 @@ S3 was about). The type-A devices are regular-VT.
 
 What this review did not cover: noise of the LO chain and phase noise (no row asks for
 them), and layout parasitics beyond the Z nodes.
+
+Review of the offset trim
+-------------------------
+
+The offset trim, its search and the model's LO-leakage work were read against the
+specification with the netlists, operating points, single-device sensitivities and dcmm_lo
+under mismatch at 27 and 105 C. Of its fixes, the offset budget by contributor is built; the
+rest are open and stand in the pending list (offset_trim_review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The baseband sinks leave saturation at 105 C (xbbin.xsip at tt, 1.8 V: VDS 0.206 V
+       against a VDSAT of 0.261 V), so the channel gain falls 17 to 21% from 27 to 105 C and
+       the trim codes found at 27 C no longer hold (trim_held_over_temperature, -29.5 dBc).
+     - Sinks and LO tails held in saturation with margin at every corner and temperature.
+     - Not built yet: rows on VDS - VDSAT of the sinks and tails, the channel gain at 105 C
+       within 5% of 27 C.
+   * - F2
+     - serious
+     - The offset budget as built is about 2.7 mV a channel against the 1.85 mV that the
+       row on the model's LO leakage needs with margin (model_lo_leak, -23.0 dBc).
+     - Resize the largest terms where the Z-node capacitance allows.
+     - ``make offset-budget`` gives each contributor's kit sigma, sensitivity and share
+       (combiner page, offset budget by contributor): 2.72 mV a channel at 27 C, 3.85 mV at
+       105 C, led by type-B, baseband type-A, R_X and LO-side type-A. The resizing is not
+       made yet.
+   * - F3
+     - moderate
+     - The LO-side type-A device is a term that no budget named.
+     - Name it in the budget; LO pair at L 0.3.
+     - Named in the same table: 1.12 mV a channel at 27 C and 1.86 mV at 105 C, 0.255 mV
+       per mV a device. The LO pair is not changed yet.
+   * - F4
+     - moderate
+     - sink_headroom and lo_tail_headroom judge VDS against 0.15 V and pass while the sink
+       is in triode at 105 C.
+     - Judge VDS - VDSAT from each device's own operating point.
+     - Not built yet (the rows of F1).
+   * - F5
+     - moderate
+     - The trim's step follows R_in while the Z-referred offsets follow the channel gain,
+       and trim_range_margin is judged at 27 C alone.
+     - F1 first; the range row also at 105 C.
+     - Not built yet.

@@ -41,7 +41,8 @@ products BBI·LOI − BBQ·LOQ survive.
 
 ## Results
 
-The figures below are from the bench runs of `bash .ci/run` on a clean clone of commit f62ae92
+The figures below are from the bench runs of `bash .ci/run` on clean clones of commits f62ae92
+and 8cfa608, which read the same
 (extracted core, trim codes at 0); every binding row that the transistors carry is met at
 every corner:
 
@@ -138,15 +139,15 @@ load each block with the real next stage; some of them stand ideal sources in fo
   configuration in signoff/, after `make layout` has drawn the core from layout/upc_core.tcl.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's
   ranges, `make mismatch-top` the whole circuit at tt for 8 mismatch seeds beside the model's
-  figures for each seed, and `make datasheet` the benches behind the datasheet's pictures and
-  current budget (the QVCO tuning curves alone take about 70 minutes on 2 cores). They run
-  outside CI; their results are in the datasheet, on the Crossings page and in the design
-  review.
+  figures for each seed, `make offset-budget` each device's share of the offset a channel, and
+  `make datasheet` the benches behind the datasheet's pictures and current budget (the QVCO
+  tuning curves alone take about 70 minutes on 2 cores). They run outside CI; their results
+  are in the datasheet, on the Crossings and combiner pages and in the design review.
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
-machine lacks them) and calls `make test`. On a clean clone of commit f62ae92 `make test`
-took 3212 s on 8 cores, within the hour and over the 45 minutes that stand in the pending list
-(signoff_time); the trim search, tune, the top bench and the benches with 30 mismatch samples
+machine lacks them) and calls `make test`. On a clean clone of commit 8cfa608 `make test`
+took 2800 s on 8 cores, within the hour and over the 45 minutes that stand in the pending list
+(signoff_time); the benches with 30 mismatch samples, the trim search, the top bench and tune
 take most of it (design notes, sign-off time).
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
