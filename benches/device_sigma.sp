@@ -1,6 +1,8 @@
-Gate-referred mismatch of each device kind of the offset budget, alone at its rest current
+Gate-referred mismatch of each device kind of the offset budget, alone at its design current
 
-* Each transistor is diode-connected at its rest current, so its VGS moves by its threshold
+* Each transistor is diode-connected at its design current (block notes and the current
+* budget at tt; the baseband type-A current is the sinks' less the baseband sources', over
+* eight), so its VGS moves by its threshold
 * mismatch and by its current factor's share at that overdrive, as the device does in place.
 * Each resistor takes a fixed current, and its voltage moves by its own mismatch.
 vsupply vdd 0 {vdd}

@@ -20,7 +20,6 @@ DEVICES = (
     + [("upc_lodrv", f"xm{index}") for index in range(1, 9)]
     + [("upc_lodrv", f"xt{pair}") for pair in ("12", "34", "56", "78")]
 )
-INSTANCE = {"upc_core": "xcore", "upc_bbin": "xbbin", "upc_lodrv": "xlo"}
 FIGURES = ("offset_i_mv", "offset_q_mv", "out_offset_i_mv", "out_offset_q_mv", "gain_i", "gain_q")
 
 

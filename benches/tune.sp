@@ -121,6 +121,7 @@ while count < 8
         destroy all
         tran 5p 88n
         let vi = v(tip) - v(tin)
+        let f_run = 0
         let t_first = 0
         let t_last = 0
         meas tran t_first when vi=0 rise=1 td=78n

@@ -602,3 +602,6 @@ Whole-circuit mismatch runs past their time-out
    QVCO runs (its limit was signoff's default of 30, then 40), so top is now allowed 60
    minutes, tune 90 and the trimmed bench 70. On commit 677e573, with nothing beside it, the
    target ran its 17 jobs in 31 minutes, about 8 minutes a seed untrimmed and 10 trimmed.
+   In the clean-clone sign-off runs since, with every core busy, the top bench took at most
+   13.7 minutes a corner and tune 10.6 (58 ns runs), so their time-outs are back at 40 minutes
+   for top, signoff's 30 for tune and 50 for the trimmed bench.
