@@ -23,11 +23,23 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/upc_core.tcl </dev/null
 	test -s build/layout/upc_core.gds
 
+# The configurations run side by side, so that the core's own checks share the cores with the
+# whole circuit's runs rather than follow them on half the cores; each one's output follows
+# once all have ended, and any failure fails the target.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		echo $$! > build/logs/$$(basename $$config .toml).pid; \
+	done; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/logs/$$name.pid) || failed=1; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$name.log; \
+	done; \
+	exit $$failed
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low_cold,ss_passives_low_hot,ff_passives_high_cold,ff_passives_high_hot

@@ -72,7 +72,7 @@ xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 set wr_singlescale
 set wr_vecnames
 save v(tip) v(tin) v(rfp) v(rfn)
-tran 4p {stop}n 5n 4p
+tran 10p {stop}n 5n 10p
 wrdata sideband.txt v(tip) v(tin) v(rfp) v(rfn)
 .endc
 .end

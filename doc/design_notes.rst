@@ -591,6 +591,21 @@ Sign-off run within the hour
    a corner). The sums come from file times on a loaded machine, so a bench's share moves by
    a quarter or more between runs.
 
+Sideband bench at a finer step than it needs
+   sideband ran its two 220 ns runs at 4 ps. At 10 ps the USB lead and the reversed image
+   lead move by at most 0.15 dB at the four corners (37.6 to 60.9 dB against the rows' 20),
+   and a corner took 2.0 minutes with four runs on 8 cores, where the 4 ps runs took 5.5 with
+   every core busy in the clean-clone run of commit 2dac45c.
+
+Configurations one after another
+   ``make signoff`` ran the three configurations in turn, so the R+C headroom runs of the core
+   took 272 s after the rest, four runs on 8 cores. The configurations now run side by side.
+   That was tried once before and taken back when time-outs struck, while the top bench took
+   over 30 minutes a corner; in the clean-clone runs since it took at most 13.7 minutes and
+   tune 10.6, against time-outs of 40 and 30. signoff copies a project for its faults without
+   the run folders of another run, so the planted layout fault of the core does not see the
+   whole circuit's runs.
+
 Whole-circuit mismatch runs past their time-out
    ``make mismatch-top`` at ``-j 5`` beside other runs on the same 8 cores lost five of its
    eight untrimmed seeds and six trimmed ones: the top bench, with its whole run at 2 ps,
