@@ -514,8 +514,10 @@ rest point alone against the search run's gains (design notes, sign-off time).
 
 The trim holds over temperature only in 23 of 30 samples: at 105 C the untrimmed offset has
 moved by as much as itself in some samples, while the trim's correction follows only the
-input resistors (+4%). A radio that transmits over temperature must trim again; the row is
-in the pending list.
+input resistors (+4%). The baseband sinks leave saturation at 105 C, so the channel gain
+falls 17 to 21% there and the type-A offsets' input-referred share nearly doubles (design
+review, review of the offset trim, F1). Until the sinks are held in saturation, a radio that
+transmits over temperature must trim again; the row is in the pending list.
 
 Current budget
 --------------
