@@ -160,10 +160,12 @@ def headroom_control(fingers, ports, deck_nodes):
     saves += [f"v({name})" for name in deck_nodes]
     lines = [f".save {expression}" for expression in dict.fromkeys(saves)]
     lines += [SOLVER, ".control", "set num_threads=1"]
-    # 10 ps: against 5 ps at tt the source spread reads within 0.002 mV and the margin within
-    # 0.11 mV, in 56% of the time
+    # 20 ps: the type-B source means move by 0.006 mV at most against 10 ps, in about 60% of
+    # the time. The least type-A and tail voltages are minima within each LO cycle and read up
+    # to 1.6 and 4.2 mV high at this step, so they are for reference only. The headroom rows
+    # are judged on the capacitance-only core at 10 ps.
     for level in LEVELS:
-        lines += ["", f"alterparam cm = {int(level) / 100}", "reset", "tran 10p 110n 10n"]
+        lines += ["", f"alterparam cm = {int(level) / 100}", "reset", "tran 20p 110n 10n"]
         for name, expression in finger_probes(fingers, ports) + [("vgb", "v(xbias.vgb)")]:
             lines.append(f"meas tran a{level}_{name} avg {expression} from=10n to=110n")
             lines.append(f"print a{level}_{name}")

@@ -61,17 +61,18 @@ save v(tip) v(tin) v(tqp) v(tqn) i(vsupply) i(vla1) v(xqvco.gqp) v(xqvco.gqn)
 save v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8) v(outn) v(outp) v(rfn) v(rfp) v(tin) v(tip) v(tqn) v(tqp) v(vdd) v(xlodrv.gin) v(xlodrv.gip) v(xlodrv.gqn) v(xlodrv.gqp) v(xlodrv.s12) v(xlodrv.s34) v(xlodrv.s56) v(xlodrv.s78) v(xqvco.gin) v(xqvco.gip) v(xqvco.gqn) v(xqvco.gqp) v(xqvco.sci) v(xqvco.scq) v(xqvco.si) v(xqvco.sq)
 
 * Start from the bias-on operating point, noise seeded by the run
-* 5 ps and 40 ns: against 2 ps and 60 ns the phase reads the same within 0.003 degrees and
-* the start within 0.02 ns. The phase has settled by 25 ns, while the amplitude still falls
-* by about 3% in 10 ns, within the 5% that the settled check allows.
-tran 5p 40n
+* 5 ps: against 2 ps the phase reads the same within 0.003 degrees and the start within
+* 0.02 ns. The phase has settled by 25 ns, while the amplitude still falls by about 3% in
+* 10 ns, within the 5% that the settled check allows. The run ends at 35 ns: the phase
+* reads six I crossings from 30 ns, and up to 35 ns the record is that of a 40 ns run.
+tran 5p 35n
 
 let vi = v(tip) - v(tin)
 let vq = v(tqp) - v(tqn)
 let a_late = 0
 let a_final = 0
 meas tran a_late max vi from=20n to=30n
-meas tran a_final max vi from=30n to=40n
+meas tran a_final max vi from=30n to=35n
 let level = 0.9 * a_final
 let t_start = 0
 meas tran t_start when vi=level rise=1
@@ -111,12 +112,12 @@ let coupling_lag = (t_gate - t_qtank) / period * 360
 
 let settled = abs(a_final - a_late) / a_final
 let supply_ma = 0
-meas tran supply_ma avg i(vsupply) from=30n to=40n
+meas tran supply_ma avg i(vsupply) from=30n to=35n
 let f_osc = 1 / period
 let tip_max = 0
 let tip_min = 0
-meas tran tip_max max v(tip) from=30n to=40n
-meas tran tip_min min v(tip) from=30n to=40n
+meas tran tip_max max v(tip) from=30n to=35n
+meas tran tip_min min v(tip) from=30n to=35n
 
 * LO current fundamental into LA1 over the five cycles
 let phase_t = 2 * pi * f_osc * time
