@@ -62,12 +62,18 @@ xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 .save @m.xcore.xal3.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xcore.xal5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal6.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xcore.xal7.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xal8.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[vdsat] @m.xbbin.xsin.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xbbin.xsqp.msky130_fd_pr__nfet_01v8[vdsat] @m.xbbin.xsqn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xlo.xt12.msky130_fd_pr__nfet_01v8[vdsat] @m.xlo.xt34.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xlo.xt56.msky130_fd_pr__nfet_01v8[vdsat] @m.xlo.xt78.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
 set worst_margin = 10000
 set worst_sink = 10
 set worst_tail = 10
+set worst_sink_margin = 10000
+set worst_tail_margin = 10000
 set worst_spread = 0
 set runs = 0
 foreach tag 030 035 040
@@ -139,10 +145,32 @@ foreach tag 030 035 040
   let tails[2] = vecmin(v(xlo.s56))
   let tails[3] = vecmin(v(xlo.s78))
   let tail = vecmin(tails)
+
+  * sinks and LO tails against their own VDSAT
+  let sink_sat = vector(4)
+  let sink_sat[0] = vecmin(v(bip) - @m.xbbin.xsip.msky130_fd_pr__nfet_01v8[vdsat])
+  let sink_sat[1] = vecmin(v(bin) - @m.xbbin.xsin.msky130_fd_pr__nfet_01v8[vdsat])
+  let sink_sat[2] = vecmin(v(bqp) - @m.xbbin.xsqp.msky130_fd_pr__nfet_01v8[vdsat])
+  let sink_sat[3] = vecmin(v(bqn) - @m.xbbin.xsqn.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_sat = vector(4)
+  let tail_sat[0] = vecmin(v(xlo.s12) - @m.xlo.xt12.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_sat[1] = vecmin(v(xlo.s34) - @m.xlo.xt34.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_sat[2] = vecmin(v(xlo.s56) - @m.xlo.xt56.msky130_fd_pr__nfet_01v8[vdsat])
+  let tail_sat[3] = vecmin(v(xlo.s78) - @m.xlo.xt78.msky130_fd_pr__nfet_01v8[vdsat])
+  let sink_margin_mv = 1000 * vecmin(sink_sat)
+  let tail_margin_mv = 1000 * vecmin(tail_sat)
   let margin_mv = margin * 1000
   echo "vds_margin_mv_cm$tag = $&margin_mv"
   echo "sink_vds_cm$tag = $&sink"
   echo "tail_vds_cm$tag = $&tail"
+  echo "sink_margin_mv_cm$tag = $&sink_margin_mv"
+  echo "tail_margin_mv_cm$tag = $&tail_margin_mv"
+  if $&sink_margin_mv lt $worst_sink_margin
+    set worst_sink_margin = $&sink_margin_mv
+  end
+  if $&tail_margin_mv lt $worst_tail_margin
+    set worst_tail_margin = $&tail_margin_mv
+  end
   if $&margin_mv lt $worst_margin
     set worst_margin = $&margin_mv
   end
@@ -161,6 +189,8 @@ if $runs eq 3
   echo "vds_margin_mv = $worst_margin"
   echo "sink_vds_min_v = $worst_sink"
   echo "tail_vds_min_v = $worst_tail"
+  echo "sink_vds_margin_mv = $worst_sink_margin"
+  echo "tail_vds_margin_mv = $worst_tail_margin"
   echo "z_spread_mv = $worst_spread"
 end
 .endc

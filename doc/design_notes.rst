@@ -376,6 +376,59 @@ Hand runs of a sign-off deck
    without it every w and l is read in metres. Hand runs now use a start-up file with
    ``set ngbehavior=hsa``.
 
+Sinks and LO tails in saturation
+--------------------------------
+
+The headroom bench now prints each sink's and each LO tail's VDS - VDSAT from the device's
+own operating point, and the channel_gain bench reads the channel gain from the pins to the
+Z nodes with the LO running at 27 and 105 C. On the circuit as it stands the sinks go into
+triode at 105 C and the channel gain falls 17.5% at tt and 28.6% at ff_cold between 27 and
+105 C (``signoff sim signoff/upc.toml channel_gain``). The rows that judge both stand in the
+pending list. The attempts below were run on the schematic of bbin, bias and the LO driver
+with the extracted core, one bench at a time, and none is in the circuit yet.
+
+Sinks large enough for saturation break the start-up
+   At the L that keeps the sinks' current matching (2.5 um), VDSAT only falls as one over
+   the root of the area, and at ff_cold and 105 C the sinks carry 1.07 mA. Six times the
+   area (w 1920), with the VB1 stack lifted at hot (xvb in low VT over a 3.2 kohm resistor
+   in the constant-gm current, which rotates the baseband sources up by about 50 mV at 105 C
+   and leaves them where they were at -40 C), LO tails of four times the width at a quarter
+   of the density and the replica tail 2.5% wide to centre the Z nodes, met every headroom
+   row at all four corners and -40, 27 and 105 C: sinks at least 69.1 mV over VDSAT
+   (ff_cold, 105 C), tails 77.8 mV, type-A 75.1 mV, Z-node bias 11.6 mV. USB rose to
+   -18.20 dBm at ss_hot (from -19.94) and -10.75 dBm at tt, at 35.35 mW (``signoff sim
+   signoff/upc.toml top --corner tt,ss_hot``). The start-up failed: the peak supply current
+   reached 2.33 times the settled current at ss_cold. The sink gates now hold about 110 pF
+   against the 30 pF of xcc, so VSNK follows only about 45% of the supply ramp (about 62%
+   before), stays under the sinks' threshold until VDD passes 1 V, and the Z nodes ride up
+   with VDD and turn the type-B devices on.
+
+Start-up aids for the large sinks
+   Six times the width of xsus left a peak of 1.58 at ss_cold, because a regular-VT pull-up
+   does not conduct until VDD passes its threshold. The pull-up in low VT started cleanly at
+   ss_cold (0.986) but its off-state leakage at 105 C overran the 10 uA OTA and opened the
+   loop, and still moved the Z nodes by 0.5 V at tt and 105 C when rdy was squared up to the
+   rail by two inverters. A 184 pF xcc (two stacked MIMs of 215 um) with a three-unit OTA
+   tail gave 2.0 at ss_cold and a settling time of 5.52 us at ss_hot. Four times the sink
+   area gave 1.42 at ss_cold and moved the Z-node bias to 22.6 mV at ff_cold and 105 C, and
+   twice the area still gave 1.23 at ss_cold and 1.13 at tt, where the static supply sweep
+   without IBIAS set the peak.
+
+Flat R_in for the gain drift
+   With the sinks in saturation the channel gain still fell 9% from 27 to 105 C at rest,
+   mostly because R_in (high poly, +4.4% at 105 C) grows while the type-A gm falls by a
+   fifth. R_in in four legs of the xhigh poly (w 5.73, l 6.7, within 0.3% from -40 to
+   105 C and tracking the high poly within 1% over the resistor corners) brought the drift
+   with the LO running to 1.3% at tt and 3.5% at ff_cold. With the original sinks and the
+   other changes of the first attempt it reads 11.6% at ff_cold, because those sinks are
+   still in triode there.
+
+Next step
+   A driver between the OTA and the sink gates (a follower with its own start-up, so that
+   the OTA and xcc see a small node) or a start-up path that holds the Z nodes low during
+   the supply ramp directly, then the six-times sinks, the lifted VB1 stack, the wider LO
+   tails and the flat R_in of the first attempt.
+
 Behavioural model
 -----------------
 
@@ -620,3 +673,49 @@ Whole-circuit mismatch runs past their time-out
    In the clean-clone sign-off runs since, with every core busy, the top bench took at most
    13.7 minutes a corner and tune 10.6 (58 ns runs), so their time-outs are back at 40 minutes
    for top, signoff's 30 for tune and 50 for the trimmed bench.
+
+QVCO run past its last reading
+   qvco ran 40 ns, but its phase, start-up, frequency and LO current are all read by the
+   sixth I crossing from 30 ns, at about 33 ns. Only the amplitude, the supply current and
+   the terminal peaks were read over 30 to 40 ns. The run now ends at 35 ns, and up to there
+   its record is the same as that of the 40 ns run, so every figure read before 35 ns is
+   unchanged to the last digit: at tt the phase reads 90.0238 degrees and the start-up
+   6.838 ns, and mismatch sample 15, the worst of the mismatch run, reads 88.5364 degrees and
+   7.158 ns with either length, as do ss_hot, ss_cold and ff_cold. The amplitude also reads
+   the same, because it falls after its overshoot, and so does every terminal peak at tt,
+   ss_hot and ff_cold and for sample 15. At ss_cold three peaks fell after 35 ns and now
+   read a little lower (LO pair VDS 0.3079 in place of 0.3081 V, follower VDS and VGD by
+   under 0.02 mV), and no row reads the peaks of this bench. The supply current, now
+   averaged over 30 to 35 ns, reads 6.473 mA in place of 6.448 mA at tt (0.3 to 0.6% more at
+   every corner and for sample 15), and no row reads it either. A run
+   takes 17,505 time points in place of 20,005, and sample 15 took 46.5 CPU-s in place of
+   56.6, so about 5 of the bench's 39 core-minutes are saved. The tt figures come from
+   ``signoff sim signoff/upc.toml qvco --corner tt --samples 0`` at both lengths. The decks
+   of the other corners and of sample 15 were run by hand at both lengths.
+
+R+C headroom at a finer step than its row needs
+   The R+C headroom bench ran its three common modes at 10 ps, about 5.5 CPU-minutes a
+   corner. Its row reads the spread of the type-B devices' mean source potentials, and a mean
+   over a baseband period hardly depends on the step. At 20 ps the spread moves by 0.0011 mV
+   at most (tt 0.8952 to 0.8964 mV, ss_hot 0.7746 to 0.7743 mV, ff_cold, the tightest,
+   1.1069 to 1.1068 mV, against the row's 2 mV), and the highest source by 0.006 mV at most.
+   The bench also prints minima within each LO cycle, which read high at the coarser step:
+   the type-A margin by 1.0 to 1.6 mV (ff_cold 60.7 to 61.7 mV), the LO tails by 0.4 to
+   4.2 mV and the sinks by under 0.1 mV, and the Z-node spread moves by up to 0.27 mV. No row
+   reads these on the R+C core, so they stand for reference only, and the headroom rows stay
+   on the capacitance-only core at 10 ps. A corner now takes about 3.3 CPU-minutes (tt 331 to
+   197 CPU-s, ss_hot and ff_cold together 683 to 426), so about 15 of the bench's 38
+   core-minutes are saved. Both settings were run with ``signoff sim signoff/upc_core_rc.toml
+   rc_headroom --corner tt,ss_hot,ff_cold``.
+
+Settings tried for sign-off time and not kept
+   Each was run once against the current setting at one corner or sample, and moved a
+   figure that a row reads. mismatch_headroom from 20 ns in place of 30 (sample 1 at -40 C)
+   read the same margin, but the Z-node spread 0.15 mV higher and the tail 0.15 mV lower,
+   for 8% fewer time points. The same bench at 20 ps read the margin 0.34 mV high (48.67 to
+   49.00 mV against the row's 50) and the tail 4.8 mV high. The rest run of the model's
+   parameters from 20 ns in place of 30 (tt, no mismatch) moved the baseband gains by 1.3%,
+   the image by 0.55 dB and the untrimmed LO leakage from -60.6 to -50.6 dBc. KLU in place of
+   the default solver took no less time in qvco or mismatch_headroom, whose matrices are
+   small, and in qvco it moved the start-up by 0.5 ns and the phase by 0.003 degrees, since
+   a start from the noise floor follows every rounding.

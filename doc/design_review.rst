@@ -428,8 +428,11 @@ rest are open and stand in the pending list (offset_trim_review).
        against a VDSAT of 0.261 V), so the channel gain falls 17 to 21% from 27 to 105 C and
        the trim codes found at 27 C no longer hold (trim_held_over_temperature, -29.5 dBc).
      - Sinks and LO tails held in saturation with margin at every corner and temperature.
-     - Not built yet: rows on VDS - VDSAT of the sinks and tails, the channel gain at 105 C
-       within 5% of 27 C.
+     - Rows sink_saturation, lo_tail_saturation (headroom) and channel_gain_hot (channel_gain
+       bench) are built and miss on this circuit: the sinks keep -202 mV of VDS - VDSAT at
+       ff_cold and 105 C, and the gain falls 17.5% at tt and 28.6% at ff_cold. Sinks of six
+       times the area met both rows but broke the start-up rows; six attempts are in the
+       design notes (sinks and LO tails in saturation). Pending.
    * - F2
      - serious
      - The offset budget as built is about 2.7 mV a channel against the 1.85 mV that the
@@ -450,7 +453,8 @@ rest are open and stand in the pending list (offset_trim_review).
      - sink_headroom and lo_tail_headroom judge VDS against 0.15 V and pass while the sink
        is in triode at 105 C.
      - Judge VDS - VDSAT from each device's own operating point.
-     - Not built yet (the rows of F1).
+     - Rows sink_saturation and lo_tail_saturation judge VDS - VDSAT of each device from its
+       own operating point at every corner and -40, 27 and 105 C, beside the VDS rows.
    * - F5
      - moderate
      - The trim's step follows R_in while the Z-referred offsets follow the channel gain,

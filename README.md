@@ -121,7 +121,8 @@ load each block with the real next stage; some of them stand ideal sources in fo
 | stress_rf | RF tank, bank and buffer | stand-in source through 1 kohm a side | RF switch stress |
 | rftank, rfkick, buf | RF tank, bank, buffer, core with bias, QVCO off | AC test current, 1 fC kick | least Re(Y), ring-down, buffer gain |
 | lotoz | bias, bbin, core, LO driver, RF tank | AC test current at each LA node | LO-to-Z transimpedance and its spread |
-| headroom, mismatch_headroom | bias, bbin, core, LO driver, RF inductor | stand-in LO sine sources through 100 ohm | type-A, sink and tail headroom, Z-node bias |
+| headroom, mismatch_headroom | bias, bbin, core, LO driver, RF inductor | stand-in LO sine sources through 100 ohm | type-A, sink and tail headroom, sink and tail VDS - VDSAT, Z-node bias |
+| channel_gain | bias, bbin, core, LO driver | stand-in LO sine sources through 100 ohm | channel gain at 27 and 105 C |
 | dcmm_lo, dcmm | bias, bbin, core, LO driver | stand-in LO sine sources (dcmm: LO at rest) | combiner gain and offset, input-referred offset |
 | sideband | bias, bbin, core, LO driver, RF tank, buffer | stand-in LO in both sequences | USB lead, image lead |
 | model_mc | the whole IP at rest with its QVCO running, coredc, RF tank, buffer, trimdac | baseband steps of 10 mV; one run a mismatch sample | every model parameter, the model's image and LO leakage, untrimmed and after the model's own trim calibration |
