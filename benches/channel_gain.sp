@@ -16,10 +16,9 @@ rbias ibias 0 1meg
 ven sen 0 {vdd}
 ren sen en_qvco 1k
 
-* Baseband pins through 50 ohm. The rest point is read at the end of 40 ns of settling,
-* then come four 7 ns segments: I up, I down, Q up and Q down, each a 10 mV differential
-* step with 100 ps edges. The settling covers the LO pair gates, whose mean moves with
-* their nonlinear capacitance at a time constant near 6 ns once the LO starts.
+* Baseband pins through 50 ohm, the same stimulus as dcmm_lo's: 40 ns of settling for the
+* LO pair gates, then four 7 ns segments (I up, I down, Q up and Q down), each a 10 mV
+* differential step with 100 ps edges
 vbip sbip 0 pwl(0 0.35 40n 0.35 {40n+edge} 0.355 47n 0.355 {47n+edge} 0.345 54n 0.345 {54n+edge} 0.35)
 vbin sbin 0 pwl(0 0.35 40n 0.35 {40n+edge} 0.345 47n 0.345 {47n+edge} 0.355 54n 0.355 {54n+edge} 0.35)
 vbqp sbqp 0 pwl(0 0.35 54n 0.35 {54n+edge} 0.355 61n 0.355 {61n+edge} 0.345)
@@ -51,8 +50,7 @@ xlo tip tin tqp tqn la1 la2 la3 la4 la5 la6 la7 la8 vlob vtl 0 upc_lodrv
 * offset trim at code 0
 xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 
-* Type-B drains held at VDD through ammeters, so that the output current at the LO is read
-* with no tank to ring between segments
+* Type-B drains held at VDD, so that no tank rings between segments
 voutp vdd outp 0
 voutn vdd outn 0
 

@@ -397,7 +397,9 @@ Sinks large enough for saturation break the start-up
    row at all four corners and -40, 27 and 105 C: sinks at least 69.1 mV over VDSAT
    (ff_cold, 105 C), tails 77.8 mV, type-A 75.1 mV, Z-node bias 11.6 mV. USB rose to
    -18.20 dBm at ss_hot (from -19.94) and -10.75 dBm at tt, at 35.35 mW (``signoff sim
-   signoff/upc.toml top --corner tt,ss_hot``). The start-up failed: the peak supply current
+   signoff/upc.toml top --corner tt,ss_hot``). These headroom and top runs still had R_in
+   in high poly; the channel gain figures of the flat R_in below are from the same circuit
+   with R_in in xhigh poly, and its headroom and top were not run. The start-up failed: the peak supply current
    reached 2.33 times the settled current at ss_cold. The sink gates now hold about 110 pF
    against the 30 pF of xcc, so VSNK follows only about 45% of the supply ramp (about 62%
    before), stays under the sinks' threshold until VDD passes 1 V, and the Z nodes ride up
