@@ -18,7 +18,7 @@ from stimulus import SimulationError, run_ngspice
 COMBINERS = range(1, 9)
 BASEBAND = {1: "bip", 2: "bin", 3: "bip", 4: "bin", 5: "bqp", 6: "bqn", 7: "bqp", 8: "bqn"}
 TYPE_A = "sky130_fd_pr__nfet_01v8"
-TYPE_B = "sky130_fd_pr__nfet_01v8_lvt"
+TYPE_B = "sky130_fd_pr__nfet_01v8"
 STEP = 0.01
 LEVELS = ("030", "035", "040")
 # KLU solves the extracted wire network about four times faster than the default sparse

@@ -91,14 +91,14 @@ foreach point 0 1 2 3 4
   let nodes[7] = v(xcore.z8)
   * type-B transconductance, which carries the type-B threshold and K mismatch
   let slopes = vector(8)
-  let slopes[0] = @m.xcore.xb1.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[1] = @m.xcore.xb2.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[2] = @m.xcore.xb3.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[3] = @m.xcore.xb4.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[4] = @m.xcore.xb5.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[5] = @m.xcore.xb6.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[6] = @m.xcore.xb7.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let slopes[7] = @m.xcore.xb8.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let slopes[0] = @m.xcore.xb1.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[1] = @m.xcore.xb2.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[2] = @m.xcore.xb3.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[3] = @m.xcore.xb4.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[4] = @m.xcore.xb5.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[5] = @m.xcore.xb6.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[6] = @m.xcore.xb7.msky130_fd_pr__nfet_01v8[gm]
+  let slopes[7] = @m.xcore.xb8.msky130_fd_pr__nfet_01v8[gm]
   if $point eq 0
     let const.gate_bias = v(xbias.vgb)
   end

@@ -9,15 +9,15 @@ vsupply vdd 0 {vdd}
 
 * type-B, 0.45 mA
 ib_b vdd g_b dc 450u
-xb g_b g_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=23 l=0.4 nf=4
+xb g_b g_b 0 0 sky130_fd_pr__nfet_01v8 w=23 l=0.4 nf=4
 
 * baseband-side type-A, 0.33 mA
 ib_ab vdd g_ab dc 330u
-xab g_ab g_ab 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8
+xab g_ab g_ab 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.35 nf=8
 
 * LO-side type-A, 0.18 mA
 ib_al vdd g_al dc 180u
-xal g_al g_al 0 0 sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=4
+xal g_al g_al 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8
 
 * LO pair device, 0.18 mA
 ib_m vdd g_m dc 180u
@@ -31,9 +31,9 @@ xt g_t g_t 0 0 sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=36
 ib_s vdd g_s dc 780u
 xs g_s g_s 0 0 sky130_fd_pr__nfet_01v8 w=320 l=2.5 nf=16
 
-* R_X and R_in, 100 uA each
+* R_X leg and R_in, 100 uA each
 ir_x 0 n_rx dc 100u
-xrx n_rx 0 0 sky130_fd_pr__res_high_po_5p73 w=5.73 l=36.15
+xrx n_rx 0 0 sky130_fd_pr__res_high_po_5p73 w=5.73 l=73.58
 ir_in 0 n_rin dc 100u
 xrin n_rin 0 0 sky130_fd_pr__res_high_po w=8 l=13.5
 

@@ -10,6 +10,9 @@ Type-A headroom and Z-node bias over one baseband period at CM 0.40 V, for the m
 .param cm = 0.40
 .param lo_amp = 0.6
 
+* the kit's mismatch switch, for the step below
+.csparam mismatch = {MC_MM_SWITCH}
+
 * supply and bias current
 vsup vdd 0 {vdd}
 ibias 0 ibias 20u
@@ -66,9 +69,16 @@ xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 .control
 set num_threads=1
 
-* One baseband period after 30 ns of LO start-up, which lets the LO pair gates centre. With
-* a 10 ps step from 30 ns the margin reads within 0.02 mV of a 5 ps step from 40 ns.
-tran 10p 130n 30n
+* One baseband period after 30 ns of LO start-up, which lets the LO pair gates centre. Under
+* mismatch the rows read only the margin at -40 C and only the Z-node spread, a mean over the
+* period, at 105 C. The margin needs 10 ps (sample 11 reads 0.4 mV above 5 ps, and 0.8 mV at
+* 20 ps). The mean takes 20 ps, which reads it within 0.15 mV of 5 ps, where 10 ps reads up
+* to 0.55 mV off. Runs without mismatch (the crossings) read every figure, so they keep 10 ps.
+if $temp > 50 and mismatch > 0
+  tran 20p 130n 30n
+else
+  tran 10p 130n 30n
+end
 
 * Z nodes against V_GB, averaged over the period
 meas tran gate_bias avg v(xbias.vgb) from=30n to=130n

@@ -82,7 +82,7 @@ def rest_run(folder, vdd, band, vtune, fingers):
     """The IP at rest with its LO running, with each type-B device's g_m (its fingers summed) over time."""
     nodes = (["v(xdut.tip)", "v(xdut.tin)", "v(xdut.tqp)", "v(xdut.tqn)"] + [f"v(xdut.xcore.z{k})" for k in COMBINERS]
              + ["v(xdut.outp)", "v(xdut.outn)", "v(rfp)", "v(rfn)"])
-    device = {k: [f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8_lvt[gm]" for name in fingers[k]] for k in COMBINERS}
+    device = {k: [f"@m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8[gm]" for name in fingers[k]] for k in COMBINERS}
     every = [vector for k in COMBINERS for vector in device[k]]
     # KLU gives the same solution as the default solver and factors this matrix about 15% sooner
     body = f"""

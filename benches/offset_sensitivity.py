@@ -15,7 +15,8 @@ LENGTH_SHIFT = 0.001
 
 # (subcircuit, device) in the order of the shift index; index 0 runs the circuit as drawn
 DEVICES = (
-    [("upc_core", f"x{role}{index}") for role in ("ab", "al", "b", "rx") for index in range(1, 9)]
+    [("upc_core", f"x{role}{index}") for role in ("ab", "al", "b") for index in range(1, 9)]
+    + [("upc_core", f"xrx{index}{leg}") for index in range(1, 9) for leg in ("a", "b")]
     + [("upc_bbin", f"x{role}{pin}") for role in ("s", "r") for pin in ("ip", "in", "qp", "qn")]
     + [("upc_lodrv", f"xm{index}") for index in range(1, 9)]
     + [("upc_lodrv", f"xt{pair}") for pair in ("12", "34", "56", "78")]

@@ -24,6 +24,7 @@ PERIODS = 2
 FIRST_BAND = 3
 MOST_SEARCH_RUNS = 14
 CLOSE_ENOUGH_MHZ = 1.0
+TOP_MARGIN_MHZ = 10.0
 # Each short run starts as the whole run does, since a large kick shifts the varactor bias
 # and with it the frequency, for longer than a short run lasts.
 SEARCH_NS = 30.0
@@ -44,6 +45,9 @@ SETTLED_RATIO = 0.97
 # and last slices; the whole run's slices then show how well it holds.
 SETTLED_FROM_NS = 200.0
 SETTLED_TO_NS = 230.0
+# The search's slope is taken over the band and the settled LO can still sit over 1 MHz off
+# (ff_cold), so a second and third settled run may follow.
+MOST_SETTLED_RUNS = 3
 DRIFT_SLICE_NS = 40.0
 
 
@@ -109,6 +113,13 @@ def find_lo(vdd):
         if not 0 <= band <= 7 or band in tried:
             raise BenchError(f"no band holds {TARGET_MHZ} MHz")
 
+    # The varactor flattens at the top of a band, where a whole run's LO also sits a few MHz
+    # above the short runs, so a band that only just reaches the target gives way to the next
+    # band up in frequency when that one holds it too.
+    if measure(band, high_end) < TARGET_MHZ + TOP_MARGIN_MHZ and band - 1 >= 0 and band - 1 not in tried:
+        if measure(band - 1, low_end) < TARGET_MHZ:
+            band -= 1
+
     # Illinois regula falsi on VTUNE inside the band, since f(VTUNE) bends strongly
     (v_a, f_a), (v_b, f_b) = [(v, measure(band, v) - TARGET_MHZ) for v in ends]
     best = min((abs(f_a), v_a), (abs(f_b), v_b))
@@ -140,9 +151,22 @@ def slope(known, band):
 
 
 def settle_lo(vdd, band, vtune, per_volt):
-    """VTUNE corrected by the search's slope from one run that lasts into the window."""
+    """VTUNE corrected from runs that last into the window: by the search's slope, and where
+    that leaves the LO more than CLOSE_ENOUGH_MHZ off, again, by the secant of the settled runs
+    where it lies within a factor of 4 of the search's slope."""
     frequency = kicked_frequency(vdd, band, vtune, 0, "settled", SETTLED_TO_NS, SETTLED_FROM_NS)
-    return min(max(vtune - (frequency - TARGET_MHZ) / per_volt, 0.0), vdd), frequency
+    first = frequency
+    corrected = min(max(vtune - (frequency - TARGET_MHZ) / per_volt, 0.0), vdd)
+    for count in range(1, MOST_SETTLED_RUNS):
+        if abs(frequency - TARGET_MHZ) <= CLOSE_ENOUGH_MHZ or corrected == vtune:
+            break
+        previous, vtune = (vtune, frequency), corrected
+        frequency = kicked_frequency(vdd, band, vtune, 0, f"settled{count}", SETTLED_TO_NS, SETTLED_FROM_NS)
+        secant = (frequency - previous[1]) / (vtune - previous[0])
+        if 0.25 * per_volt < secant < 4 * per_volt:
+            per_volt = secant
+        corrected = min(max(vtune - (frequency - TARGET_MHZ) / per_volt, 0.0), vdd)
+    return corrected, first
 
 
 def whole_run(vdd, band, vtune, trim=(0, 0)):

@@ -39,6 +39,9 @@ MOST_CONFIRM_RUNS = 2
 CONFIRM_SEGMENTS = ("rest",)
 HELD_SEGMENTS = ("rest", "input_i", "input_q")
 TEMPERATURES = (-40, 105)
+# At 105 C the held run also steps each code by the probe, so that the range is judged there too
+HOT = 105
+HELD_HOT_SEGMENTS = ("rest", "code_i", "code_q", "input_i", "input_q")
 
 NODES = "v(xdut.tip) v(xdut.tin) v(xdut.tqp) v(xdut.tqn) v(rfp) v(rfn)"
 
@@ -52,11 +55,21 @@ def segment_window(index):
     return (begin + SETTLE_NS) * 1e-9, (begin + SEGMENT_NS) * 1e-9
 
 
+def probe_codes(codes):
+    """Codes of the code_i and code_q segments: each channel moved by the probe, inward where the end is near."""
+    moved = []
+    for channel, code in enumerate(codes):
+        step = PROBE_CODE if code + PROBE_CODE <= CODE_HIGH else -PROBE_CODE
+        moved.append(tuple(c + step if index == channel else c for index, c in enumerate(codes)))
+    return {"code_i": moved[0], "code_q": moved[1]}
+
+
 def schedule(segments, codes):
     """Trim codes and baseband inputs (volts, differential) for each segment; codes before the first hold from t = 0."""
     steps = []
+    probes = probe_codes(codes)
     for name in segments:
-        code = {"code_i": (PROBE_CODE, 0), "code_q": (0, PROBE_CODE)}.get(name, codes)
+        code = probes.get(name, codes)
         bb_i = 2 * INPUT_STEP_V if name == "input_i" else 0.0
         bb_q = 2 * INPUT_STEP_V if name == "input_q" else 0.0
         steps.append((code, bb_i, bb_q))
@@ -169,11 +182,31 @@ def confirm(name, vdd, band, vtune, codes, gains):
     return rest, trim.lo_leak_dbc(rest, *gains, BB_AMP_V)
 
 
-def held(name, vdd, band, vtune, codes, header):
-    """LO leakage with the codes held from the start at another temperature, against this run's own gains."""
-    found = dict(zip(HELD_SEGMENTS, run(name, vdd, band, vtune, HELD_SEGMENTS, codes, header)))
+def held(name, vdd, band, vtune, codes, header, segments=HELD_SEGMENTS):
+    """LO leakage with the codes held from the start at another temperature, against this run's own gains,
+    and where the run steps the codes, the offsets and steps in mV there."""
+    found = dict(zip(segments, run(name, vdd, band, vtune, segments, codes, header)))
     gain_i, gain_q = channel_gains(found, lambda _: found["rest"])
-    return trim.lo_leak_dbc(found["rest"], gain_i, gain_q, BB_AMP_V)
+    result = {"lo_leak_dbc": trim.lo_leak_dbc(found["rest"], gain_i, gain_q, BB_AMP_V)}
+    if "code_i" in found:
+        probes = probe_codes(codes)
+        per_code_i = (found["code_i"] - found["rest"]) / (probes["code_i"][0] - codes[0])
+        per_code_q = (found["code_q"] - found["rest"]) / (probes["code_q"][1] - codes[1])
+        more, _ = trim.trim_codes(found["rest"], per_code_i, per_code_q, CODE_LOW, CODE_HIGH)
+        step_i, step_q = 1e3 * abs(per_code_i / gain_i), 1e3 * abs(per_code_q / gain_q)
+        result |= {"step_i_mv": step_i, "step_q_mv": step_q,
+                   "offset_i_mv": -(codes[0] + more[0]) * step_i, "offset_q_mv": -(codes[1] + more[1]) * step_q}
+    return result
+
+
+def range_over_offset(found):
+    """Trim range on the side each channel needs over the offset there, the lesser of I and Q."""
+    margins = []
+    for channel in ("i", "q"):
+        offset, step = found[f"offset_{channel}_mv"], found[f"step_{channel}_mv"]
+        reach = step * (CODE_HIGH if offset < 0 else -CODE_LOW)
+        margins.append(min(reach / max(abs(offset), 1e-3), 99.0))
+    return min(margins)
 
 
 def calibrate(vdd, band, vtune):
@@ -197,9 +230,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         found = calibrate(vdd, BAND, vdd / 2)
-        held_dbc = {temperature: held(f"held{temperature}", vdd, BAND, vdd / 2, found["codes"],
-                                      header_at(temperature, folder))
-                    for temperature in TEMPERATURES}
+        held_at = {temperature: held(f"held{temperature}", vdd, BAND, vdd / 2, found["codes"],
+                                     header_at(temperature, folder),
+                                     HELD_HOT_SEGMENTS if temperature == HOT else HELD_SEGMENTS)
+                   for temperature in TEMPERATURES}
     except (BenchError, MeasurementError, SimulationError) as error:
         print(f"trim_search bench failed: {error}", file=sys.stderr)
         return 1
@@ -210,16 +244,16 @@ def main():
     for name in ("untrimmed_lo_leak_dbc", "lo_leak_dbc", "step_i_mv", "step_q_mv", "offset_i_mv", "offset_q_mv",
                  "rest_drift_pct"):
         print(f"{name} = {found[name]:.4f}")
-    # range on the side each channel needs, over the offset found there
-    margins = []
-    for channel in ("i", "q"):
-        offset, step = found[f"offset_{channel}_mv"], found[f"step_{channel}_mv"]
-        reach = step * (CODE_HIGH if offset < 0 else -CODE_LOW)
-        margins.append(min(reach / max(abs(offset), 1e-3), 99.0))
-    print(f"range_over_offset = {min(margins):.3f}")
-    for temperature, leak in held_dbc.items():
-        print(f"held_lo_leak_dbc_{'cold' if temperature < 0 else 'hot'} = {leak:.4f}")
-    print(f"held_lo_leak_dbc = {max(held_dbc.values()):.4f}")
+    hot = held_at[HOT]
+    for name in ("offset_i_mv", "offset_q_mv", "step_i_mv", "step_q_mv"):
+        print(f"{name}_hot = {hot[name]:.4f}")
+    margin_27, margin_hot = range_over_offset(found), range_over_offset(hot)
+    print(f"range_over_offset_27 = {margin_27:.3f}")
+    print(f"range_over_offset_hot = {margin_hot:.3f}")
+    print(f"range_over_offset = {min(margin_27, margin_hot):.3f}")
+    for temperature, result in held_at.items():
+        print(f"held_lo_leak_dbc_{'cold' if temperature < 0 else 'hot'} = {result['lo_leak_dbc']:.4f}")
+    print(f"held_lo_leak_dbc = {max(result['lo_leak_dbc'] for result in held_at.values()):.4f}")
     return 0
 
 

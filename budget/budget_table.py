@@ -27,7 +27,7 @@ OFFSETS = {"i": "shifted_out_offset_i", "q": "shifted_out_offset_q"}
 
 
 def role_of(device):
-    found = re.fullmatch(r"x(ab|al|b|rx|s|r|m|t)(\d+|ip|in|qp|qn)", device)
+    found = re.fullmatch(r"x(ab|al|b|rx|s|r|m|t)(\d+[ab]?|ip|in|qp|qn)", device)
     if found is None:
         raise ValueError(f"device {device} has no contributor")
     return found.group(1)

@@ -2,15 +2,15 @@ Combiner core, baseband input and bias
 ======================================
 
 The core multiplies baseband and LO with square-law combiners. Each of the eight type-A
-combiners is a pair of source-driven nfet_01v8_lvt devices with their gates on VB1 and their
-drains on one res_high_po load R_X, so its Z node carries the sum of one baseband and one LO
+combiners is a pair of source-driven nfet_01v8 devices with their gates on VB1 and their
+drains on one res_high_po_5p73 load R_X, so its Z node carries the sum of one baseband and one LO
 signal. The four Z nodes of each side drive the gates of four type-B devices, whose drains share
 the RF tank, and the square of each sum leaves only the products at the output. The wiring of
 the eight combiners follows the pin table of the architecture.
 
 The core is DC-coupled. Every Z node has to sit at the type-B gate bias V_GB, which a
 diode-connected type-B replica sets at a fixed current, so the type-A current must equal
-(VDD - V_GB)/R_X at every corner. A 1/8-scale replica combiner and an OTA set that current
+(VDD - V_GB)/R_X at every corner. A half-scale replica combiner and an OTA set that current
 by moving VSNK, the gate of the four baseband sinks.
 
 Devices
@@ -23,18 +23,20 @@ Devices
      - Size (um)
      - Reason
    * - R_X (8)
-     - res_high_po_5p73, w 5.73, l 36.15
-     - 2 kohm at a precision width, 207 um2 (0.14% matching with the kit's 2.06 %·um), about
-       15 fF of end capacitance on Z
+     - res_high_po_5p73, two legs in parallel, w 5.73, l 73.58 each
+     - 2 kohm at a precision width, 843 um2 for 0.105% a leg, twice the end capacitance on Z
+       of one leg
    * - Type-A, baseband side (8)
-     - nfet_01v8, W 40, L 0.25, nf 8
-     - 10 um2 for 1.06 mV of VT matching, with the drain area of the first cut's lvt device
+     - nfet_01v8, W 56, L 0.35, nf 8
+     - 19.6 um2 for 0.85 mV of VGS sigma, W/L as in the first cut
    * - Type-A, LO side (8)
-     - nfet_01v8, W 28, L 0.15, nf 4
-     - 180 uA of LO bias, wide enough that LA sits about 0.1 V above the baseband source
+     - nfet_01v8, W 56, L 0.15, nf 8
+     - 180 uA of LO bias, LA above the baseband source for the LO tails, a low 1/gm against the
+       LA capacitance for its share of the offset
    * - Type-B (8)
-     - lvt, W 23, L 0.4, nf 4
-     - 9.2 um2, overdrive near 0.22 V keeps a + b clear of cut-off at ss_cold
+     - nfet_01v8, W 23, L 0.4, nf 4
+     - 9.2 um2 for 1.27 mV of VGS sigma, overdrive near 0.22 V keeps a + b clear of cut-off at
+       ss_cold
    * - R_in (4)
      - res_high_po, w 8, l 13.5
      - 600 ohm, sets h3, 108 um2 for matching
@@ -45,11 +47,12 @@ Devices
      - lvt, W 18, L 0.15, nf 2
      - 36-unit tails of 360 uA, at the VLOB replica density
 
-We use the low-VT device for the type-B combiner so that V_GB stays near 0.74 V and the load
-keeps about 0.85 V across it at 1.62 V. The type-A devices are regular-VT, because at the same
-area they match 1.6 times better than the low-VT device, and a baseband device's threshold
-offset reaches the input one to one. Their sources sit 0.3 to 0.4 V under V_GB, set by the VB1
-stack. The LO-side current is half of a 36-unit pair tail.
+Every combiner device is regular-VT, because at the same area it matches about 1.4 times
+better than the low-VT device, and the offset budget below needs it. For the type-B devices
+that puts V_GB near 0.86 V, about 0.12 V higher than low VT would, and R_X keeps about 0.76 V
+across it at 1.62 V. The type-A sources are set by the VB1 stack, and the LO-side current is
+half of a 36-unit pair tail. The first cut used low-VT type-B devices, which put the offset a
+channel at 2.72 mV.
 
 Coefficients
 ------------
@@ -172,6 +175,12 @@ gate-drain capacitance.
      - about 99
      - 99.7
 
+The resized core has regular-VT type-B devices, twice the LO-side drain width, two R_X legs a
+load and 21.65 fF of extracted wiring a Z node (core_zcap in ``signoff run
+signoff/upc_core.toml``), and its terms were not split again. On the schematic the wider
+LO-side devices and the second leg cost about 2.1 dB of USB at ss_hot (design notes, offset
+budget and the resized core).
+
 The lotoz bench reads the LO-to-Z transimpedance, which includes what the list leaves out. On
 the extracted core at tt it is 520 ohm at -83 degrees, which is 161 fF of effective Z-node
 capacitance. A 0.5 fF difference between two Z nodes moves their LO amplitude by 0.33 to 0.35%
@@ -203,7 +212,7 @@ Offset budget by contributor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make offset-budget`` runs the dcmm_lo circuit at tt on the schematic once as drawn and once
-for each of the 52 devices of the core, bbin and the LO driver with that device alone shifted,
+for each of the 60 devices of the core (each R_X leg on its own), bbin and the LO driver with that device alone shifted,
 a transistor by 1 mV of threshold (its gate moved 1 mV against it) and a resistor by 0.1% of
 its length, at 27 and 105 C. The change of out_offset_i_mv and out_offset_q_mv is each
 device's sensitivity. The kit sigma of each device kind comes from the same target: each kind
@@ -211,7 +220,7 @@ alone, a transistor diode-connected at its rest current and a resistor at a fixe
 over 300 samples of the kit's mismatch, so a transistor's sigma is its gate-referred VGS
 spread at that current. A contributor's share of a channel is the root-sum-square of kit sigma
 times sensitivity over its devices. The table below is printed by budget/budget_table.py from
-one run of the target on the circuit of commit 8cfa608 (2.5 minutes on 8 cores):
+one run of the target on the resized circuit (2.5 minutes on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -221,62 +230,63 @@ one run of the target on the circuit of commit 8cfa608 (2.5 minutes on 8 cores):
      - Largest sensitivity a device at 27 C, I / Q
      - Share a channel at 27 C, I / Q (mV)
      - Share a channel at 105 C, I / Q (mV)
-   * - type-B
-     - 1.81 mV
-     - 0.361 / 0.361 mV/mV
-     - 1.31 / 1.31
-     - 1.54 / 1.54
-   * - baseband type-A
-     - 1.36 mV
-     - 0.472 / 0.471 mV/mV
-     - 1.26 / 1.27
-     - 2.26 / 2.27
-   * - R_X
-     - 0.161 %
-     - 0.360 / 0.361 mV/0.1%
-     - 1.17 / 1.17
-     - 1.35 / 1.35
-   * - LO-side type-A
-     - 2.08 mV
-     - 0.255 / 0.255 mV/mV
-     - 1.12 / 1.13
-     - 1.86 / 1.86
    * - LO pair
-     - 3.14 mV
-     - 0.146 / 0.146 mV/mV
-     - 0.91 / 0.92
-     - 1.25 / 1.25
+     - 3.24 mV
+     - 0.144 / 0.145 mV/mV
+     - 0.94 / 0.94
+     - 1.19 / 1.20
+   * - type-B
+     - 1.27 mV
+     - 0.356 / 0.357 mV/mV
+     - 0.90 / 0.90
+     - 0.93 / 0.94
+   * - baseband type-A
+     - 0.845 mV
+     - 0.431 / 0.428 mV/mV
+     - 0.71 / 0.71
+     - 0.72 / 0.72
+   * - LO-side type-A
+     - 1.53 mV
+     - 0.205 / 0.205 mV/mV
+     - 0.63 / 0.63
+     - 0.81 / 0.81
    * - baseband sink
-     - 0.124 mV
-     - 4.399 / 4.405 mV/mV
-     - 0.77 / 0.77
+     - 0.117 mV
+     - 3.455 / 3.461 mV/mV
+     - 0.57 / 0.57
+     - 0.50 / 0.50
+   * - R_X
+     - 0.105 %
+     - 0.178 / 0.178 mV/0.1%
+     - 0.53 / 0.53
      - 0.56 / 0.56
    * - R_in
-     - 0.25 %
-     - 0.063 / 0.063 mV/0.1%
-     - 0.22 / 0.22
-     - 0.43 / 0.43
+     - 0.23 %
+     - 0.046 / 0.046 mV/0.1%
+     - 0.15 / 0.15
+     - 0.03 / 0.03
    * - LO pair tail
      - 0.578 mV
-     - 0.006 / 0.003 mV/mV
-     - 0.01 / 0.00
-     - 0.01 / 0.00
+     - 0.010 / 0.006 mV/mV
+     - 0.01 / 0.01
+     - 0.01 / 0.01
    * - All
-     -
-     -
-     - 2.72 / 2.72
-     - 3.85 / 3.85
+     - 
+     - 
+     - 1.80 / 1.80
+     - 2.01 / 2.01
 
 For a resistor the sensitivity is taken per 0.1% of its length, which moves its value a
-little less than 0.1% because the contact heads stay. The LO-side type-A devices (xal1 to
-xal8) reach the output through the LA node and the LO pair, and are as large a term as the
-baseband ones. At 27 C the budget gives 2.72 mV a channel, against 2.69 mV (I) and 3.39 mV
-(Q) of sample sigma of dcmm_lo's out_offset over its 30 samples in the clean-clone sign-off run
-of the same commit. The I channel agrees. The Q channel's measured sigma lies 25% above, about
-twice the 13% uncertainty of a sigma from 30 samples, and the difference has not been
-analysed. The specification's -25 dBc at the worst of 30 with 1.5 dB of margin needs about
-1.85 mV a channel. At 105 C the budget grows to 3.85 mV, mostly through the type-A terms,
-because the baseband sinks leave saturation there and the channel gain falls.
+little less than 0.1% because the contact heads stay. Each R_X leg is shifted on its own, and
+a leg's kit sigma is taken on one leg. The LO-side type-A devices (xal1 to xal8) reach the
+output through the LA node and the LO pair: their threshold moves the split of the LO current
+between their own 1/gm and the LA capacitance, which is why larger LO pairs raised their share
+(design notes). At 27 C the budget gives 1.80 mV a channel against the 1.85 mV that the
+specification's -25 dBc at the worst of 30 needs with 1.5 dB of margin, and 2.01 mV at 105 C.
+The first cut's core gave 2.72 mV at 27 C and 3.85 mV at 105 C (the same target on commit
+8cfa608), led by its low-VT type-B devices, its single R_X leg and its baseband sinks, which
+left saturation at 105 C. There dcmm_lo's measured sigma over 30 samples was 2.69 mV (I) and
+3.39 mV (Q) in the clean-clone sign-off run of that commit.
 
 Bias generator
 --------------
@@ -291,29 +301,32 @@ Bias generator
    * - VLOB
      - one unit through an lvt diode (W 1, L 0.15) above a 22 kohm res_high_po
    * - V_GB (internal)
-     - lvt type-B replica of two type-B fingers (W 11.8, L 0.4), 200 uA mirrored from IBIAS
-       plus about 25 uA from VDD
+     - type-B replica of two type-B fingers (W 11.8, L 0.4), 200 uA mirrored from IBIAS plus
+       about 25 uA from VDD
    * - VB1
-     - regular-VT diode (W 180, L 0.25) over an lvt diode (W 212, L 0.4), three units of the
-       constant-gm current
+     - lvt diode (W 180, L 0.25) over a regular-VT diode (W 212, L 0.4) and 2.65 kohm of
+       res_high_po, three units of the constant-gm current
    * - VSNK
      - OTA of the replica loop
 
 The VB1 stack sets the type-A sources. Both of its diodes run in weak inversion, so at a fixed
 current they rise faster at cold than V_GB does and the type-A headroom shrinks at -40 C. The
-constant-gm current rises about 35% from -40 to 105 C, which takes out part of that slope. The
-type-A sources then sit 0.40 V under V_GB at ss and -40 C and 0.50 V under at ss and 105 C
-(lotoz operating point), and the wider LO-side type-A devices put the LA nodes about 0.1 V above
-them, where the LO tails keep their VDS at 105 C.
+constant-gm current rises about 35% from -40 to 105 C, and its drop across the 2.65 kohm at
+the foot of the stack (about 80 mV at tt) turns that slope the other way. The sources then sit
+high enough at 105 C for the baseband sinks to keep 60 mV over VDSAT at ff_cold, and low
+enough at cold for the type-A devices (headroom on the schematic, design notes).
 
-The replica combiner is at 1/2 scale, with parts that are whole fingers of the real ones: two
-R_X in series, four of the eight fingers of a baseband type-A device, one
-of the two fingers of an LO-side device and of an LO pair device, a 9-unit sink on VTL (a
-quarter of a 36-unit tail) and four fingers of a baseband sink. Four resistors of 16 R_in from
-the baseband pins let it see the mean input common mode.
+The replica combiner is at 1/2 scale, with parts that are whole fingers of the real ones: one
+R_X leg (twice R_X), four of the eight fingers of a baseband type-A device and of an LO-side
+device, one of the two fingers of an LO pair device, a 9-unit sink on VTL (a quarter of a
+36-unit tail) and four fingers of a baseband sink. Four resistors of 16 R_in from the baseband
+pins let it see the mean input common mode. The OTA settles the replica's Z node about 40 mV
+under V_GB, its systematic offset with the load at the output's voltage, nearly the same at
+every corner. A 173 ohm resistor under the replica load (xrrz), whose drop follows the replica
+current, puts the core's Z nodes back on V_GB.
 
 The OTA has a degenerated lvt input pair (20 kohm a side) on one unit of tail current and a wide
-PMOS mirror load (W 20). Degeneration cuts the gm to a quarter, so 30 pF of MIM from VSNK to
+low-VT PMOS mirror load (W 20), which conducts from about 1.2 V of supply at ss_cold. Degeneration cuts the gm to a quarter, so 30 pF of MIM from VSNK to
 VDD, with the 27 pF of sink gates, holds the crossover under 1 MHz at every corner while the
 tail can still slew VSNK. The phase margin is close to 90 degrees, because the replica Z node
 (16 kohm) sits far above the crossover.
@@ -336,6 +349,10 @@ from below.
 The OTA load must work at the supply where the reference starts. With a narrow PMOS mirror
 (W 4) the OTA was starved between 1.2 and 1.35 V at ss_cold, pulled VSNK to 0.1 V and let the
 core draw 26 mA in a static supply sweep.
+With the regular-VT type-B devices V_GB, and with it the gate of the OTA's input device on the
+VSNK side, sits higher, and the regular-VT PMOS load (|VT| about 1.15 V at ss and -40 C) again
+let that device pull VSNK to 0.24 V between 1.24 and 1.5 V of supply: 1.27 times the settled
+current. The load and its replica in the rdy path are now low-VT.
 
 Without IBIAS, V_GB runs on its start-up share of about 25 uA. The loop then holds the Z nodes
 at that lower V_GB, and the supply current of the whole IP with the QVCO off settles 19 to 26%

@@ -113,7 +113,9 @@ Results per corner
 
 LO at 1.89 GHz, baseband 300 mVpp differential at 10 MHz, common mode 0.35 V. The corners are
 tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, resistors and MIMs high), ss_cold (1.62 V, -40 C,
-high) and ff_cold (1.98 V, -40 C, low).
+high) and ff_cold (1.98 V, -40 C, low). The figures are from the sign-off run of commit 860bedd
+(resized core); the pictures below are from the core before its resizing, as their runs
+name.
 
 .. list-table::
    :header-rows: 1
@@ -128,87 +130,87 @@ high) and ff_cold (1.98 V, -40 C, low).
    * - USB power (dBm)
      - extracted
      - at least -22
-     - -11.3
-     - -19.8
-     - -9.6
-     - -5.4
+     - -13.0
+     - -20.8
+     - -12.9
+     - -6.7
    * - USB power (dBm)
      - model
      - at least -22 (stretch)
-     - -11.8
-     - -20.0
-     - -9.3
-     - -4.6
+     - -13.6
+     - -21.3
+     - -13.1
+     - -7.1
    * - Image (dBc)
      - extracted
      - at most -35
-     - -74.1
-     - -76.0
-     - -77.0
-     - -80.1
+     - -66.9
+     - -67.8
+     - -68.3
+     - -70.1
    * - LO leakage, no mismatch (dBc)
      - extracted
      -
-     - -68.8
-     - -75.3
-     - -71.7
-     - -84.1
+     - -68.4
+     - -76.3
+     - -71.2
+     - -70.0
    * - LO-3BB (dBc)
      - extracted
      - at most -38
-     - -47.6
-     - -59.6
-     - -40.8
-     - -43.9
+     - -56.7
+     - -62.4
+     - -43.2
+     - -45.7
    * - USB lead over every tone, 1.7 to 2.1 GHz (dB)
      - extracted
      - at least 20
-     - 47.6
-     - 59.6
-     - 40.8
-     - 43.9
+     - 56.7
+     - 62.4
+     - 43.2
+     - 45.7
    * - Supply power (mW)
      - extracted
      - at most 36 at tt
-     - 34.8
-     - 27.9
-     - 25.6
-     - 44.2
+     - 33.65
+     - 26.84
+     - 24.75
+     - 42.70
    * - Band code chosen
      - extracted
      -
      - 3
      - 1
-     - 1
+     - 2
      - 4
    * - Tuning margin around 1.88 to 1.90 GHz, best band (MHz)
      - extracted
      - at least 0
-     - 33.1
-     - 41.9
-     - 43.6
-     - 20.2
+     - 34.5
+     - 43.2
+     - 42.5
+     - 18.7
    * - QVCO start-up from rest (ns)
      - extracted
      - at most 100
-     - 7.5
-     - 8.9
-     - 7.8
-     - 5.7
+     - 7.7
+     - 9.2
+     - 8.0
+     - 5.9
    * - QVCO quadrature, I leading Q (deg)
      - extracted
      - 85 to 95
+     - 90.01
      - 90.00
-     - 89.99
-     - 89.99
+     - 90.00
      - 90.01
    * - RF tank least Re(Y), QVCO off, 1.5 to 2.5 GHz (mS)
      - extracted
      - at least 0
-     - 0.807
-     - 0.986
-     - 0.762
-     - 0.688
+     - 0.663
+     - 0.858
+     - 0.598
+     - 0.527
    * - Buffer gain into 100 ohm
      - extracted
      - at least 0.45
@@ -217,9 +219,12 @@ high) and ff_cold (1.98 V, -40 C, low).
      - 0.503
      - 0.591
 
-The output power spread over the corners is 14.4 dB on the transistors and 15.4 dB in the
-model, against the stretch target of 3 dB. Most of it is the type-B curvature g1, which is
-4.4 mA/V² at ss_hot and 9.2 mA/V² at ff_cold, and the LO amplitude at the Z nodes.
+The output power spread over the corners is 14.2 dB on the transistors and 14.1 dB in the
+model, against the stretch target of 3 dB. Before the resizing most of it was the type-B
+curvature g1, 4.4 mA/V² at ss_hot and 9.2 mA/V² at ff_cold, and the LO amplitude at the Z
+nodes. In this run the LO sat 2.8 MHz from 1.89 GHz at ss_cold, over the 1 MHz of lo_held,
+because the top bench's single VTUNE correction fell short near the top of band 2; the bench
+now passes such a band over and corrects again where it must (design notes).
 
 .. image:: img/spectrum_tt.png
    :alt: Output spectrum at tt
@@ -251,7 +256,7 @@ QVCO frequency against VTUNE for every band code at the four sign-off corners, f
 Mismatch
 --------
 
-Mismatch at tt, 30 fixed seeds, in the sign-off run.
+Mismatch at tt, 30 fixed seeds, in the sign-off run of commit 860bedd (resized core).
 
 .. list-table::
    :header-rows: 1
@@ -264,55 +269,58 @@ Mismatch at tt, 30 fixed seeds, in the sign-off run.
    * - Image ratio (dBc)
      - model
      - at most -30
-     - -36.4
+     - -36.3
      - 0
    * - LO leakage (dBc)
      - model
      - at most -25
-     - -26.0
+     - -29.1
      - 0
    * - QVCO quadrature (deg)
      - extracted
      - 88.5 to 91.5
-     - 88.495 (sigma 0.64)
-     - 1
+     - 88.524 (sigma 0.62)
+     - 0
    * - Combined input-referred offset, Z nodes (mV)
      - extracted
      - at most 8.4
-     - 6.86
+     - 5.14
      - 0
    * - Same, from the core's output current (mV)
      - extracted
      - at most 8.4
-     - 8.15
+     - 5.33
      - 0
    * - LO-to-Z amplitude spread (%)
      - extracted
      - at most 2.8
-     - 2.86
-     - 1
+     - 2.22
+     - 0
    * - LO-to-Z phase spread (deg)
      - extracted
      - at most 1.6
-     - 1.89
-     - 4
+     - 3.54
+     - 10
    * - Type-A VDS - VDSAT at -40 C (mV)
      - extracted
      - at least 50
-     - 43.4
-     - 3
+     - 91.8
+     - 0
    * - Z node against V_GB at 105 C (mV)
      - extracted
      - at most 15
-     - 37.3
-     - 26
+     - 29.9
+     - 10
+
+The offset a channel has 1.52 mV (I) and 1.88 mV (Q) of sigma from the core's output current
+over the 30 samples of dcmm_lo, against 2.69 and 3.39 mV before the resizing.
 
 The whole circuit was run at tt for 8 of the same seeds with ``make mismatch-top``, which
 prints the transistors' figures beside the model's for each seed (the model from the top
 bench's own block benches of that seed). For the trimmed column the top bench first runs the
 trim search at the band and VTUNE it found, then makes its whole run with those codes. The
 table is from one run of the target on commit 677e573 (extracted core, 8 jobs on 8 cores,
-31 minutes):
+31 minutes), on the core before its resizing; the target was not run on the resized core:
 
 .. list-table::
    :header-rows: 1
@@ -383,9 +391,10 @@ table is from one run of the target on commit 677e573 (extracted core, 8 jobs on
 
 With the trim, the LO leakage of the whole circuit in its modulated run lies between -65.0
 and -51.2 dBc for the 8 seeds, against the trim's aim of -45 dBc. The trim moves the image by
-at most 0.1 dB. Before trim, seed 6 reads -24.3 dBc, over the specification's -25 dBc, and
-four seeds miss the aim of -30 dBc for the worst of 8 (pending, lo_leak_offset_budget and
-upc:spec:model_lo_leak).
+at most 0.1 dB. Before trim, seed 6 read -24.3 dBc on that core, over the specification's
+-25 dBc, and four seeds missed the aim of -30 dBc for the worst of 8. The resizing was made
+for this (combiner page, offset budget by contributor); the model's mismatch run on the
+resized core reads -29.1 dBc at worst of 30.
 
 The model reads LO leakage 0.7 to 2.2 dB above the transistors for the same seed, within
 1.5 dB at seven of the eight and 2.2 dB at seed 3, and image within 2.5 dB. The gap that the
@@ -395,8 +404,8 @@ the tank fit held again. With that share taken out, and with the LO's second har
 and each type-B device's LO gain over the rest window in the model, the model reads high
 (design notes, behavioural model, where the three attempts are kept). The rest of seed 3's
 gap shows only under modulation, and stands in the pending list (model_lo_leak_gap). In the
-clean-clone sign-off run of commit f62ae92 model_mc reads -23.0 dBc at worst of 30 samples
-before trim (sample 6) and -53.5 dBc after its own trim calibration.
+clean-clone sign-off run of commit f62ae92 model_mc read -23.0 dBc at worst of 30 samples
+before trim (sample 6), before the resizing.
 
 Offset trim
 -----------
@@ -468,9 +477,10 @@ reads the LO phasor at RFP and RFN against the LO's own phase, then with one cha
 at +8, then the other's, then with a baseband step on each channel for the USB that the
 channel gains make of a 150 mV-peak baseband. The LO phasor is linear in the two codes, so
 two probes give them; they are rounded, confirmed in one more run, and stepped once more if
-the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C. The
-table is from the clean-clone sign-off run of commit 8cfa608. Its confirming runs read the
-rest point alone against the search run's gains (design notes, sign-off time).
+the residual still moves a code. The codes found at 27 C are then held at -40 and 105 C, and
+the run held at 105 C also steps each code by 8, so the range over the offset is judged there
+too. The table is from the sign-off run of commit 860bedd on the resized core. Its confirming
+runs read the rest point alone against the search run's gains (design notes, sign-off time).
 
 .. list-table::
    :header-rows: 1
@@ -481,43 +491,41 @@ rest point alone against the search run's gains (design notes, sign-off time).
      - Range over the 30 samples
    * - LO leakage at rest, untrimmed (dBc)
      -
-     - -23.6
-     - -42.3 to -23.6
+     - -28.7
+     - -57.7 to -28.7
    * - LO leakage at rest, trimmed (dBc)
      - at most -45
-     - -52.5
-     - -74.2 to -52.5
+     - -50.1
+     - -72.1 to -50.1
    * - Offset found, I / Q (mV)
      -
      -
-     - -4.9 to 9.9 / -9.3 to 5.8
+     - -3.6 to 3.5 / -4.5 to 3.4
    * - Codes, I / Q
      -
      -
-     - -19 to 9 / -10 to 17
+     - -7 to 7 / -6 to 8
    * - Largest code, share of its side (%)
      - at most 75
-     - 59.4
+     - 25.8
      -
-   * - Range over the offset found
+   * - Range over the offset, lesser of 27 and 105 C
      - at least 1.5
-     - 1.59
+     - 3.34 (at 105 C)
      -
    * - LO leakage with the codes of 27 C, at -40 C (dBc)
      -
-     - -38.6
-     - -56.5 to -38.6
+     - -42.2
+     - -62.9 to -42.2
    * - The same at 105 C (dBc)
      - at most -35 (both)
-     - -29.5
-     - -47.2 to -29.5
+     - -40.1
+     - -60.9 to -40.1
 
-The trim holds over temperature only in 23 of 30 samples: at 105 C the untrimmed offset has
-moved by as much as itself in some samples, while the trim's correction follows only the
-input resistors (+4%). The baseband sinks leave saturation at 105 C, so the channel gain
-falls 17 to 21% there and the type-A offsets' input-referred share nearly doubles (design
-review, review of the offset trim, F1). Until the sinks are held in saturation, a radio that
-transmits over temperature must trim again; the row is in the pending list.
+The trim holds over temperature in all 30 samples. Before the core was resized it held in 23
+of 30 (-29.5 dBc at worst at 105 C, clean-clone sign-off run of commit 8cfa608), because the
+baseband sinks left saturation at 105 C and the type-A offsets' input-referred share nearly
+doubled there (design review, review of the offset trim, F1).
 
 Current budget
 --------------
@@ -539,24 +547,30 @@ baseband at rest, read where each block returns to ground
      - 4.08
      - two source followers
    * - upc_core
-     - 3.94
+     - 3.67
      - eight type-B devices
    * - upc_bbin
-     - 3.10
-     - four baseband sinks: the baseband-side type-A current and 0.48 mA from the baseband
-       sources
+     - 1.85
+     - four baseband sinks: the baseband-side type-A current less the 0.35 mA that returns
+       through R_in to the baseband sources, whose pins sit under the baseband nodes
    * - upc_lodrv
-     - 1.35
+     - 1.39
      - four LO pair tails, the LO-side type-A current
    * - upc_bias
-     - 0.68
+     - 0.60
      - references, replica combiner, OTA, start-up
    * - upc_rfamp
      - 0.26
      - Q-enhancement tail, band plate dividers
+   * - upc_trim
+     - 0.07
+     - trim DAC units and companion sinks
    * - Total from VDD
-     - 19.33
-     - 34.8 mW
+     - 18.67
+     - 33.6 mW
+
+The blocks return 18.34 mA to ground, and the rest of the supply current leaves through the
+baseband pins. The figures are from the resized core (the same command on commit 860bedd).
 
 Model agreement
 ---------------
@@ -676,5 +690,6 @@ Layout
 .. image:: img/layout_core.png
    :alt: Combiner core layout
 
-The combiner core (upc_core) in Magic, 8750 um², zero DRC errors, LVS match, Z-node wiring
-15.28 fF a node and 0.013 fF between I and Q (signoff/upc_core.toml, SIGNOFF PASS).
+The combiner core (upc_core) in Magic, 151.0 um by 116.0 um (17,523 um²), zero DRC errors, LVS
+match, Z-node wiring 21.65 fF a node and 0.018 fF between I and Q (core_zcap in signoff run
+signoff/upc_core.toml, SIGNOFF PASS).

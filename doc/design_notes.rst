@@ -226,6 +226,9 @@ Two R_X legs cost 1.9 dB of output power
    from 454 to 367 ohm (lotoz). One leg of w 5.73 and l 36.15 (207 um2) puts about 15 fF
    there. The kit's model gives res_high_po a body matching of 2.06 %·um (its comment gives
    3.55 %·um as the earlier figure), so one leg matches to 0.14% in the mismatch runs.
+   The resized core (offset budget and the resized core, below) took the two legs back,
+   because R_X then led the offset budget, and pays for them with the USB that the regular-VT
+   type-B devices returned.
 
 A wider type-A device instead of a longer one
    W 60 and L 0.17 (10.2 um2) gave more headroom than W 40 and L 0.25 but cut the LO-to-Z
@@ -381,11 +384,12 @@ Sinks and LO tails in saturation
 
 The headroom bench now prints each sink's and each LO tail's VDS - VDSAT from the device's
 own operating point, and the channel_gain bench reads the channel gain from the pins to the
-Z nodes with the LO running at 27 and 105 C. On the circuit as it stands the sinks go into
-triode at 105 C and the channel gain falls 17.5% at tt and 28.6% at ff_cold between 27 and
-105 C (``signoff sim signoff/upc.toml channel_gain``). The rows that judge both stand in the
-pending list. The attempts below were run on the schematic of bbin, bias and the LO driver
-with the extracted core, one bench at a time, and none is in the circuit yet.
+Z nodes with the LO running at 27 and 105 C. With the first cut's core the sinks went into
+triode at 105 C and the channel gain fell 17.5% at tt and 28.6% at ff_cold between 27 and
+105 C (``signoff sim signoff/upc.toml channel_gain``). The first three attempts below were
+run on the schematic of bbin, bias and the LO driver with the extracted core, one bench at a
+time, and none of them is in the circuit. The sinks came into saturation with the resized
+core, as the last three entries tell.
 
 Sinks large enough for saturation break the start-up
    At the L that keeps the sinks' current matching (2.5 um), VDSAT only falls as one over
@@ -425,11 +429,93 @@ Flat R_in for the gain drift
    other changes of the first attempt it reads 11.6% at ff_cold, because those sinks are
    still in triode there.
 
-Next step
-   A driver between the OTA and the sink gates (a follower with its own start-up, so that
-   the OTA and xcc see a small node) or a start-up path that holds the Z nodes low during
-   the supply ramp directly, then the six-times sinks, the lifted VB1 stack, the wider LO
-   tails and the flat R_in of the first attempt.
+Saturation from the regular-VT type-B devices
+   The sinks came into saturation with the resizing below rather than by their own size. In
+   regular VT the type-B devices need about 0.12 V more gate, so V_GB rises, and with the
+   type-B device type in the VB1 stack (xvs) VB1 and the baseband sources rise with it. With
+   the baseband type-A devices at 56/0.35 the sinks kept at least 54.8 mV over VDSAT and the
+   LO tails 52.0 mV at every corner and temperature, but the type-A headroom fell to 41.2 mV
+   at ff_cold and 27 C and the Z nodes sat 20.6 mV under V_GB at ff_cold and -40 C
+   (``signoff sim signoff/upc.toml headroom --schematic`` at tt, ss_hot and ff_cold). The
+   sources must sit lower at cold than at hot: xvb in low VT over 3.6 kohm in the
+   constant-gm current (xvr) turned the type-A headroom to 32.7 mV at ff_cold and 105 C, and
+   2.65 kohm met every headroom row at the three corners (type-A 80.2 mV, sinks 59.7 mV,
+   tails 52.9 mV over VDSAT, Z-node bias 13.5 mV). The sink size, xsus and xcc are as
+   before.
+
+Start-up with the regular-VT type-B devices
+   The higher V_GB broke the start-up in another way: bias_supply_peak read 1.12 at ss_cold
+   with the type-B change alone and 1.27 with the lifted VB1 stack (``signoff sim
+   signoff/upc.toml bias --schematic``). In the static supply sweep at ss_cold the OTA's PMOS
+   load (|VT| about 1.15 V at -40 C) carries only 1 to 3 uA between 1.24 and 1.5 V of
+   supply, xsus has let go, and xob, whose gate now sits higher at V_GB, pulls VSNK to
+   0.24 V. The sinks turn off, the Z nodes rise to about 1.0 V and the type-B devices draw
+   10.4 mA against 9.7 mA settled. The OTA load and its replica in the rdy path (xoc, xod,
+   xrdc, xrdp) in low VT hold VSNK from about 1.2 V: 0.984 at worst, phase margin 89.1
+   degrees, start-up 2.87 us.
+
+Z nodes centred on V_GB
+   The low-VT load moved the OTA's systematic offset, and the Z nodes sat 20 to 33 mV under
+   V_GB at every corner and temperature, now with little spread between corners. A wider
+   replica sink is a poor lever: 5% more width raised the Z nodes by 27 mV at ff_cold, 18 mV
+   at tt and 7 mV at ss_hot, because the sink carries a different share of the replica's
+   current at each corner (at ss_hot and -40 C the baseband sources sit 0.2 V above the pins'
+   common mode and return much of the type-A current through R_in). A 173 ohm resistor
+   under the replica load (xrrz), whose drop follows the replica current, centres them:
+   Z-node bias 9.5 mV at worst (ss_hot, 105 C), type-A headroom 112.5 mV, sinks 60.5 mV and
+   tails 82.0 mV over VDSAT.
+
+Channel gain over temperature on the resized core
+   With the sinks in saturation the channel gain still falls 4.3% at tt and 5.4% at ff_cold
+   from 27 to 105 C (``signoff sim signoff/upc.toml channel_gain --corner tt,ff_cold
+   --schematic``), against the 5% of channel_gain_hot, because R_in in high poly grows 4.4%
+   while the type-A gm falls. R_in as four legs of xhigh poly a pin (w 5.73, l 6.7), with the
+   replica's R_in strings likewise, brought it to 1.0% at tt, 2.1% at ff_cold and 2.5% at
+   ss_hot, and the Z-node bias moved by only 0.6 mV over the input common mode. It was taken
+   back: the xhigh poly model's voltage-coefficient source overflowed in Newton iterations
+   ("out of range for ^" in the resistor body of xrqn4 and xrin4) in 2 of 122 dcmm_lo runs of
+   make offset-budget, and every such line fails a bench.
+
+Offset budget and the resized core
+----------------------------------
+
+make offset-budget (combiner page, offset budget by contributor) was run on the schematic
+after each step below. The offset a channel at 27 C must reach 1.85 mV for the model's
+LO-leakage row with 1.5 dB of margin.
+
+Type-B in regular VT and larger baseband type-A devices
+   Regular VT at the same 23/0.4 gives 1.27 mV of VGS sigma against 1.81 mV in low VT, and
+   the baseband type-A devices at 56/0.35 (W/L as before, twice the area, and away from the
+   kit's short-L mismatch term) 0.845 mV against 1.36 mV. The budget fell from 2.72 to
+   2.10 mV a channel at 27 C and from 3.85 to 2.44 mV at 105 C, where the sinks now stay in
+   saturation. R_X (1.04 mV), the LO pair (0.96 mV) and the LO-side type-A devices (0.95 mV)
+   led.
+
+LO pairs at L 0.3
+   The LO pairs at 36/0.3 (four times the area, W/L kept, coupling MIMs four times) cut the
+   pair's share to 0.57 mV, but the LO-side type-A devices' sensitivity rose from 0.215 to
+   0.365 mV/mV and their share to 1.70 mV, so the budget rose to 2.45 mV. The LO-side type-A
+   offset reaches the output through the LO current's split between the device's 1/gm and
+   the LA node capacitance, which the larger pair adds to. Not kept.
+
+Wider LO-side type-A devices
+   xal at 56/0.15 (twice the width) gives 1.53 mV of sigma and a lower 1/gm against the LA
+   capacitance: its share fell to 0.61 mV and the budget to 2.00 mV. The LO pairs at twice
+   the width on top (36/0.15, coupling MIMs twice) gave 1.98 mV, since the LO-side type-A
+   share rose again to 0.87 mV, and were not kept.
+
+R_X in two legs
+   Each R_X is now two legs in parallel of 73.58 um at the 5.73 um precision width
+   (843 um2 a load). Its sigma fell from 0.158% to 0.105% a leg and its share from 1.04 to
+   0.53 mV; the budget is 1.80 mV a channel at 27 C and 2.01 mV at 105 C. The replica load is
+   one such leg, twice R_X at half the current, heads included. model_mc on the schematic
+   reads the model's LO leakage at -29.85 dBc at worst of 30 (sample 24) and the image at
+   -36.6 dBc (``signoff sim signoff/upc.toml model_mc --schematic``). The top bench on the
+   schematic reads USB at -19.38 dBm at ss_hot and -12.17 dBm at tt, 33.66 mW at tt, image
+   -82.1 dBc and LO-3BB -54.2 dBc at tt (``signoff sim signoff/upc.toml top --corner
+   ss_hot,tt --schematic``, before the Z-node centring above); the wider LO-side type-A
+   devices and the longer loads cost about 2.1 dB of USB at ss_hot against the circuit with
+   regular-VT type-B devices alone (-17.26 dBm), through the Z-node capacitance.
 
 Behavioural model
 -----------------
@@ -563,6 +649,20 @@ LO held in the window only through a step offset
    between the window's first and last 40 ns slices. At tt lo_held reads 0.67 MHz; USB,
    image, LO-3BB and supply power move by at most 0.14 dB and 0.002 mW against the 2 ps
    run, and the top bench takes about 15% less CPU time.
+
+LO off after one VTUNE correction near the top of a band
+   On the resized core the top bench chose band 2 at ss_cold, where 1.89 GHz lies at
+   VTUNE 1.52 V, the top of the band, where the varactor flattens. The settled run read
+   1892.85 MHz there, and the correction by the search's slope over the whole band
+   (77 MHz/V) moved VTUNE to 1.483 V, where the LO still sat 2.79 MHz high in the window
+   (sign-off run of commit 860bedd). A second settled run there read 1892.79 MHz, a slope of
+   1.6 MHz/V. The search now gives way to the next band up in frequency when the chosen band
+   reaches no more than 10 MHz above the target and the next one holds it too (band 1 at
+   0.85 V at ss_cold); at tt, ss_hot and ff_cold the chosen bands reach 1931, 1909 and
+   1957 MHz and nothing changes. Where the first correction leaves the settled LO more than
+   1 MHz off, a second and a third settled run follow, corrected by the secant of the last two
+   where it lies within a factor of 4 of the search's slope (ff_cold at 1892.03 MHz, ss_cold
+   at 1891.23 MHz).
 
 Trim search at a finer step than it needs
    The search's figures are phasor ratios within one run, so the LO's frequency does not
@@ -710,6 +810,24 @@ R+C headroom at a finer step than its row needs
    core-minutes are saved. Both settings were run with ``signoff sim signoff/upc_core_rc.toml
    rc_headroom --corner tt,ss_hot,ff_cold``.
 
+Z-node spread under mismatch at 20 ps
+   mismatch_headroom ran both of its temperatures at 10 ps, but under mismatch the rows read
+   only the type-A margin at -40 C and only the Z-node spread at 105 C. The spread is a mean
+   over the baseband period, and at 10 ps it reads 0.32 to 0.55 mV away from a 5 ps run, in
+   either direction, while 20 ps reads within 0.15 mV of it (samples 4, 5, 8, 13, 25 and 29 at
+   105 C; sample 25 reads 15.34 mV at 2.5 ps, 15.30 at 5 ps, 14.98 at 10 ps and 15.19 at
+   20 ps). The runs under mismatch at 105 C now take 20 ps. Over the 30 samples the spread
+   moves by -0.42 to +0.41 mV. The worst, sample 5, reads 27.24 mV in place of 26.82 against
+   the row's 15 (27.37 at 5 ps), and sample 25 now misses the row as its 5 ps run does, so 10
+   samples miss it in place of 9. A run at 105 C takes about 11 CPU-s in place of 20, and the
+   60 runs of the bench 931 CPU-s in place of 1168, so about 11 of its 55 core-minutes are
+   saved. The margin at -40 C is unchanged to the last digit. The -40 C runs stay at 10 ps, as
+   do runs without mismatch (the crossings), which read every figure: at 20 ps sample 11, the
+   least margin of the run, reads 84.41 mV in place of 83.97 (83.57 at 5 ps) and its tail
+   5.6 mV high. Both settings ran on the schematic with ``signoff sim signoff/upc.toml
+   mismatch_headroom --corner tt --samples 30 --schematic``, and the single samples at 2.5, 5
+   and 20 ps were run by hand from those decks.
+
 Settings tried for sign-off time and not kept
    Each was run once against the current setting at one corner or sample, and moved a
    figure that a row reads. mismatch_headroom from 20 ns in place of 30 (sample 1 at -40 C)
@@ -721,3 +839,17 @@ Settings tried for sign-off time and not kept
    the default solver took no less time in qvco or mismatch_headroom, whose matrices are
    small, and in qvco it moved the start-up by 0.5 ns and the phase by 0.003 degrees, since
    a start from the noise floor follows every rounding.
+
+   On the schematic of commit 64b13c4 we also tried the following, each against a finer step
+   where the move needed a scale. The headroom bench at 20 ps (ff_cold, the three
+   temperatures) read the type-A margin up to 1.0 mV high (112.53 to 113.53 mV at 105 C), the
+   least tail VDS 5.1 mV high (0.2412 to 0.2462 V at -40 C), the tail margin 4.5 mV high and
+   the Z-node spread up to 0.19 mV apart, for 76 CPU-s in place of 119. mismatch_headroom at
+   -40 C from 20 ns read sample 11's margin 0.07 mV lower and took no less CPU time.
+   channel_gain at 20 ps (ff_cold, where its row is closest) read the drift as 5.399% in place
+   of 5.412% (5.408% at 5 ps), for 13 CPU-s in place of 19 a corner. dcmm_lo at 20 ps read the
+   Z-node offset within 0.008 mV over the 30 samples, but the offset from the output current
+   moved by -0.16 to +0.24 mV (sample 14, the largest, 4.024 to 3.926 mV against the row's 8.4,
+   and 4.041 mV at 5 ps), where 10 ps reads within 0.03 mV of 5 ps and moving the reading
+   windows one LO cycle earlier moves it by up to 0.16 mV; the 30 samples took 224 CPU-s in
+   place of 335.

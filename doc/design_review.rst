@@ -410,8 +410,10 @@ Review of the offset trim
 
 The offset trim, its search and the model's LO-leakage work were read against the
 specification with the netlists, operating points, single-device sensitivities and dcmm_lo
-under mismatch at 27 and 105 C. Of its fixes, the offset budget by contributor is built; the
-rest are open and stand in the pending list (offset_trim_review).
+under mismatch at 27 and 105 C. Its fixes are built. The channel gain at 105 C against 27 C
+still misses its row and stands in the pending list (offset_trim_review,
+upc:spec:channel_gain_hot). The figures are from the sign-off run of commit 860bedd on the
+extracted core unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -428,26 +430,31 @@ rest are open and stand in the pending list (offset_trim_review).
        against a VDSAT of 0.261 V), so the channel gain falls 17 to 21% from 27 to 105 C and
        the trim codes found at 27 C no longer hold (trim_held_over_temperature, -29.5 dBc).
      - Sinks and LO tails held in saturation with margin at every corner and temperature.
-     - Rows sink_saturation, lo_tail_saturation (headroom) and channel_gain_hot (channel_gain
-       bench) are built and miss on this circuit: the sinks keep -202 mV of VDS - VDSAT at
-       ff_cold and 105 C, and the gain falls 17.5% at tt and 28.6% at ff_cold. Sinks of six
-       times the area met both rows but broke the start-up rows; six attempts are in the
-       design notes (sinks and LO tails in saturation). Pending.
+     - The resized core's regular-VT type-B devices raise V_GB and, through the VB1 stack with
+       its 2.65 kohm foot, the baseband sources at hot. Rows sink_saturation (61.4 mV at
+       worst, ff_cold and 105 C) and lo_tail_saturation (83.0 mV) are met at every corner and
+       -40, 27 and 105 C, and trim_held_over_temperature reads -40.1 dBc at worst of 30. The
+       channel gain still falls 5.7% at ss_hot (channel_gain_hot, at most 5%), because R_in
+       grows with temperature; R_in in xhigh poly met it but was taken back (design notes).
+       Pending.
    * - F2
      - serious
      - The offset budget as built is about 2.7 mV a channel against the 1.85 mV that the
        row on the model's LO leakage needs with margin (model_lo_leak, -23.0 dBc).
      - Resize the largest terms where the Z-node capacitance allows.
      - ``make offset-budget`` gives each contributor's kit sigma, sensitivity and share
-       (combiner page, offset budget by contributor): 2.72 mV a channel at 27 C, 3.85 mV at
-       105 C, led by type-B, baseband type-A, R_X and LO-side type-A. The resizing is not
-       made yet.
+       (combiner page, offset budget by contributor). Type-B in regular VT, baseband type-A
+       at 56/0.35, LO-side type-A at twice the width and R_X in two legs bring it to 1.80 mV a
+       channel at 27 C and 2.01 mV at 105 C; larger LO pairs raised it and were dropped
+       (design notes, offset budget and the resized core). model_lo_leak reads -29.1 dBc at
+       worst of 30. The core is drawn again (upc_core, SIGNOFF PASS).
    * - F3
      - moderate
      - The LO-side type-A device is a term that no budget named.
      - Name it in the budget; LO pair at L 0.3.
-     - Named in the same table: 1.12 mV a channel at 27 C and 1.86 mV at 105 C, 0.255 mV
-       per mV a device. The LO pair is not changed yet.
+     - Named in the same table: 0.63 mV a channel at 27 C on the resized core. The LO pairs at
+       L 0.3 raised the LO-side type-A share from 0.95 to 1.70 mV through the LA capacitance
+       and were not kept; the LO-side device at twice the width was.
    * - F4
      - moderate
      - sink_headroom and lo_tail_headroom judge VDS against 0.15 V and pass while the sink
@@ -460,4 +467,5 @@ rest are open and stand in the pending list (offset_trim_review).
      - The trim's step follows R_in while the Z-referred offsets follow the channel gain,
        and trim_range_margin is judged at 27 C alone.
      - F1 first; the range row also at 105 C.
-     - Not built yet.
+     - trim_search's run held at 105 C now steps each code as well, and trim_range_margin
+       takes the lesser of its 27 C and 105 C figures: 3.34 at worst of 30.

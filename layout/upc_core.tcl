@@ -3,20 +3,18 @@
 # Device sizes: generator, total W (um), L (um), fingers, generator options.
 # The type-A drains get metal 1 only on the top 30% of each stripe and the
 # sources on the bottom 40%, under their own straps, so drain and source metal
-# never face each other across a gate. This took about 1.5 fF off each Z node.
+# never face each other across a gate. Against full-stripe metal this keeps
+# about 11 fF off each Z node.
 # The generator's drain stripes of the type-B device are our sources, which carry
 # the core's whole current to VSS, so their contacts run the full stripe.
 array set device {
-    bb {sky130_fd_pr__nfet_01v8     40 0.25 8 {viadrn +30 viasrc -40}}
-    lo {sky130_fd_pr__nfet_01v8     28 0.15 4 {viadrn +30 viasrc -40}}
-    b  {sky130_fd_pr__nfet_01v8_lvt 23 0.40 4 {botc 0 viadrn 100 viasrc -50}}
+    bb {sky130_fd_pr__nfet_01v8     56 0.35 8 {viadrn +30 viasrc -40}}
+    lo {sky130_fd_pr__nfet_01v8     56 0.15 8 {viadrn +30 viasrc -40}}
+    b  {sky130_fd_pr__nfet_01v8     23 0.40 4 {botc 0 viadrn 100 viasrc -50}}
 }
 
-# Load R_X: generator, leg width (um), leg length (um), legs drawn per column.
-# One leg of each column is R_X. The other only keeps the pitch that the type-A
-# pair needs and has both ends on the guard ring, so it carries no current and
-# adds no end capacitance to Z.
-set load {sky130_fd_pr__res_high_po_5p73 5.73 36.15 2}
+# Load R_X: generator, leg width (um), leg length (um), legs in parallel per column
+set load {sky130_fd_pr__res_high_po_5p73 5.73 73.58 2}
 
 # Column order, left to right. I (1 to 4) and Q (5 to 8) alternate, and the
 # order is mirrored about the centre, so I, Q and both type-B sides share one centroid.
@@ -217,10 +215,26 @@ foreach key {bb lo b} {
     make_mos $key $generator $w $l $nf $extra
 }
 
+# Column floorplan across, from the column's left edge: the baseband type-A
+# device and its gate spine, the Z line, then the LO type-A device and its spine.
+# The spines sit 0.4 um in from the column edges.
+lassign $well(bb) bbx1 bby1 bbx2 bby2
+lassign $well(lo) lox1 loy1 lox2 loy2
+lassign $well(b) bx1 by1 bx2 by2
+set spine_bb 0.4
+set x_bb [expr {$spine_bb + 0.35 - $bbx1}]
+set zx [expr {$x_bb + $bbx2 + 0.55}]
+set spine_lo [expr {$zx + 0.75}]
+set x_lo [expr {$spine_lo + 0.35 - $lox1}]
+set pair [expr {$x_lo + $lox2 + 0.4}]
+
+# Resistor array, its legs spread from the kit's 0.48 um spacing where the
+# type-A pair needs a wider column
 lassign $load rgen rw rl legs
 set nlegs [expr {8 * $legs + 2}]
+set spacing [expr {max(0.48, ceil(($pair / $legs - $rw) * 100.0 - 1e-6) / 100.0)}]
 set rcell [magic::gencell_makecell sky130::$rgen w $rw l $rl nx $nlegs \
-    guard 1 viagt 100 viagb 100]
+    res_spacing $spacing guard 1 viagt 100 viagb 100]
 load $rcell
 save $rcell
 set legx {}
@@ -243,22 +257,15 @@ set padhalf [expr {$rw / 2.0}]
 cellname create upc_core
 load upc_core
 
-# Floorplan. Each combiner owns one column: its R_X leg and grounded partner
-# leg on top, then its baseband and LO type-A devices side by side, then its
-# type-B device, and one minimum-width metal-4 Z line runs straight down the
-# column at the same offset. The gate spines sit 0.4 um in from the column
-# edges so the four-finger LO device still fits the pitch of two legs.
+# Floorplan. Each combiner owns one column: its R_X legs on top, then its
+# baseband and LO type-A devices side by side, then its type-B device, and one
+# minimum-width metal-4 Z line runs straight down the column at the same offset.
 set pitch [expr {$legs * $legpitch}]
-lassign $well(bb) bbx1 bby1 bbx2 bby2
-lassign $well(lo) lox1 loy1 lox2 loy2
-lassign $well(b) bx1 by1 bx2 by2
-set spine_bb [expr {-$pitch / 2.0 + 0.4}]
-set x_bb [expr {$spine_bb + 0.35 - $bbx1}]
-set zx [expr {$x_bb + $bbx2 + 0.55}]
-set spine_lo [expr {$zx + 0.75}]
-set x_lo [expr {$spine_lo + 0.35 - $lox1}]
-if {$x_lo + $lox2 + 0.4 > $pitch / 2.0} {
-    error "type-A pair does not fit the R_X column pitch of $pitch um"
+if {$pair > $pitch + 1e-6} {
+    error "type-A pair of $pair um does not fit the R_X column pitch of $pitch um"
+}
+foreach name {spine_bb x_bb zx spine_lo x_lo} {
+    set $name [expr {[set $name] - $pitch / 2.0}]
 }
 proc column_x {c} { return [expr {($c - 4.5) * $::pitch}] }
 
@@ -284,38 +291,38 @@ set xr [expr {[column_x 9] + $pitch / 2.0}]
 set axis_bus $x_bb
 set axis_b $zx
 
-# Resistor array: in each column the leg under the Z line is R_X and the
-# other is grounded, as are the end legs
-place $rcell 0 $y_r
+# Resistor array, shifted so that the legs of each column are centred on its Z
+# line. The R_X legs of a column have their bottom pads joined by a metal-1 bar,
+# which takes the Z line at its middle, so both legs see the same wire. The end
+# legs are dummies with both ends on the guard ring.
+set x_r $zx
+place $rcell $x_r $y_r
+set legx [lmap lx $legx {expr {$lx + $x_r}}]
 set ypad_top [expr {$y_r + ([lindex $rtop 0] + [lindex $rtop 1]) / 2.0}]
 set ypad_bot [expr {$y_r + ([lindex $rbot 0] + [lindex $rbot 1]) / 2.0}]
 set ring_bot [expr {$y_r + $rry1 + 0.085}]
-set zlegs {}
-foreach c {1 2 3 4 5 6 7 8} {
-    set first [expr {($c - 1) * $legs + 1}]
-    set last [expr {$c * $legs}]
-    for {set leg $first} {$leg <= $last} {incr leg} {
-        if {abs([lindex $legx $leg] - [column_x $c] - $zx) < $padhalf - 0.3} {
-            set zleg($c) $leg
-            lappend zlegs $leg
-        }
-    }
-    if {![info exists zleg($c)]} { error "no R_X leg under the Z line of column $c" }
-}
-for {set leg 0} {$leg < $nlegs} {incr leg} {
+foreach leg [list 0 [expr {$nlegs - 1}]] {
     set lx [lindex $legx $leg]
-    if {$leg in $zlegs} {
-        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.45}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.45}]
-    } else {
-        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
-        rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry2}] [expr {$lx + $padhalf}] $ypad_top
+    rect met1 [expr {$lx - $padhalf}] [expr {$y_r + $rry1}] [expr {$lx + $padhalf}] $ypad_bot
+}
+foreach c {1 2 3 4 5 6 7 8} {
+    set own [lrange $legx [expr {($c - 1) * $legs + 1}] [expr {$c * $legs}]]
+    set first [lindex $own 0]
+    set last [lindex $own end]
+    if {abs(($first + $last) / 2.0 - [column_x $c] - $zx) > 0.01} {
+        error "R_X legs of column $c are not centred on its Z line"
     }
+    foreach lx $own {
+        rect via1 [expr {$lx - 1.0}] [expr {$ypad_top - 0.45}] [expr {$lx + 1.0}] [expr {$ypad_top + 0.45}]
+    }
+    rect met1 $first [expr {$ypad_bot - 0.56}] $last [expr {$ypad_bot + 0.56}]
 }
 
 # VDD strap over the R_X tops: metal 2 on the pads, metals 3 and 4 5 um wide above,
 # joined by via strips along the whole strap
-set vx1 [expr {[lindex $legx [lindex $zlegs 0]] - $padhalf}]
-set vx2 [expr {[lindex $legx [lindex $zlegs end]] + $padhalf}]
+set vx1 [expr {[lindex $legx 1] - $padhalf}]
+set vx2 [expr {[lindex $legx end-1] + $padhalf}]
 set axis_vdd [expr {($vx1 + $vx2) / 2.0}]
 rect met2 $vx1 [expr {$ypad_top - 0.9}] $vx2 [expr {$ypad_top + 0.9}]
 rect met3 $vx1 [expr {$ypad_top - 0.9}] $vx2 [expr {$ypad_top + 4.1}]
@@ -424,16 +431,19 @@ foreach c {0 1 2 3 4 5 6 7 8 9} {
     # Z line
     set zline_x $bx
     rect met4 [expr {$zline_x - 0.15}] [expr {$yg + 0.185}] [expr {$zline_x + 0.15}] $ypad_bot
-    vias [expr {$zline_x + 0.2}] $ypad_bot 1 4 1.0 0.92
+    vias $zline_x $ypad_bot 1 4 1.0 0.92
 }
 
-# Grounded metal-4 lines beside the outer Z lines, which also tie the rails
+# Grounded metal-4 lines beside the outer Z lines, which also tie the rails and
+# the resistor ring
 foreach c {0 9} {
     set gx [expr {[column_x $c] + $zx}]
     rect met4 [expr {$gx - 0.3}] $rail_b [expr {$gx + 0.3}] $ypad_bot
     stack $gx [expr {$rail_a + 0.085}] 1 4
     stack $gx [expr {$rail_b + 0.085}] 1 4
     stack $gx $ring_bot 1 4
+    set ringx [expr {$c == 0 ? $x_r + $rrx1 + 0.17 : $x_r + $rrx2 - 0.17}]
+    rect met1 $gx [expr {$ring_bot - 0.115}] $ringx [expr {$ring_bot + 0.115}]
 }
 
 select top cell

@@ -95,18 +95,18 @@ def test_stopped_lo_fails():
 
 def test_type_b_fingers_of_the_extracted_core():
     netlist = """.subckt upc_core BIP BIN BQP BQN LA1 LA2 LA3 LA4 LA5 LA6 LA7 LA8 VB1 OUTP OUTN VDD VSS
-X11 VSS z1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.4
-X105 OUTP z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.4
-X2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.4
+X11 VSS z1 OUTP VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.4
+X105 OUTP z1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.4
+X2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.4
 X0 BIP VB1 z1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.25
-""" + "".join(f"X{20 + k} OUTN z{k} VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.4\n" for k in range(2, 9)) + ".ends\n"
+""" + "".join(f"X{20 + k} OUTN z{k} VSS VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.4\n" for k in range(2, 9)) + ".ends\n"
     fingers = model_params.type_b_fingers(netlist)
     assert fingers[1] == ["x11", "x105"]
     assert fingers[5] == ["x25"]
 
 
 def test_missing_type_b_device_fails():
-    netlist = ".subckt upc_core A B\nX11 VSS z1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=5.75 l=0.4\n.ends\n"
+    netlist = ".subckt upc_core A B\nX11 VSS z1 OUTP VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.4\n.ends\n"
     with pytest.raises(model_params.BenchError, match="no type-B device"):
         model_params.type_b_fingers(netlist)
 

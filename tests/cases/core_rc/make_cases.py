@@ -16,14 +16,14 @@ def core_lines():
             if f == 2:
                 b.reverse()
                 a.reverse()
-            lines.append(f"X{n} {' '.join(b)} VSS__w{k} sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5.75 l=0.4")
+            lines.append(f"X{n} {' '.join(b)} VSS__w{k} sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5.75 l=0.4")
             lines.append(f"X{n + 1} {' '.join(a)} VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.25")
             lines.append(f"X{n + 2} z{k}__l{k}{f} VB1 LA{k} VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=7 l=0.15")
             n += 3
         lines.append(f"X{n} VDD__t{k} z{k}__r{k} VSS sky130_fd_pr__res_high_po_5p73 l=36.15")
         lines.append(f"Rw{k} z{k} z{k}__g{k} 1.5")
         n += 1
-    lines.append(f"X{n} VSS__d VSS__d VSS__d VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=1 as=0 ps=0 w=5.75 l=0.4")
+    lines.append(f"X{n} VSS__d VSS__d VSS__d VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=0 ps=0 w=5.75 l=0.4")
     lines.append("Cw0 z1__g1 VSS 1e-15")
     lines.append(".ends upc_core")
     return lines
