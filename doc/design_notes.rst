@@ -828,6 +828,14 @@ Z-node spread under mismatch at 20 ps
    mismatch_headroom --corner tt --samples 30 --schematic``, and the single samples at 2.5, 5
    and 20 ps were run by hand from those decks.
 
+Sign-off run within 45 minutes
+   On a clean clone of commit 1b574b0, the resized core (empty HOME, CI=true, nothing else
+   running), ``make test`` took 2286 s: the rows of signoff/upc.toml 2150 s, its three
+   faults 103 s, and the R+C core's rows 446 s beside them. On commit eeb5289, before the
+   resizing, it took 3002 s. Besides mismatch_headroom's 105 C samples at 20 ps, the resized
+   circuit's runs are shorter without any other change of setting; the run folders' times
+   were not summed by bench this time, so the share of each is not known.
+
 Settings tried for sign-off time and not kept
    Each was run once against the current setting at one corner or sample, and moved a
    figure that a row reads. mismatch_headroom from 20 ns in place of 30 (sample 1 at -40 C)

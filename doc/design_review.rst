@@ -366,8 +366,10 @@ work after this one.
        3212 s on 8 cores, within the hour and over 45 minutes (pending list, signoff_time);
        tune then went to 58 ns runs read by extrapolation, and the trim search to a 20 ns
        lead-in with confirming runs of the rest point alone, and a clean clone of commit
-       8cfa608 took 2800 s.
-     - The run's time in the README, with the run that made it; pending row signoff_time.
+       8cfa608 took 2800 s. With the resized core a clean clone of commit 1b574b0 took
+       2286 s, within 45 minutes.
+     - The run's time in the README and the design notes (sign-off time), with the run that
+       made it.
    * - E6
      - serious
      - The drawn core fed VDD, VSS and the four baseband buses from the left end while every
