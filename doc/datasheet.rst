@@ -219,6 +219,9 @@ name.
      - 0.503
      - 0.591
 
+Outside 1.5 to 2.5 GHz the real part of the RF tank's admittance is not held positive. In
+band 0 it turns negative far above the band, where the tank has no resonance.
+
 The output power spread over the corners is 14.2 dB on the transistors and 14.1 dB in the
 model, against the stretch target of 3 dB. Before the resizing most of it was the type-B
 curvature g1, 4.4 mA/V² at ss_hot and 9.2 mA/V² at ff_cold, and the LO amplitude at the Z
@@ -681,8 +684,12 @@ varactor to the 2.07 V that its model states.
      - ss_cold
      - 1.98
 
-The QVCO tank nodes swing to 2.68 V above ground at ff_cold; no device sees more than the
-figures above across its own terminals.
+The QVCO tank nodes swing to 2.68 V above ground at ff_cold, and no device in the table sees
+more than its figure across its own terminals.
+
+The type-B combiner devices are not in the table. Their drains sit on the RF tank, so their
+drain-source voltage rises above VDD by the tank's swing and exceeds 1.98 V at a 1.98 V
+supply.
 
 Layout
 ------

@@ -471,3 +471,9 @@ extracted core unless another run is named.
      - F1 first; the range row also at 105 C.
      - trim_search's run held at 105 C now steps each code as well, and trim_range_margin
        takes the lesser of its 27 C and 105 C figures: 3.34 at worst of 30.
+   * - F6
+     - minor
+     - The datasheet's device-voltage table omits the type-B devices, above 1.98 V
+       drain-source at a 1.98 V supply, and the README's tank row omits its frequency range.
+     - Both documents say so.
+     - No row. The specification sets no device-voltage limit.

@@ -60,7 +60,7 @@ off at the top of band 2; the bench now chooses another band there (see Status):
 | VTUNE (V) |  | 0.92 | 0.93 | 1.48 | 0.65 |
 | QVCO start-up (ns) | at most 100 | 7.7 | 9.2 | 8.0 | 5.9 |
 | QVCO phase (deg) | 85 to 95 | 90.01 | 90.00 | 90.00 | 90.01 |
-| RF tank least Re(Y), QVCO off (mS) | at least 0 | 0.663 | 0.858 | 0.598 | 0.527 |
+| RF tank least Re(Y), QVCO off, 1.5 to 2.5 GHz (mS) | at least 0 | 0.663 | 0.858 | 0.598 | 0.527 |
 | Bias loop phase margin (deg) | at least 45 | 89.6 | 90.7 | 90.2 | 89.1 |
 | Bias settling after ramp (us) | at most 5 | 1.22 | 2.87 | 2.52 | 0.69 |
 | Peak supply current over normal, abnormal start-up cases | at most 1.0 | 0.9841 | 0.9837 | 0.9786 | 0.9831 |
