@@ -102,6 +102,7 @@ xtank outp outn vsup 0 upc_ind_rf
 xtrim ibias {' '.join(TRIM_PINS)} bip bin bqp bqn vsup 0 upc_trim
 .save v(xbias.zr) v(xbias.zrg)
 .control
+set num_threads=1
 ac dec 40 1k 1g
 wrdata loop.txt v(xbias.zr) v(xbias.zrg)
 .endc
@@ -147,6 +148,7 @@ rload rfp rfn 100
 {extra}
 .save i(vsup) v(xdut.vsnk) v(xdut.vb1) v(xdut.xbias.zr) v(xdut.xbias.vgb)
 .control
+set num_threads=1
 tran {STEP_NS}n {STOP_US}u 0 {STEP_NS}n uic
 wrdata {name}.txt -i(vsup) v(xdut.vsnk) v(xdut.xbias.zr) v(xdut.xbias.vgb) v(xdut.vb1)
 .endc
@@ -172,6 +174,7 @@ xdut vsup 0 bbip bbin bbqp bbqn vtune ibias band0 band1 band2 en_qvco rfp rfn {'
 rload rfp rfn 100
 .save i(vsup)
 .control
+set num_threads=1
 dc vsup 0 {vdd} {vdd / SWEEP_POINTS}
 wrdata {name}.txt -i(vsup)
 .endc

@@ -38,6 +38,7 @@ iin OUTN OUTP dc 0 ac 1
 
 .save v(OUTP) v(OUTN) v(RFP) v(RFN) @vsupb[i] i(vsensep) i(vsensen)
 .control
+set num_threads=1
 op
 let outp_dc = v(outp)
 let rfp_dc = v(rfp)

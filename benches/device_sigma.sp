@@ -38,6 +38,7 @@ ir_in 0 n_rin dc 100u
 xrin n_rin 0 0 sky130_fd_pr__res_high_po w=8 l=13.5
 
 .control
+set num_threads=1
 op
 let vgs_b_mv = 1000 * v(g_b)
 let vgs_ab_mv = 1000 * v(g_ab)

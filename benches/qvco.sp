@@ -40,6 +40,7 @@ inoise_q tqn tqp dc 0 trrandom(2 10p 0 {noise_sigma} 0)
 .save v(la1) v(la2) v(la3) v(la4) v(la5) v(la6) v(la7) v(la8) v(outn) v(outp) v(rfn) v(rfp) v(tin) v(tip) v(tqn) v(tqp) v(vdd) v(xlodrv.gin) v(xlodrv.gip) v(xlodrv.gqn) v(xlodrv.gqp) v(xlodrv.s12) v(xlodrv.s34) v(xlodrv.s56) v(xlodrv.s78) v(xqvco.gin) v(xqvco.gip) v(xqvco.gqn) v(xqvco.gqp) v(xqvco.sci) v(xqvco.scq) v(xqvco.si) v(xqvco.sq)
 
 .control
+set num_threads=1
 * Noise floor of the I tank with the QVCO disabled, referred to a current across it
 * The noise outputs are dropped by the .save list, so everything is saved for this
 * run alone.

@@ -34,6 +34,7 @@ ikick OUTN OUTP dc 0 pwl(0 0 1n 0 1.1n 10u 1.2n 0)
 .options reltol=1e-5 abstol=1e-13 vntol=1e-9
 .save v(OUTP) v(OUTN)
 .control
+set num_threads=1
 tran 2p 25n 0 2p
 let vd = v(outp) - v(outn)
 let t = time

@@ -34,6 +34,7 @@ iin OUTN OUTP dc 0 ac 1
 
 .save v(OUTP) v(OUTN) v(RFP) v(RFN) @vsup[i]
 .control
+set num_threads=1
 set vhi = $&@vsup[dc]
 
 * DC levels

@@ -69,6 +69,7 @@ rload rfp rfn 100
 xtrim ibias 0 0 0 0 0 0 0 0 0 0 0 0 bip bin bqp bqn vdd 0 upc_trim
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tip) v(tin) v(rfp) v(rfn)

@@ -39,6 +39,7 @@ rdn dn OUTN 1k
 .save v(OUTP) v(OUTN) v(BAND0) v(BAND1) v(BAND2)
 .save v(xamp.b0p) v(xamp.b0n) v(xamp.b1p) v(xamp.b1n) v(xamp.b2p) v(xamp.b2n)
 .control
+set num_threads=1
 let vdd_v = @vsup[dc]
 
 * differential tank amplitude, 20% above the whole circuit's largest (ff_cold)

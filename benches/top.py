@@ -65,6 +65,7 @@ def kicked_frequency(vdd, band, vtune, count, name=None, stop_ns=SEARCH_NS, from
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tip) v(xdut.tin)
@@ -176,6 +177,7 @@ def whole_run(vdd, band, vtune, trim=(0, 0)):
     body = f"""
 .ic v(xdut.tip)={vdd + KICK_V} v(xdut.tin)={vdd - KICK_V}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {nodes}

@@ -51,6 +51,7 @@ rband2 band2_src band2 1k
 * shows. Where the three counts do not close in on one value, the end is run again for
 * 88 ns and counted from 78 ns.
 .control
+set num_threads=1
 let vdd_v = @vsupply[dc]
 let vt_low = 0.1
 let vt_high = vdd_v - 0.1

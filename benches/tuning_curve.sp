@@ -44,6 +44,7 @@ rband2 band2_src band2 1k
 * which takes hundreds of ns to recover, so every point starts again from rest. The count
 * window is the tune bench's (15 cycles from 78 ns), so the band ends match its figures.
 .control
+set num_threads=1
 let vdd_v = @vsupply[dc]
 let code = floor((@vband0[dc] + 2 * @vband1[dc] + 4 * @vband2[dc]) / vdd_v + 0.5)
 set code_name = "$&code"

@@ -861,3 +861,13 @@ Settings tried for sign-off time and not kept
    and 4.041 mV at 5 ps), where 10 ps reads within 0.03 mV of 5 ps and moving the reading
    windows one LO cycle earlier moves it by up to 0.16 mV; the 30 samples took 224 CPU-s in
    place of 335.
+
+Two ngspice threads a run
+   The decks of top, bias and sideband and those that signoff runs as they stand (tune, qvco,
+   stress_rf, rftank, rfkick and buf, and tuning_curve and device_sigma outside CI) set no
+   thread count, so ngspice took its default of two OpenMP threads a run, up to 16 threads on
+   8 cores. In the clean-clone sign-off run of commit ecc2410 the rows took 5300 s, and the
+   top bench at ss_cold passed its 40 minutes after ten search runs and two settled runs, so
+   its six rows gave no value. Eight copies of that corner's first search run side by side
+   took 141 s each with two threads and 56 s with one, and wrote the same record to the last
+   digit. Every deck now sets one thread.
