@@ -773,8 +773,9 @@ Whole-circuit mismatch runs past their time-out
    minutes, tune 90 and the trimmed bench 70. On commit 677e573, with nothing beside it, the
    target ran its 17 jobs in 31 minutes, about 8 minutes a seed untrimmed and 10 trimmed.
    In the clean-clone sign-off runs since, with every core busy, the top bench took at most
-   13.7 minutes a corner and tune 10.6 (58 ns runs), so their time-outs are back at 40 minutes
-   for top, signoff's 30 for tune and 50 for the trimmed bench.
+   13.7 minutes a corner and tune 10.6 (58 ns runs), so their time-outs went back to 40
+   minutes for top, signoff's 30 for tune and 50 for the trimmed bench, until a slower
+   machine took them up again (two ngspice threads a run, below).
 
 QVCO run past its last reading
    qvco ran 40 ns, but its phase, start-up, frequency and LO current are all read by the
@@ -871,3 +872,11 @@ Two ngspice threads a run
    its six rows gave no value. Eight copies of that corner's first search run side by side
    took 141 s each with two threads and 56 s with one, and wrote the same record to the last
    digit. Every deck now sets one thread.
+
+   With one thread a clean clone of commit b8a4a97 ran the rows in 4976 s, and top at ss_cold
+   and ff_cold again passed 40 minutes, each in its whole run after two settled runs (the tt
+   and ss_hot corners took 29.6 and 33.6 minutes, tune up to 22.5). The machine itself is
+   slower: the qvco deck of mismatch sample 15 took 103 CPU-s alone, against the 46.5 CPU-s
+   noted above on the core before its resizing. top is now allowed 80 minutes, tune 45 and
+   the trimmed bench 100, and the sign-off time over 45 minutes stands in the pending list
+   (signoff_time).

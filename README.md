@@ -148,8 +148,10 @@ load each block with the real next stage; some of them stand ideal sources in fo
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
 machine lacks them) and calls `make test`. On a clean clone of commit 1b574b0 `make test`
-took 2286 s on 8 cores, within the 45 minutes; the benches with 30 mismatch samples, the trim
-search, the top bench and tune take most of it (design notes, sign-off time).
+took 2286 s on 8 cores, within the 45 minutes. On the slower machine of the latest runs the
+same benches take about twice as long, over the 45 minutes (pending list, signoff_time); the
+benches with 30 mismatch samples, the trim search, the top bench and tune take most of it
+(design notes, sign-off time).
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
@@ -199,7 +201,8 @@ a second and third settled run where the first correction falls short. The chann
 mismatch the LO-to-Z phase spread and the Z-node bias miss; each of these stands in
 signoff/pending with its figure and reason, which `signoff run` prints, as do the output power
 spread, the model's LO leakage against the transistors, the trim at full scale, the whole
-circuit under 8 seeds on the resized core and two misses outside the sign-off corners. The IP holds no logic (the band bits, trim
+circuit under 8 seeds on the resized core, two misses outside the sign-off corners and the
+sign-off time on the slower machine of the latest runs. The IP holds no logic (the band bits, trim
 codes and EN_QVCO are static pins), so it has no logic bench, no timing run and no logic
 fault; the serial control register is in the pending list.
 
