@@ -876,7 +876,18 @@ Two ngspice threads a run
    With one thread a clean clone of commit b8a4a97 ran the rows in 4976 s, and top at ss_cold
    and ff_cold again passed 40 minutes, each in its whole run after two settled runs (the tt
    and ss_hot corners took 29.6 and 33.6 minutes, tune up to 22.5). The machine itself is
-   slower: the qvco deck of mismatch sample 15 took 103 CPU-s alone, against the 46.5 CPU-s
-   noted above on the core before its resizing. top is now allowed 80 minutes, tune 45 and
-   the trimmed bench 100, and the sign-off time over 45 minutes stands in the pending list
-   (signoff_time).
+   slower: with the same simulations a clean clone of commit 1b574b0 had taken 2286 s on the
+   earlier machine, and with top allowed 80 minutes, tune 45 and the trimmed bench 100, a
+   clean clone of commit ebdf35e took 5554 s here.
+
+   Read from the file times of that run of b8a4a97 (top, tune, the R+C core) and of every
+   other bench at tt, eight runs at a time (``signoff sim signoff/upc.toml ... --corner tt
+   --samples 2 -j 8``), each run's time multiplied by the runs a sign-off makes,
+   the benches held a core for about 720 minutes on this machine: top about 150, the trim
+   search 130, tune 75, qvco 70, mismatch_headroom 65, model_mc 50, the R+C core 50, headroom
+   35, dcmm_lo 27 and sideband 19. The benches of the specification's own rows (top, tune,
+   model_mc, qvco at the corners, bias and rftank) hold about 300 of them, about 38 minutes of
+   8 cores, and top at ss_cold runs for over 40 minutes on its own. Moving the project's own
+   rows out of CI therefore cannot bring the run within 45 minutes here. The benches
+   themselves must become about twice as fast, and that is not done (pending list,
+   signoff_time).

@@ -367,8 +367,8 @@ work after this one.
        tune then went to 58 ns runs read by extrapolation, and the trim search to a 20 ns
        lead-in with confirming runs of the rest point alone, and a clean clone of commit
        8cfa608 took 2800 s. With the resized core a clean clone of commit 1b574b0 took
-       2286 s, within 45 minutes. On a slower machine a clean clone of commit b8a4a97 ran the
-       rows alone for 4976 s (pending list, signoff_time).
+       2286 s, within 45 minutes. On a slower machine it is over 45 minutes (pending list,
+       signoff_time).
      - The run's time in the README and the design notes (sign-off time), with the run that
        made it.
    * - E6

@@ -148,10 +148,10 @@ load each block with the real next stage; some of them stand ideal sources in fo
 
 `bash .ci/run` installs what these need (Python packages, and Debian packages where the
 machine lacks them) and calls `make test`. On a clean clone of commit 1b574b0 `make test`
-took 2286 s on 8 cores, within the 45 minutes. On the slower machine of the latest runs the
-same benches take about twice as long, over the 45 minutes (pending list, signoff_time); the
-benches with 30 mismatch samples, the trim search, the top bench and tune take most of it
-(design notes, sign-off time).
+took 2286 s on 8 cores, within the 45 minutes. On the slower machine of the latest runs a
+clean clone of commit ebdf35e took 5554 s, over the 45 minutes (pending list,
+signoff_time). The top bench, the trim search, tune and the benches with 30 mismatch samples
+take most of it (design notes, sign-off time).
 
 The project needs `signoff`, the sign-off command of this workplace, which judges the
 benches' figures against the locked limits of the specification. Its last line is the
